@@ -1,0 +1,32 @@
+rodivo_tspc_div23_1 divide by 3 and by 2 with MC switching
+.param vdd=1.2 fin=3.52e9
+.param period={1/fin}
+.param edge=20p
+
+* supplies
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+* clock and mode
+* MC moves a quarter period after a rising CLK edge, where the cell ignores it in every state,
+* so the pattern needs no alignment with the output. It is high for 12 clock cycles and low for 8.
+VCLK clk 0 PULSE(0 {vdd} {period/2-edge/2} {edge} {edge} {period/2-edge} {period})
+VMC mc 0 PULSE(0 {vdd} {4.75*period-edge/2} {edge} {edge} {12*period-edge} {20*period})
+
+XDUT clk mc q qn qd qdn vdd vss rodivo_tspc_div23_1
+
+* output loads
+CQ q 0 2f
+CQN qn 0 2f
+CQD qd 0 2f
+CQDN qdn 0 2f
+
+.tran 10p {110*period}
+
+.control
+set wr_singlescale
+run
+wrdata div23_wave.txt v(clk) v(q) v(mc)
+.endc
+
+.end

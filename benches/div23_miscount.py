@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+import bisect
+import os
+import sys
+from pathlib import Path
+
+WAVE_FILE = "div23_wave.txt"
+COLUMNS = 4
+SETTLE_CYCLES = 4
+LEAST_CYCLES = 30
+LEAST_PER_MODE = 3
+PERIOD_TOLERANCE = 0.01
+LONGEST = 3
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_waves(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+
+    columns = [[] for _ in range(COLUMNS)]
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != COLUMNS:
+            raise BenchError(f"{path}:{number} has {len(words)} columns, not {COLUMNS} (time, clk, q, mc)")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"{path}:{number} is not a line of numbers: {line.strip()[:60]}") from None
+        if any(value != value or abs(value) == float("inf") for value in values):
+            raise BenchError(f"{path}:{number} holds a value that is not finite")
+        for column, value in zip(columns, values):
+            column.append(value)
+
+    times = columns[0]
+    if len(times) < 2:
+        raise BenchError(f"{path} holds no waveform")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError(f"{path} has times that do not increase")
+    return columns
+
+
+def rising_edges(times, values, low, high):
+    # an edge counts only once it passes high after being below low, so a glitch or a stuck mid level is no edge
+    middle = (low + high) / 2
+    edges = []
+    armed = values[0] < low
+    candidate = None
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if armed and before < middle <= after:
+            share = (middle - before) / (after - before)
+            candidate = times[index - 1] + share * (times[index] - times[index - 1])
+        if armed and after < middle:
+            candidate = None
+        if armed and candidate is not None and after >= high:
+            edges.append(candidate)
+            armed, candidate = False, None
+        elif not armed and after < low:
+            armed = True
+    return edges
+
+
+def level_at(times, values, time):
+    index = min(max(bisect.bisect_left(times, time), 1), len(times) - 1)
+    start, end = times[index - 1], times[index]
+    share = (time - start) / (end - start)
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def launching_edges(clock_edges, output_edges):
+    """Index of the clock edge that each output edge follows."""
+    return [bisect.bisect_left(clock_edges, edge) - 1 for edge in output_edges]
+
+
+def expected_length(clock_edges, launch, mode_high):
+    """Clock cycles that the output cycle launched at clock edge `launch` must last.
+
+    Q rises in state 10 and the cell passes through 01 at the next edge. MC is sampled
+    while CLK is low ahead of the edge after that, which ends the cycle after 2 clock
+    cycles if MC is low and after 3 if it is high.
+    """
+    if launch + 2 >= len(clock_edges):
+        return None
+    sample = (clock_edges[launch + 1] + 3 * clock_edges[launch + 2]) / 4
+    return 3 if mode_high(sample) else 2
+
+
+def count_miscounts(clock_edges, output_edges, mode_high, settle=SETTLE_CYCLES, least=LEAST_CYCLES):
+    launches = launching_edges(clock_edges, output_edges)
+    launches = [launch for launch in launches if launch >= 0][settle:]
+    if len(launches) < 2:
+        raise BenchError("Q never toggles after settling")
+
+    miscount, judged, modes = 0, 0, {2: 0, 3: 0}
+    for start, end in zip(launches, launches[1:]):
+        expected = expected_length(clock_edges, start, mode_high)
+        if expected is None:
+            break
+        judged += 1
+        modes[expected] += 1
+        miscount += end - start != expected
+
+    # a cell that stops dividing must not pass on the cycles it made before
+    tail = len(clock_edges) - 1 - launches[-1]
+    expected = expected_length(clock_edges, launches[-1], mode_high)
+    if tail > (expected or LONGEST):
+        judged += 1
+        miscount += 1
+
+    if judged < least:
+        raise BenchError(f"only {judged} output cycles after settling, at least {least} are needed")
+    if min(modes.values()) < LEAST_PER_MODE:
+        raise BenchError(f"MC did not switch: {modes[3]} cycles expected by 3 and {modes[2]} by 2")
+    return miscount
+
+
+def judge(path, fin):
+    times, clock, output, mode = read_waves(path)
+    bottom, top = min(clock), max(clock)
+    if top - bottom <= 0:
+        raise BenchError("CLK never moves")
+    low, high = bottom + 0.3 * (top - bottom), bottom + 0.7 * (top - bottom)
+
+    clock_edges = rising_edges(times, clock, low, high)
+    if len(clock_edges) < 3:
+        raise BenchError("CLK has fewer than 3 rising edges")
+    period = (clock_edges[-1] - clock_edges[0]) / (len(clock_edges) - 1)
+    fin_measured = 1 / period
+    if abs(period * fin - 1) > PERIOD_TOLERANCE:
+        raise BenchError(f"CLK runs at {fin_measured:.6g} Hz, not at fin = {fin:.6g} Hz")
+
+    output_edges = rising_edges(times, output, low, high)
+    middle = (low + high) / 2
+    miscount = count_miscounts(clock_edges, output_edges, lambda time: level_at(times, mode, time) > middle)
+    return fin_measured, miscount
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    fin = os.environ.get("SIGNOFF_FIN")
+    try:
+        if not folder:
+            raise BenchError("SIGNOFF_DIR is not set")
+        if not fin:
+            raise BenchError("SIGNOFF_FIN is not set")
+        try:
+            fin = float(fin)
+        except ValueError:
+            raise BenchError(f"SIGNOFF_FIN is not a number: {fin}") from None
+        fin_measured, miscount = judge(Path(folder) / WAVE_FILE, fin)
+    except BenchError as error:
+        print(f"div23_miscount: {error}", file=sys.stderr)
+        return 1
+
+    print(f"fin_measured = {fin_measured:.6g}")
+    print(f"miscount = {miscount}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+.subckt rodivo_fill_1 VDD VSS
+.ends

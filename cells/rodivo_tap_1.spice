@@ -1,0 +1,2 @@
+.subckt rodivo_tap_1 VDD VSS
+.ends

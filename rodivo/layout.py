@@ -1,0 +1,368 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from rodivo import template as t
+
+RAILS = {"VSS": 0.0, "VDD": t.ROW_HEIGHT}
+
+# The end cap's well and implant reach past the row end to enclose the guard bands there.
+# Pulling the bands in instead leaves notches where the gaps of two rows overlap.
+END_CAP_OVERHANG = 0.30
+
+# a track wire runs this far past its last slot, enough for a Via1 landing
+WIRE_END = round(t.VIA1 / 2 + t.VIA1_M1_ENCLOSURE[1], 3)
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def box(x0, y0, x1, y1):
+    x0, y0, x1, y1 = (5 * round(nm(v) / 5) for v in (x0, y0, x1, y1))
+    return db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+@dataclass
+class Gate:
+    net: str
+    w: float
+    l: float = t.POLY_WIDTH
+    at: int = None
+
+
+@dataclass
+class Wire:
+    net: str
+    track: int
+    start: int
+    end: int
+    pin: bool = False
+
+
+@dataclass
+class Stub:
+    net: str
+    slot: int
+    low: int
+    high: int
+
+
+@dataclass
+class Jumper:
+    net: str
+    slot: int
+    low: int
+    high: int
+
+
+@dataclass
+class CellSpec:
+    """A row of gate columns: even slots hold diffusion (a contact net, '' for none), odd slots gates."""
+    name: str
+    nmos: list = field(default_factory=list)
+    pmos: list = field(default_factory=list)
+    wires: list = field(default_factory=list)
+    jumpers: list = field(default_factory=list)
+    stubs: list = field(default_factory=list)
+    sites: int = 0
+    end_cap: bool = False
+
+
+class LayoutError(Exception):
+    pass
+
+
+class CellLayout:
+    def __init__(self, spec, layout=None):
+        self.spec = spec
+        self.layout = layout or db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(spec.name)
+        self.layers = {name: self.layout.layer(*number) for name, number in t.LAYERS.items()}
+        self.nets = {}
+        self.pins = {}
+        self.slots = max(len(spec.nmos), len(spec.pmos))
+        self.x = self._place()
+        self.width = self._width()
+
+    # placement
+    def _gate_length(self, slot):
+        lengths = [row[slot].l for row in (self.spec.nmos, self.spec.pmos)
+                   if slot < len(row) and isinstance(row[slot], Gate)]
+        return max(lengths, default=t.POLY_WIDTH)
+
+    def _place(self):
+        x, positions = 0.0, []
+        for slot in range(self.slots):
+            if slot:
+                gate = slot if slot % 2 else slot - 1
+                x += t.CONT / 2 + t.CONTACT_GATE_SPACE + self._gate_length(gate) / 2
+            positions.append(round(x, 3))
+        margin = t.CONT / 2 + t.CONT_ACTIV_ENCLOSURE + t.ACTIV_SPACE / 2
+        return [round(p + margin, 3) for p in positions]
+
+    def _width(self):
+        needed = (self.x[-1] if self.x else 0) + t.CONT / 2 + t.CONT_ACTIV_ENCLOSURE + t.ACTIV_SPACE / 2
+        sites = max(self.spec.sites, -int(-round(needed / t.SITE_WIDTH, 6) // 1))
+        width = round(sites * t.SITE_WIDTH, 3)
+        shift = round(round((width - needed) / 2 / 0.005) * 0.005, 3)
+        self.x = [round(p + shift, 3) for p in self.x]
+        return width
+
+    # drawing
+    def shape(self, layer, rect, net=None):
+        self.cell.shapes(self.layers[layer]).insert(rect)
+        if net is not None:
+            self.nets.setdefault(net, {}).setdefault(layer, db.Region()).insert(rect)
+
+    def draw(self):
+        self._frame()
+        for row, kind in ((self.spec.nmos, "n"), (self.spec.pmos, "p")):
+            self._diffusion(row, kind)
+        self._wires()
+        self._gates()
+        self._jumpers()
+        self._stubs()
+        self._check_shorts()
+        return self.cell
+
+    def _frame(self):
+        width, height = self.width, t.ROW_HEIGHT
+        self.shape("prBoundary", box(0, 0, width, height))
+        for net, y in RAILS.items():
+            rail = box(0, y - t.RAIL_WIDTH / 2, width, y + t.RAIL_WIDTH / 2)
+            self.shape("Metal1", rail, net)
+            self.shape("Metal1.pin", rail)
+            self.pins[net] = [rail]
+            self.cell.shapes(self.layers["Metal1.text"]).insert(db.Text(net, db.Trans(nm(width / 2), nm(y))))
+            half = t.TAP_ACTIV_HEIGHT / 2
+            self.shape("Activ", box(0, y - half, width, y + half), net)
+            for k in range(round(width / t.SITE_WIDTH)):
+                x = t.m2_track_x(k)
+                self.shape("Cont", box(x - t.CONT / 2, y - t.CONT / 2, x + t.CONT / 2, y + t.CONT / 2), net)
+        start = -END_CAP_OVERHANG if self.spec.end_cap else 0
+        self.shape("pSD", box(start, -t.PTAP_PSD_HALF, width, t.PTAP_PSD_HALF))
+        self.shape("NWell", box(start, t.NWELL_BOTTOM, width, t.NWELL_TOP))
+        if any(isinstance(item, Gate) for item in self.spec.pmos):
+            self.shape("pSD", box(0, t.PMOS_BOTTOM - t.PSD_GATE_ENCLOSURE, width, t.PMOS_TOP + t.PSD_GATE_ENCLOSURE))
+
+    def _band(self, kind, w):
+        if kind == "n":
+            return t.NMOS_BOTTOM, round(t.NMOS_BOTTOM + w, 3)
+        return round(t.PMOS_TOP - w, 3), t.PMOS_TOP
+
+    def _diffusion(self, row, kind):
+        rail = "VSS" if kind == "n" else "VDD"
+        for slot, item in enumerate(row):
+            if slot % 2:
+                if isinstance(item, Gate):
+                    low, high = self._band(kind, item.w)
+                    half = item.l / 2 + 0.04
+                    self.shape("Activ", box(self.x[slot] - half, low, self.x[slot] + half, high))
+                continue
+            if item is None:
+                continue
+            neighbours = [row[s] for s in (slot - 1, slot + 1) if 0 <= s < len(row) and isinstance(row[s], Gate)]
+            if not neighbours:
+                raise LayoutError(f"{self.spec.name}: diffusion at slot {slot} of the {kind} row has no gate")
+            w = max(g.w for g in neighbours)
+            contacted = bool(item)
+            if contacted and item != rail:
+                w = max(w, self._clear_height(kind))
+            elif contacted:
+                w = max(w, t.CONT + 2 * t.CONT_ACTIV_ENCLOSURE)
+            low, high = self._band(kind, w)
+            x = self.x[slot]
+            left = x - t.CONT / 2 - t.CONT_ACTIV_ENCLOSURE
+            right = x + t.CONT / 2 + t.CONT_ACTIV_ENCLOSURE
+            self.shape("Activ", box(left, low, right, high))
+            if contacted:
+                self._contacts(kind, slot, item, low, high)
+
+    def _clear_height(self, kind):
+        """Diffusion height that keeps a signal contact strip clear of its rail."""
+        clear = t.RAIL_WIDTH / 2 + t.M1_SPACE + t.CONT_M1_ENCLOSURE[1]
+        if kind == "n":
+            return round(clear + t.CONT + t.CONT_ACTIV_ENCLOSURE - t.NMOS_BOTTOM, 3)
+        return round(t.PMOS_TOP - (t.ROW_HEIGHT - clear - t.CONT - t.CONT_ACTIV_ENCLOSURE), 3)
+
+    def _contacts(self, kind, slot, net, low, high):
+        x = self.x[slot]
+        bottom, top = low + t.CONT_ACTIV_ENCLOSURE, high - t.CONT_ACTIV_ENCLOSURE
+        rail = "VSS" if kind == "n" else "VDD"
+        clear = t.RAIL_WIDTH / 2 + t.M1_SPACE + t.CONT_M1_ENCLOSURE[1]
+        if net != rail:
+            if kind == "n":
+                bottom = max(bottom, clear)
+            else:
+                top = min(top, t.ROW_HEIGHT - clear)
+        if kind == "n":
+            top = min(top, t.track_y(t.CHANNEL_TRACKS[0]) - t.TRACK_WIRE / 2 - t.M1_SPACE - t.CONT_M1_ENCLOSURE[1])
+        else:
+            bottom = max(bottom, t.track_y(t.CHANNEL_TRACKS[-1]) + t.TRACK_WIRE / 2 + t.M1_SPACE + t.CONT_M1_ENCLOSURE[1])
+        pitch = t.CONT + t.CONT_SPACE
+        count = int((top - bottom - t.CONT) / pitch + 1e-6) + 1
+        if top - bottom < t.CONT - 1e-6:
+            raise LayoutError(f"{self.spec.name}: no room for a contact at slot {slot} of the {kind} row")
+        first = round(bottom + (top - bottom - t.CONT - (count - 1) * pitch) / 2, 3)
+        for n in range(count):
+            y = first + n * pitch
+            self.shape("Cont", box(x - t.CONT / 2, y, x + t.CONT / 2, y + t.CONT), net)
+        strip_low = first - t.CONT_M1_ENCLOSURE[1]
+        strip_high = first + (count - 1) * pitch + t.CONT + t.CONT_M1_ENCLOSURE[1]
+        if net == rail:
+            if kind == "n":
+                strip_low = 0.0
+            else:
+                strip_high = t.ROW_HEIGHT
+        else:
+            track = self._reach(net, slot, kind)
+            y = t.track_y(track)
+            if kind == "n":
+                strip_high = max(strip_high, y + t.TRACK_WIRE / 2)
+            else:
+                strip_low = min(strip_low, y - t.TRACK_WIRE / 2)
+        self.shape("Metal1", box(x - t.M1_WIDTH / 2, strip_low, x + t.M1_WIDTH / 2, strip_high), net)
+
+    def _covering(self, net, slot):
+        return [wire.track for wire in self.spec.wires if wire.net == net and wire.start <= slot <= wire.end]
+
+    def _reach(self, net, slot, kind):
+        tracks = self._covering(net, slot)
+        if not tracks:
+            raise LayoutError(f"{self.spec.name}: net {net} at slot {slot} has no wire over it")
+        return min(tracks) if kind == "n" else max(tracks)
+
+    def _wires(self):
+        end = WIRE_END
+        for wire in self.spec.wires:
+            y = t.track_y(wire.track)
+            x0, x1 = self.x[wire.start] - end, self.x[wire.end] + end
+            short = t.M1_AREA / t.TRACK_WIRE - (x1 - x0)
+            if short > 0:
+                x0, x1 = x0 - short / 2 - 0.005, x1 + short / 2 + 0.005
+            if wire.pin:
+                x0, x1 = self._landing_span(x0, x1)
+            x0, x1 = round(x0, 3), round(x1, 3)
+            rect = box(x0, y - t.TRACK_WIRE / 2, x1, y + t.TRACK_WIRE / 2)
+            self.shape("Metal1", rect, wire.net)
+            if wire.pin:
+                self.shape("Metal1.pin", rect)
+                self.pins.setdefault(wire.net, []).append(rect)
+                self.cell.shapes(self.layers["Metal1.text"]).insert(
+                    db.Text(wire.net, db.Trans(nm(self._label_x(x0, x1)), nm(y))))
+
+    def _landing_span(self, x0, x1):
+        """Stretch a pin wire over the nearest Metal2 track that it does not yet hold a landing on."""
+        half = t.LANDING.width / 2
+        tracks = [t.m2_track_x(k) for k in range(round(self.width / t.M2_PITCH))]
+        if any(x0 + half - 1e-6 <= x <= x1 - half + 1e-6 for x in tracks):
+            return x0, x1
+        middle = (x0 + x1) / 2
+        usable = [x for x in tracks if half <= x and x + half <= self.width - t.M1_SPACE / 2]
+        x = min(usable, key=lambda x: abs(x - middle))
+        return min(x0, x - half), max(x1, x + half)
+
+    @staticmethod
+    def _label_x(x0, x1):
+        middle = (x0 + x1) / 2
+        k = round((middle - t.M2_OFFSET) / t.M2_PITCH)
+        x = t.m2_track_x(k)
+        return x if x0 + t.LANDING.width / 2 <= x <= x1 - t.LANDING.width / 2 else middle
+
+    def _gates(self):
+        extension = t.GATE_EXTENSION
+        for slot in range(1, self.slots, 2):
+            n = self.spec.nmos[slot] if slot < len(self.spec.nmos) else None
+            p = self.spec.pmos[slot] if slot < len(self.spec.pmos) else None
+            n = n if isinstance(n, Gate) else None
+            p = p if isinstance(p, Gate) else None
+            if not n and not p:
+                continue
+            x = self.x[slot]
+            if n and p and n.net == p.net:
+                where = n.at if n.at is not None else (p.at if p.at is not None else slot)
+                track = self._gate_track(n.net, where)
+                self._poly(x, n.l, t.NMOS_BOTTOM - extension, t.PMOS_TOP + extension, n.net)
+                self._poly_contact(x, where, track, n.net)
+                continue
+            pads = {}
+            for gate, kind in ((n, "n"), (p, "p")):
+                if not gate:
+                    continue
+                where = gate.at if gate.at is not None else slot
+                track = self._gate_track(gate.net, where, kind)
+                pads[kind] = track
+                y = t.track_y(track)
+                if kind == "n":
+                    self._poly(x, gate.l, t.NMOS_BOTTOM - extension, y + t.POLY_PAD / 2, gate.net)
+                else:
+                    self._poly(x, gate.l, y - t.POLY_PAD / 2, t.PMOS_TOP + extension, gate.net)
+                self._poly_contact(x, where, track, gate.net)
+            if len(pads) == 2 and pads["p"] - pads["n"] < 2:
+                raise LayoutError(f"{self.spec.name}: poly contacts at slot {slot} on tracks {pads['n']} and {pads['p']} collide")
+
+    def _gate_track(self, net, slot, kind=None):
+        tracks = [k for k in self._covering(net, slot) if k in t.CHANNEL_TRACKS]
+        if not tracks:
+            raise LayoutError(f"{self.spec.name}: gate {net} at slot {slot} has no channel wire over it")
+        if kind == "n":
+            return min(tracks)
+        if kind == "p":
+            return max(tracks)
+        return tracks[0]
+
+    def _poly(self, x, length, y0, y1, net):
+        self.shape("GatPoly", box(x - length / 2, y0, x + length / 2, y1), net)
+
+    def _poly_contact(self, gate_x, slot, track, net):
+        x, y = self.x[slot], t.track_y(track)
+        half = t.POLY_PAD / 2
+        self.shape("GatPoly", box(min(x, gate_x) - half, y - half, max(x, gate_x) + half, y + half), net)
+        self.shape("Cont", box(x - t.CONT / 2, y - t.CONT / 2, x + t.CONT / 2, y + t.CONT / 2), net)
+
+    def _jumpers(self):
+        for jumper in self.spec.jumpers:
+            x = self.x[jumper.slot]
+            for track in (jumper.low, jumper.high):
+                if track not in self._covering(jumper.net, jumper.slot):
+                    raise LayoutError(f"{self.spec.name}: jumper of {jumper.net} lands on no wire at track {track}")
+                y = t.track_y(track)
+                self.shape("Via1", box(x - t.VIA1 / 2, y - t.VIA1 / 2, x + t.VIA1 / 2, y + t.VIA1 / 2), jumper.net)
+            half = t.M2_WIDTH / 2
+            y0 = t.track_y(jumper.low) - t.VIA1 / 2 - t.VIA1_M2_ENCLOSURE[1]
+            y1 = t.track_y(jumper.high) + t.VIA1 / 2 + t.VIA1_M2_ENCLOSURE[1]
+            short = t.M2_AREA / t.M2_WIDTH - (y1 - y0)
+            if short > 0:
+                y0, y1 = y0 - short / 2 - 0.005, y1 + short / 2 + 0.005
+            self.shape("Metal2", box(x - half, round(y0, 3), x + half, round(y1, 3)), jumper.net)
+
+    def _stubs(self):
+        for stub in self.spec.stubs:
+            x = self.x[stub.slot]
+            y0 = t.track_y(stub.low) - t.TRACK_WIRE / 2
+            y1 = t.track_y(stub.high) + t.TRACK_WIRE / 2
+            self.shape("Metal1", box(x - t.M1_WIDTH / 2, y0, x + t.M1_WIDTH / 2, y1), stub.net)
+
+    def _check_shorts(self):
+        names = sorted(self.nets)
+        for layer in ("Metal1", "Metal2", "GatPoly"):
+            for i, a in enumerate(names):
+                region_a = self.nets[a].get(layer)
+                if region_a is None:
+                    continue
+                for b in names[i + 1:]:
+                    region_b = self.nets[b].get(layer)
+                    if region_b is not None and not (region_a.merged() & region_b.merged()).is_empty():
+                        raise LayoutError(f"{self.spec.name}: {a} and {b} short on {layer}")
+                    if region_b is not None and region_a.merged().interacting(region_b.merged()).count():
+                        raise LayoutError(f"{self.spec.name}: {a} and {b} touch on {layer}")
+
+
+def write_gds(cells, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for spec in cells:
+        CellLayout(spec, layout).draw()
+    layout.write(str(path))
