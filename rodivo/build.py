@@ -1,20 +1,12 @@
 import argparse
-import re
 from pathlib import Path
 
 import klayout.db as db
 
 from rodivo import lef
 from rodivo.cells import CELLS, CLASSES, DIRECTIONS
-from rodivo.layout import CellLayout
-
-
-def ports(name, folder):
-    text = (folder / f"{name}.spice").read_text()
-    found = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", text)
-    if not found:
-        raise SystemExit(f"{folder / name}.spice has no .subckt {name}")
-    return found[1].split()
+from rodivo import schematic
+from rodivo.layout import CellLayout, bind
 
 
 def main():
@@ -30,11 +22,11 @@ def main():
     (lefs / "rodivo_site.lef").write_text(lef.site())
 
     for name in args.cells or CELLS:
+        order, devices = schematic.read(schematics / f"{name}.spice", name)
         layout = db.Layout()
-        drawn = CellLayout(CELLS[name], layout)
+        drawn = CellLayout(bind(CELLS[name], devices), layout)
         drawn.draw()
         layout.write(str(gds / f"{name}.gds"))
-        order = ports(name, schematics)
         (lefs / f"{name}.lef").write_text(lef.macro(drawn, order, DIRECTIONS[name], CLASSES.get(name, "CORE")))
         print(f"{name}: {drawn.width:g} um wide")
 

@@ -10,6 +10,18 @@ RAILS = {"VSS": 0.0, "VDD": t.ROW_HEIGHT}
 # Pulling the bands in instead leaves notches where the gaps of two rows overlap.
 END_CAP_OVERHANG = 0.30
 
+# Via1 landings on a contact strip inside the device bands, clear of the outer channel wires
+BAND_LANDING = {
+    "n": round(t.track_y(t.CHANNEL_TRACKS[0]) - t.TRACK_WIRE / 2 - t.M1_SPACE - t.VIA1 / 2 - t.VIA1_M1_ENCLOSURE[1] - 0.05, 3),
+    "p": round(t.track_y(t.CHANNEL_TRACKS[-1]) + t.TRACK_WIRE / 2 + t.M1_SPACE + t.VIA1 / 2 + t.VIA1_M1_ENCLOSURE[1] + 0.05, 3),
+}
+
+# a wider device's diffusion runs this far past its contact column into a narrower neighbour's
+SD_OVERLAP = round(t.SD_EXTENSION - (t.SLOT - t.POLY_WIDTH / 2), 3)
+
+# a contact column taller than its neighbouring gate moves away from it, so the jog keeps its poly spacing
+DOGBONE_SPACE = round(t.POLY_ACTIV_SPACE - (t.CONTACT_GATE_SPACE - t.CONT_ACTIV_ENCLOSURE), 3)
+
 # a track wire runs this far past its last slot, enough for a Via1 landing
 WIRE_END = round(t.VIA1 / 2 + t.VIA1_M1_ENCLOSURE[1], 3)
 
@@ -26,9 +38,33 @@ def box(x0, y0, x1, y1):
 @dataclass
 class Gate:
     net: str
-    w: float
+    w: float = None
     l: float = t.POLY_WIDTH
     at: int = None
+
+
+def diffusion_net(item):
+    return item.net if isinstance(item, (Bare, Short)) else item
+
+
+def bind(spec, devices):
+    """Take each gate's width and length from the schematic device that it draws, finger by finger."""
+    left = {device.name: device.fingers for device in devices}
+    for row, kind in ((spec.nmos, "n"), (spec.pmos, "p")):
+        for slot in range(1, len(row), 2):
+            gate = row[slot]
+            if not isinstance(gate, Gate):
+                continue
+            ends = {diffusion_net(row[slot - 1]), diffusion_net(row[slot + 1]) if slot + 1 < len(row) else None}
+            found = [d for d in devices if d.kind == kind and d.gate == gate.net and {d.drain, d.source} == ends and left[d.name]]
+            if not found:
+                raise LayoutError(f"{spec.name}: no {kind}mos in the schematic with gate {gate.net} between {sorted(map(str, ends))}")
+            device = found[0]
+            left[device.name] -= 1
+            gate.w, gate.l = round(device.w / device.fingers, 4), device.l
+    if undrawn := [name for name, count in left.items() if count]:
+        raise LayoutError(f"{spec.name}: schematic devices not drawn: {', '.join(undrawn)}")
+    return spec
 
 
 @dataclass
@@ -50,10 +86,31 @@ class Stub:
 
 @dataclass
 class Jumper:
+    """Metal2 through landings in one column: track numbers, or "n" or "p" on a contact strip."""
     net: str
     slot: int
-    low: int
-    high: int
+    stops: tuple
+
+
+@dataclass
+class Bare:
+    """Diffusion shared by two series devices, with no contact."""
+    net: str
+
+    def __bool__(self):
+        return False
+
+
+@dataclass
+class Short:
+    """Contacts kept to the channel side of the band, clear of a wire on the outer band track."""
+    net: str
+
+    def __bool__(self):
+        return True
+
+    def __eq__(self, other):
+        return other == self.net if isinstance(other, str) else isinstance(other, Short) and other.net == self.net
 
 
 @dataclass
@@ -92,12 +149,30 @@ class CellLayout:
                    if slot < len(row) and isinstance(row[slot], Gate)]
         return max(lengths, default=t.POLY_WIDTH)
 
+    def _contact_height(self, row, kind, slot):
+        item = row[slot] if slot < len(row) else None
+        if not item:
+            return 0
+        if item == ("VSS" if kind == "n" else "VDD"):
+            return t.CONT + 2 * t.CONT_ACTIV_ENCLOSURE
+        return self._clear_height(kind)
+
+    def _dogbone(self, gate, contact):
+        """Whether a contact column stands taller than a neighbouring gate in either row."""
+        for row, kind in ((self.spec.nmos, "n"), (self.spec.pmos, "p")):
+            device = row[gate] if gate < len(row) else None
+            if isinstance(device, Gate) and self._contact_height(row, kind, contact) > device.w + 1e-6:
+                return True
+        return False
+
     def _place(self):
         x, positions = 0.0, []
         for slot in range(self.slots):
             if slot:
-                gate = slot if slot % 2 else slot - 1
+                gate, contact = (slot, slot - 1) if slot % 2 else (slot - 1, slot)
                 x += t.CONT / 2 + t.CONTACT_GATE_SPACE + self._gate_length(gate) / 2
+                if self._dogbone(gate, contact):
+                    x += DOGBONE_SPACE
             positions.append(round(x, 3))
         margin = t.CONT / 2 + t.CONT_ACTIV_ENCLOSURE + t.ACTIV_SPACE / 2
         return [round(p + margin, 3) for p in positions]
@@ -153,31 +228,29 @@ class CellLayout:
         return round(t.PMOS_TOP - w, 3), t.PMOS_TOP
 
     def _diffusion(self, row, kind):
-        rail = "VSS" if kind == "n" else "VDD"
         for slot, item in enumerate(row):
             if slot % 2:
                 if isinstance(item, Gate):
                     low, high = self._band(kind, item.w)
-                    half = item.l / 2 + 0.04
-                    self.shape("Activ", box(self.x[slot] - half, low, self.x[slot] + half, high))
+                    edge = t.CONT / 2 + t.CONT_ACTIV_ENCLOSURE
+                    self.shape("Activ", box(self.x[slot - 1] + edge, low, self.x[slot + 1] - edge, high))
                 continue
             if item is None:
                 continue
-            neighbours = [row[s] for s in (slot - 1, slot + 1) if 0 <= s < len(row) and isinstance(row[s], Gate)]
-            if not neighbours:
+            left = row[slot - 1] if slot > 0 and isinstance(row[slot - 1], Gate) else None
+            right = row[slot + 1] if slot + 1 < len(row) and isinstance(row[slot + 1], Gate) else None
+            if not left and not right:
                 raise LayoutError(f"{self.spec.name}: diffusion at slot {slot} of the {kind} row has no gate")
-            w = max(g.w for g in neighbours)
-            contacted = bool(item)
-            if contacted and item != rail:
-                w = max(w, self._clear_height(kind))
-            elif contacted:
-                w = max(w, t.CONT + 2 * t.CONT_ACTIV_ENCLOSURE)
-            low, high = self._band(kind, w)
+            left, right = left or right, right or left
             x = self.x[slot]
-            left = x - t.CONT / 2 - t.CONT_ACTIV_ENCLOSURE
-            right = x + t.CONT / 2 + t.CONT_ACTIV_ENCLOSURE
-            self.shape("Activ", box(left, low, right, high))
-            if contacted:
+            half = t.CONT / 2 + t.CONT_ACTIV_ENCLOSURE
+            # each half reaches past the contact column, so a wider device keeps its source and drain extension
+            for side, gate in ((-1, left), (1, right)):
+                low, high = self._band(kind, gate.w)
+                self.shape("Activ", box(x + side * half, low, x - side * SD_OVERLAP, high))
+            if item:
+                low, high = self._band(kind, max(min(left.w, right.w), self._contact_height(row, kind, slot)))
+                self.shape("Activ", box(x - half, low, x + half, high))
                 self._contacts(kind, slot, item, low, high)
 
     def _clear_height(self, kind):
@@ -187,9 +260,16 @@ class CellLayout:
             return round(clear + t.CONT + t.CONT_ACTIV_ENCLOSURE - t.NMOS_BOTTOM, 3)
         return round(t.PMOS_TOP - (t.ROW_HEIGHT - clear - t.CONT - t.CONT_ACTIV_ENCLOSURE), 3)
 
-    def _contacts(self, kind, slot, net, low, high):
+    def _contacts(self, kind, slot, item, low, high):
+        net = item.net if isinstance(item, Short) else item
         x = self.x[slot]
         bottom, top = low + t.CONT_ACTIV_ENCLOSURE, high - t.CONT_ACTIV_ENCLOSURE
+        if isinstance(item, Short):
+            clear = t.TRACK_WIRE / 2 + t.M1_SPACE + t.CONT_M1_ENCLOSURE[1]
+            if kind == "n":
+                bottom = max(bottom, t.track_y(t.SIGNAL_TRACKS[0]) + clear)
+            else:
+                top = min(top, t.track_y(t.SIGNAL_TRACKS[-1]) - clear)
         rail = "VSS" if kind == "n" else "VDD"
         clear = t.RAIL_WIDTH / 2 + t.M1_SPACE + t.CONT_M1_ENCLOSURE[1]
         if net != rail:
@@ -217,22 +297,25 @@ class CellLayout:
             else:
                 strip_high = t.ROW_HEIGHT
         else:
-            track = self._reach(net, slot, kind)
-            y = t.track_y(track)
-            if kind == "n":
-                strip_high = max(strip_high, y + t.TRACK_WIRE / 2)
-            else:
-                strip_low = min(strip_low, y - t.TRACK_WIRE / 2)
+            landed = any(j.net == net and j.slot == slot and kind in j.stops for j in self.spec.jumpers)
+            covering = self._covering(net, slot)
+            outer = [k for k in covering if k not in t.CHANNEL_TRACKS]
+            channel = [k for k in covering if k in t.CHANNEL_TRACKS]
+            if landed:
+                y = BAND_LANDING[kind]
+                strip_low, strip_high = min(strip_low, y), max(strip_high, y)
+            elif channel:
+                y = t.track_y(min(channel) if kind == "n" else max(channel))
+                strip_low, strip_high = min(strip_low, y - t.TRACK_WIRE / 2), max(strip_high, y + t.TRACK_WIRE / 2)
+            elif not outer:
+                raise LayoutError(f"{self.spec.name}: net {net} at slot {slot} has no wire or jumper")
+            for k in outer:
+                y = t.track_y(k)
+                strip_low, strip_high = min(strip_low, y - t.TRACK_WIRE / 2), max(strip_high, y + t.TRACK_WIRE / 2)
         self.shape("Metal1", box(x - t.M1_WIDTH / 2, strip_low, x + t.M1_WIDTH / 2, strip_high), net)
 
     def _covering(self, net, slot):
         return [wire.track for wire in self.spec.wires if wire.net == net and wire.start <= slot <= wire.end]
-
-    def _reach(self, net, slot, kind):
-        tracks = self._covering(net, slot)
-        if not tracks:
-            raise LayoutError(f"{self.spec.name}: net {net} at slot {slot} has no wire over it")
-        return min(tracks) if kind == "n" else max(tracks)
 
     def _wires(self):
         end = WIRE_END
@@ -243,7 +326,7 @@ class CellLayout:
             if short > 0:
                 x0, x1 = x0 - short / 2 - 0.005, x1 + short / 2 + 0.005
             if wire.pin:
-                x0, x1 = self._landing_span(x0, x1)
+                x0, x1 = self._landing_span(wire, x0, x1)
             x0, x1 = round(x0, 3), round(x1, 3)
             rect = box(x0, y - t.TRACK_WIRE / 2, x1, y + t.TRACK_WIRE / 2)
             self.shape("Metal1", rect, wire.net)
@@ -253,16 +336,22 @@ class CellLayout:
                 self.cell.shapes(self.layers["Metal1.text"]).insert(
                     db.Text(wire.net, db.Trans(nm(self._label_x(x0, x1)), nm(y))))
 
-    def _landing_span(self, x0, x1):
+    def _landing_span(self, wire, x0, x1):
         """Stretch a pin wire over the nearest Metal2 track that it does not yet hold a landing on."""
         half = t.LANDING.width / 2
         tracks = [t.m2_track_x(k) for k in range(round(self.width / t.M2_PITCH))]
         if any(x0 + half - 1e-6 <= x <= x1 - half + 1e-6 for x in tracks):
             return x0, x1
+        others = [(self.x[w.start] - WIRE_END, self.x[w.end] + WIRE_END) for w in self.spec.wires
+                  if w.track == wire.track and w.net != wire.net]
         middle = (x0 + x1) / 2
-        usable = [x for x in tracks if half <= x and x + half <= self.width - t.M1_SPACE / 2]
-        x = min(usable, key=lambda x: abs(x - middle))
-        return min(x0, x - half), max(x1, x + half)
+        for x in sorted(tracks, key=lambda x: abs(x - middle)):
+            low, high = min(x0, x - half), max(x1, x + half)
+            inside = t.M1_SPACE / 2 <= low and high <= self.width - t.M1_SPACE / 2
+            clear = all(high + t.M1_SPACE <= a or b + t.M1_SPACE <= low for a, b in others)
+            if inside and clear:
+                return low, high
+        raise LayoutError(f"{self.spec.name}: pin {wire.net} on track {wire.track} has no room for a Via1 landing")
 
     @staticmethod
     def _label_x(x0, x1):
@@ -322,17 +411,29 @@ class CellLayout:
         self.shape("GatPoly", box(min(x, gate_x) - half, y - half, max(x, gate_x) + half, y + half), net)
         self.shape("Cont", box(x - t.CONT / 2, y - t.CONT / 2, x + t.CONT / 2, y + t.CONT / 2), net)
 
+    def _landing_y(self, jumper, end):
+        if end in BAND_LANDING:
+            row = self.spec.nmos if end == "n" else self.spec.pmos
+            if jumper.slot >= len(row) or not row[jumper.slot] == jumper.net:
+                raise LayoutError(f"{self.spec.name}: jumper of {jumper.net} finds no {end} contact at slot {jumper.slot}")
+            return BAND_LANDING[end]
+        if end not in self._covering(jumper.net, jumper.slot):
+            raise LayoutError(f"{self.spec.name}: jumper of {jumper.net} lands on no wire at track {end}")
+        return t.track_y(end)
+
     def _jumpers(self):
         for jumper in self.spec.jumpers:
             x = self.x[jumper.slot]
-            for track in (jumper.low, jumper.high):
-                if track not in self._covering(jumper.net, jumper.slot):
-                    raise LayoutError(f"{self.spec.name}: jumper of {jumper.net} lands on no wire at track {track}")
-                y = t.track_y(track)
+            ends = sorted(self._landing_y(jumper, end) for end in jumper.stops)
+            for end in jumper.stops:
+                y = self._landing_y(jumper, end)
                 self.shape("Via1", box(x - t.VIA1 / 2, y - t.VIA1 / 2, x + t.VIA1 / 2, y + t.VIA1 / 2), jumper.net)
+                if end in BAND_LANDING:
+                    across, along = t.VIA1 / 2 + t.VIA1_M1_ENCLOSURE[0], t.VIA1 / 2 + t.VIA1_M1_ENCLOSURE[1]
+                    self.shape("Metal1", box(x - across, y - along, x + across, y + along), jumper.net)
             half = t.M2_WIDTH / 2
-            y0 = t.track_y(jumper.low) - t.VIA1 / 2 - t.VIA1_M2_ENCLOSURE[1]
-            y1 = t.track_y(jumper.high) + t.VIA1 / 2 + t.VIA1_M2_ENCLOSURE[1]
+            y0 = ends[0] - t.VIA1 / 2 - t.VIA1_M2_ENCLOSURE[1]
+            y1 = ends[-1] + t.VIA1 / 2 + t.VIA1_M2_ENCLOSURE[1]
             short = t.M2_AREA / t.M2_WIDTH - (y1 - y0)
             if short > 0:
                 y0, y1 = y0 - short / 2 - 0.005, y1 + short / 2 + 0.005

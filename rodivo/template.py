@@ -37,6 +37,7 @@ ACTIV_AREA = _rule(_prims["Activ"].min_area)
 PSD_WIDTH = _rule(_prims["pSD"].min_width)
 GATE_EXTENSION = _rule(_prims["lvmosgate"].min_polyactive_extension)
 CONTACT_GATE_SPACE = _rule(_prims["lvmosgate"].min_contactgate_space)
+SD_EXTENSION = _rule(_prims["lvmosgate"].min_sd_width)
 PSD_GATE_ENCLOSURE = _rule(_prims["sg13g2_lv_pmos"].min_gateimplant_enclosure[0].spec)
 NWELL_ACTIV_ENCLOSURE = _rule(_prims["Activ"].min_well_enclosure[0].spec)
 
@@ -113,3 +114,13 @@ LANDING = Landing(
 def rail_clearance():
     """Space from a rail to the nearest signal track wire."""
     return _rule(track_y(SIGNAL_TRACKS[0]) - TRACK_WIRE / 2 - RAIL_WIDTH / 2)
+
+
+def landings(x0, y0, x1, y1, cell_width):
+    """Metal2 tracks on which a Via1 landing fits inside a Metal1 rectangle lying on a signal track."""
+    middle = round((y0 + y1) / 2, 3)
+    if round(y1 - y0, 3) < LANDING.height or middle not in [track_y(k) for k in SIGNAL_TRACKS]:
+        return []
+    half = LANDING.width / 2
+    tracks = [m2_track_x(k) for k in range(int(round(cell_width / M2_PITCH)))]
+    return [x for x in tracks if round(x - half, 3) >= round(x0, 3) and round(x + half, 3) <= round(x1, 3)]

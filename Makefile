@@ -1,0 +1,38 @@
+PYTHON_SYSTEM ?= /usr/bin/python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CELLS := rodivo_inv_1 rodivo_tap_1 rodivo_fill_1 rodivo_tspc_dff_1 rodivo_tspc_div23_1
+
+# a recipe line that prints its own wall time
+timed = @begin=$$(date +%s); $(2) && echo "step $(1): $$(($$(date +%s) - begin)) s"
+
+.PHONY: all cells signoff test unit pending doc clean
+
+all: signoff
+
+$(VENV)/stamp: pyproject.toml
+	rm -rf $(VENV)
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -e '.[test]'
+	touch $@
+
+cells: $(VENV)/stamp
+	$(call timed,cells,$(PYTHON) -m rodivo.build $(CELLS))
+
+signoff: cells
+	$(call timed,signoff,signoff run signoff/rodivo.toml)
+
+unit: $(VENV)/stamp
+	$(call timed,unit,$(PYTHON) -m pytest -q tests)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: cells unit signoff
+
+doc: cells
+	klayout -zz -r rodivo/picture.py -rd gds=build/gds/rodivo_inv_1.gds -rd cell=rodivo_inv_1 -rd out=doc/template_inv.png
+
+clean:
+	rm -rf build
