@@ -6,7 +6,7 @@ CELLS := rodivo_inv_1 rodivo_tap_1 rodivo_fill_1 rodivo_tspc_dff_1 rodivo_tspc_d
 # a recipe line that prints its own wall time
 timed = @begin=$$(date +%s); $(2) && echo "step $(1): $$(($$(date +%s) - begin)) s"
 
-.PHONY: all cells signoff test unit pending doc clean
+.PHONY: all cells views signoff test unit pending doc clean
 
 all: signoff
 
@@ -18,6 +18,10 @@ $(VENV)/stamp: pyproject.toml
 
 cells: $(VENV)/stamp
 	$(call timed,cells,$(PYTHON) -m rodivo.build $(CELLS))
+
+# the committed LEF views, which signoff compares with the ones just built
+views: cells
+	cp build/lef/*.lef lef/
 
 signoff: cells
 	$(call timed,signoff,signoff run signoff/rodivo.toml)

@@ -8,10 +8,10 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 
 * clock and mode
-* MC moves a quarter period after a rising CLK edge, where the cell ignores it in every state,
-* so the pattern needs no alignment with the output. It is high for 12 clock cycles and low for 8.
+* MC moves 0.3 periods after a rising CLK edge, after the precharge stage has evaluated and before
+* the merged gate samples it, so it is safe in every state and needs no alignment with the output.
 VCLK clk 0 PULSE(0 {vdd} {period/2-edge/2} {edge} {edge} {period/2-edge} {period})
-VMC mc 0 PULSE(0 {vdd} {4.75*period-edge/2} {edge} {edge} {12*period-edge} {20*period})
+VMC mc 0 PULSE(0 {vdd} {4.8*period-edge/2} {edge} {edge} {12*period-edge} {20*period})
 
 XDUT clk mc q qn qd qdn vdd vss rodivo_tspc_div23_1
 

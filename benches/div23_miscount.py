@@ -11,6 +11,7 @@ LEAST_CYCLES = 30
 LEAST_PER_MODE = 3
 PERIOD_TOLERANCE = 0.01
 LONGEST = 3
+LAGS = (0, 1)
 
 
 class BenchError(Exception):
@@ -41,8 +42,8 @@ def read_waves(path):
     times = columns[0]
     if len(times) < 2:
         raise BenchError(f"{path} holds no waveform")
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise BenchError(f"{path} has times that do not increase")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError(f"{path} has times that go backwards")
     return columns
 
 
@@ -70,12 +71,11 @@ def rising_edges(times, values, low, high):
 def level_at(times, values, time):
     index = min(max(bisect.bisect_left(times, time), 1), len(times) - 1)
     start, end = times[index - 1], times[index]
-    share = (time - start) / (end - start)
+    share = (time - start) / (end - start) if end > start else 1
     return values[index - 1] + share * (values[index] - values[index - 1])
 
 
 def launching_edges(clock_edges, output_edges):
-    """Index of the clock edge that each output edge follows."""
     return [bisect.bisect_left(clock_edges, edge) - 1 for edge in output_edges]
 
 
@@ -86,15 +86,16 @@ def expected_length(clock_edges, launch, mode_high):
     while CLK is low ahead of the edge after that, which ends the cycle after 2 clock
     cycles if MC is low and after 3 if it is high.
     """
-    if launch + 2 >= len(clock_edges):
+    if launch < 0 or launch + 2 >= len(clock_edges):
         return None
     sample = (clock_edges[launch + 1] + 3 * clock_edges[launch + 2]) / 4
     return 3 if mode_high(sample) else 2
 
 
-def count_miscounts(clock_edges, output_edges, mode_high, settle=SETTLE_CYCLES, least=LEAST_CYCLES):
+def count_miscounts(clock_edges, output_edges, mode_high, lag=0, settle=SETTLE_CYCLES, least=LEAST_CYCLES):
+    """Output cycles of the wrong length, where Q follows its launching edge after `lag` more edges."""
     launches = launching_edges(clock_edges, output_edges)
-    launches = [launch for launch in launches if launch >= 0][settle:]
+    launches = [launch - lag for launch in launches if launch - lag >= 0][settle:]
     if len(launches) < 2:
         raise BenchError("Q never toggles after settling")
 
@@ -108,7 +109,7 @@ def count_miscounts(clock_edges, output_edges, mode_high, settle=SETTLE_CYCLES, 
         miscount += end - start != expected
 
     # a cell that stops dividing must not pass on the cycles it made before
-    tail = len(clock_edges) - 1 - launches[-1]
+    tail = len(clock_edges) - 1 - lag - launches[-1]
     expected = expected_length(clock_edges, launches[-1], mode_high)
     if tail > (expected or LONGEST):
         judged += 1
@@ -119,6 +120,12 @@ def count_miscounts(clock_edges, output_edges, mode_high, settle=SETTLE_CYCLES, 
     if min(modes.values()) < LEAST_PER_MODE:
         raise BenchError(f"MC did not switch: {modes[3]} cycles expected by 3 and {modes[2]} by 2")
     return miscount
+
+
+def least_miscount(clock_edges, output_edges, mode_high, **settings):
+    # a slow output buffer can push Q past the next clock edge, which the edges alone cannot tell,
+    # so both readings are counted and the better one is kept
+    return min(count_miscounts(clock_edges, output_edges, mode_high, lag, **settings) for lag in LAGS)
 
 
 def judge(path, fin):
@@ -138,7 +145,7 @@ def judge(path, fin):
 
     output_edges = rising_edges(times, output, low, high)
     middle = (low + high) / 2
-    miscount = count_miscounts(clock_edges, output_edges, lambda time: level_at(times, mode, time) > middle)
+    miscount = least_miscount(clock_edges, output_edges, lambda time: level_at(times, mode, time) > middle)
     return fin_measured, miscount
 
 

@@ -48,6 +48,20 @@ The PMOS band ends 0.30 um of pSD short of the n+ guard band, less the 0.03 um s
 The device bands stop 0.14 um short of a contact on the outer channel tracks (k = 4 and 7), so a gate can be contacted there.
 Diffusion contacts stay 0.23 um clear of those tracks' wires, so a channel wire may pass over a contact column of another net.
 
+Drawing tools
+-------------
+
+The cells are drawn with klayout.db, with every rule value taken from the PDKMaster technology.
+c4m-flexcell 0.4.7 was tried on this template first, with the inverter, the and21nor and or21nand cells and the D flip-flop
+checked by both of the kit's KLayout decks.
+Its rail width parameter is the part of the rail inside one cell, so the template's 0.80 um rail is a value of 0.40.
+At that value the transistor actives merge into flexcell's own taps and fail the contact bar and latch-up rules.
+Flexcell always draws its taps inside the cell, on a pitch that is not the site grid, and has no switch to leave them out.
+With the taps removed its transistors and poly run past the cell edges, into the guard bands.
+Its only clean result at a 0.48 um grid is the kit's own rail setting of 1.12 um (a shared rail of 2.24 um) with its own taps,
+and there the flip-flop still fails Act.c, Gat.f, Cnt.e and M1.b.
+The guard bands and every cell are therefore drawn with klayout.db.
+
 Cell structure
 --------------
 

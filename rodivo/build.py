@@ -12,7 +12,7 @@ from rodivo.layout import CellLayout, bind
 def main():
     parser = argparse.ArgumentParser(description="draw the rodivo cells and write their GDS and LEF views")
     parser.add_argument("--gds", default="build/gds")
-    parser.add_argument("--lef", default="lef")
+    parser.add_argument("--lef", default="build/lef")
     parser.add_argument("--schematics", default="cells")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args()

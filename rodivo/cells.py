@@ -1,4 +1,4 @@
-from rodivo.layout import Bare, CellSpec, Gate, Jumper, Short, Wire
+from rodivo.layout import Bare, CellSpec, Gate, Jumper, Short, Strap, Wire
 
 DIRECTIONS = {
     "rodivo_inv_1": {"A": "INPUT", "Y": "OUTPUT"},
@@ -27,23 +27,28 @@ def inv_1():
 
 
 def div23_1():
-    """Columns: QD flip-flop stages 1, 3 and 2, QD inverter, merged Q stage 1, Q stages 2 and 3, QN and Q inverters."""
+    """Columns: QD flip-flop, its feedback and output inverters, the merged Q stage 1 with stage 2 below it,
+    stage 3, and the QN and Q inverters."""
     n = [
         "VSS", Gate("q_raw"), "d_latch", None,
-        "d_eval", Gate("d_latch"), Bare("d_pd2"), Gate("CLK"), "VSS", Gate("CLK"), Bare("d_pd3"), Gate("d_eval"), "QDN", None,
-        "VSS", Gate("QDN"), "QD", None,
-        "VSS", Gate("QD"), Bare("q_pd"), Gate("MC"), "q_latch", Gate("q_raw"), "VSS", None,
-        "VSS", Gate("CLK"), Bare("q_pd2"), Gate("q_latch"), "q_eval", None,
-        "q_raw", Gate("q_eval"), Bare("q_pd3"), Gate("CLK"), "VSS", Gate("q_raw"), "QN", None,
+        "d_eval", Gate("d_latch"), Bare("d_pd2"), Gate("CLK"), "VSS", Gate("CLK"), Bare("d_pd3"), Gate("d_eval"), "qdn_raw", None,
+        "VSS", Gate("qdn_raw"), "qd_int", None,
+        "QDN", Gate("qd_int"), "VSS", Gate("QDN"), "QD", None,
+        None, None, "VSS", Gate("qd_int"), Bare("q_pd1"), Gate("MC"), "q_latch", None,
+        "q_eval", Gate("q_latch"), Bare("q_pd2a"), Gate("CLK"), "VSS", Gate("CLK"), Bare("q_pd2b"), Gate("q_latch"), "q_eval", None,
+        "q_latch", Gate("q_raw"), "VSS", Gate("CLK"), Bare("q_pd3a"), Gate("q_eval"), "q_raw", Gate("q_eval"), Bare("q_pd3b"), Gate("CLK"), "VSS", None,
+        "VSS", Gate("q_raw"), "QN", None,
         "Q", Gate("QN"), "VSS",
     ]
     p = [
         "VDD", Gate("q_raw"), Bare("d_pu1"), Gate("CLK"), "d_latch", None,
-        "d_eval", Gate("CLK"), "VDD", None, "VDD", Gate("d_eval"), "QDN", None,
-        "VDD", Gate("QDN"), "QD", None,
-        "q_pu2", Gate("QD"), Short("q_latch"), Gate("MC"), "q_pu2", Gate("q_raw"), Bare("q_pu1"),
-        Gate("CLK"), "VDD", Gate("CLK"), "q_eval", None, None, None,
-        "q_raw", Gate("q_eval"), "VDD", None, "VDD", Gate("q_raw"), "QN", None,
+        "d_eval", Gate("CLK"), "VDD", None, "VDD", Gate("d_eval"), "qdn_raw", Gate("d_eval"),
+        "VDD", Gate("qdn_raw"), "qd_int", None,
+        "QDN", Gate("qd_int"), "VDD", Gate("QDN"), "QD", None,
+        Short("q_pu1"), Gate("qd_int"), "VDD", Gate("qd_int"), "q_pu1", Gate("MC"), "VDD", Gate("MC"),
+        "q_pu1", Gate("q_raw"), Bare("q_pu2a"), Gate("CLK"), "q_latch", Gate("CLK"), Bare("q_pu2b"), Gate("q_raw"), "q_pu1", None,
+        None, None, None, None, "VDD", Gate("q_eval"), "q_raw", Gate("q_eval"), "VDD", Gate("CLK"), "q_eval", None,
+        "VDD", Gate("q_raw"), "QN", None,
         "Q", Gate("QN"), "VDD",
     ]
     return CellSpec(
@@ -51,30 +56,37 @@ def div23_1():
         nmos=n,
         pmos=p,
         wires=[
-            Wire("CLK", 5, 3, 35, pin=True),
-            Wire("q_raw", 6, 1, 37),
+            Wire("CLK", 5, 3, 51, pin=True),
+            Wire("q_raw", 6, 1, 55),
             Wire("d_latch", 7, 2, 5),
-            Wire("d_eval", 4, 4, 11),
-            Wire("QDN", 7, 12, 15, pin=True),
-            Wire("QD", 4, 16, 19, pin=True),
-            Wire("q_pu2", 10, 18, 22),
-            Wire("MC", 4, 21, 23, pin=True),
-            Wire("q_latch", 7, 20, 29),
-            Wire("q_eval", 4, 28, 33),
-            Wire("QN", 4, 38, 41, pin=True),
-            Wire("Q", 7, 40, 42, pin=True),
+            Wire("d_eval", 4, 4, 13),
+            Wire("qdn_raw", 7, 12, 15),
+            Wire("qd_int", 4, 16, 27),
+            Wire("QDN", 7, 18, 21, pin=True),
+            Wire("QD", 10, 22, 23, pin=True),
+            Wire("MC", 7, 29, 31, pin=True),
+            Wire("q_latch", 4, 30, 42),
+            Wire("q_latch", 7, 36, 36),
+            Wire("q_eval", 7, 40, 52),
+            Wire("QN", 4, 56, 59, pin=True),
+            Wire("Q", 7, 58, 60, pin=True),
         ],
         jumpers=[
             Jumper("d_latch", 2, ("n", 7)),
             Jumper("d_eval", 6, ("p", 4)),
-            Jumper("QDN", 12, ("n", 7)),
-            Jumper("QD", 16, ("p", 4)),
-            Jumper("q_latch", 20, ("p", 7)),
-            Jumper("q_latch", 22, ("n", 7)),
-            Jumper("q_eval", 28, ("p", 4)),
-            Jumper("q_raw", 32, ("n", 6, "p")),
-            Jumper("QN", 38, ("p", 4)),
-            Jumper("Q", 40, ("n", 7)),
+            Jumper("qdn_raw", 12, ("n", 7)),
+            Jumper("qd_int", 16, ("p", 4)),
+            Jumper("QDN", 18, ("n", 7)),
+            Jumper("QD", 22, ("n", "p")),
+            Jumper("q_latch", 36, (4, 7)),
+            Jumper("q_eval", 40, ("n", 7)),
+            Jumper("q_raw", 48, ("n", 6, "p")),
+            Jumper("QN", 56, ("p", 4)),
+            Jumper("Q", 58, ("n", 7)),
+        ],
+        straps=[
+            Strap("q_pu1", "p", (24, 28, 32, 40)),
+            Strap("q_eval", "n", (32, 40)),
         ],
     )
 

@@ -77,6 +77,14 @@ class Wire:
 
 
 @dataclass
+class Strap:
+    """Metal2 along one landing level ("n", "p" or a track number), with Via1 at the listed slots."""
+    net: str
+    level: object
+    vias: tuple
+
+
+@dataclass
 class Stub:
     net: str
     slot: int
@@ -122,6 +130,7 @@ class CellSpec:
     wires: list = field(default_factory=list)
     jumpers: list = field(default_factory=list)
     stubs: list = field(default_factory=list)
+    straps: list = field(default_factory=list)
     sites: int = 0
     end_cap: bool = False
 
@@ -297,9 +306,9 @@ class CellLayout:
             else:
                 strip_high = t.ROW_HEIGHT
         else:
-            landed = any(j.net == net and j.slot == slot and kind in j.stops for j in self.spec.jumpers)
+            landed = (slot, kind) in self._vias(net)
             covering = self._covering(net, slot)
-            outer = [k for k in covering if k not in t.CHANNEL_TRACKS]
+            outer = [k for k in covering if (k < t.CHANNEL_TRACKS[0] if kind == "n" else k > t.CHANNEL_TRACKS[-1])]
             channel = [k for k in covering if k in t.CHANNEL_TRACKS]
             if landed:
                 y = BAND_LANDING[kind]
@@ -411,33 +420,48 @@ class CellLayout:
         self.shape("GatPoly", box(min(x, gate_x) - half, y - half, max(x, gate_x) + half, y + half), net)
         self.shape("Cont", box(x - t.CONT / 2, y - t.CONT / 2, x + t.CONT / 2, y + t.CONT / 2), net)
 
-    def _landing_y(self, jumper, end):
-        if end in BAND_LANDING:
-            row = self.spec.nmos if end == "n" else self.spec.pmos
-            if jumper.slot >= len(row) or not row[jumper.slot] == jumper.net:
-                raise LayoutError(f"{self.spec.name}: jumper of {jumper.net} finds no {end} contact at slot {jumper.slot}")
-            return BAND_LANDING[end]
-        if end not in self._covering(jumper.net, jumper.slot):
-            raise LayoutError(f"{self.spec.name}: jumper of {jumper.net} lands on no wire at track {end}")
-        return t.track_y(end)
+    def _landing_y(self, net, slot, level):
+        if level in BAND_LANDING:
+            row = self.spec.nmos if level == "n" else self.spec.pmos
+            if slot >= len(row) or not row[slot] == net:
+                raise LayoutError(f"{self.spec.name}: Via1 of {net} finds no {level} contact at slot {slot}")
+            return BAND_LANDING[level]
+        if level not in self._covering(net, slot):
+            raise LayoutError(f"{self.spec.name}: Via1 of {net} lands on no wire at track {level}, slot {slot}")
+        return t.track_y(level)
+
+    def _vias(self, net):
+        """Every Via1 of a net as (slot, level)."""
+        found = {(j.slot, stop) for j in self.spec.jumpers if j.net == net for stop in j.stops}
+        return found | {(slot, strap.level) for strap in self.spec.straps if strap.net == net for slot in strap.vias}
+
+    def _via(self, net, slot, level):
+        x = self.x[slot]
+        y = self._landing_y(net, slot, level)
+        self.shape("Via1", box(x - t.VIA1 / 2, y - t.VIA1 / 2, x + t.VIA1 / 2, y + t.VIA1 / 2), net)
+        if level in BAND_LANDING:
+            across, along = t.VIA1 / 2 + t.VIA1_M1_ENCLOSURE[0], t.VIA1 / 2 + t.VIA1_M1_ENCLOSURE[1]
+            self.shape("Metal1", box(x - across, y - along, x + across, y + along), net)
 
     def _jumpers(self):
+        for net in sorted({j.net for j in self.spec.jumpers} | {s.net for s in self.spec.straps}):
+            for slot, level in sorted(self._vias(net), key=str):
+                self._via(net, slot, level)
+        half = t.M2_WIDTH / 2
         for jumper in self.spec.jumpers:
             x = self.x[jumper.slot]
-            ends = sorted(self._landing_y(jumper, end) for end in jumper.stops)
-            for end in jumper.stops:
-                y = self._landing_y(jumper, end)
-                self.shape("Via1", box(x - t.VIA1 / 2, y - t.VIA1 / 2, x + t.VIA1 / 2, y + t.VIA1 / 2), jumper.net)
-                if end in BAND_LANDING:
-                    across, along = t.VIA1 / 2 + t.VIA1_M1_ENCLOSURE[0], t.VIA1 / 2 + t.VIA1_M1_ENCLOSURE[1]
-                    self.shape("Metal1", box(x - across, y - along, x + across, y + along), jumper.net)
-            half = t.M2_WIDTH / 2
+            ends = sorted(self._landing_y(jumper.net, jumper.slot, stop) for stop in jumper.stops)
             y0 = ends[0] - t.VIA1 / 2 - t.VIA1_M2_ENCLOSURE[1]
             y1 = ends[-1] + t.VIA1 / 2 + t.VIA1_M2_ENCLOSURE[1]
             short = t.M2_AREA / t.M2_WIDTH - (y1 - y0)
             if short > 0:
                 y0, y1 = y0 - short / 2 - 0.005, y1 + short / 2 + 0.005
             self.shape("Metal2", box(x - half, round(y0, 3), x + half, round(y1, 3)), jumper.net)
+        for strap in self.spec.straps:
+            y = self._landing_y(strap.net, strap.vias[0], strap.level)
+            x0 = self.x[min(strap.vias)] - t.VIA1 / 2 - t.VIA1_M2_ENCLOSURE[1]
+            x1 = self.x[max(strap.vias)] + t.VIA1 / 2 + t.VIA1_M2_ENCLOSURE[1]
+            self.shape("Metal2", box(x0, y - half, x1, y + half), strap.net)
 
     def _stubs(self):
         for stub in self.spec.stubs:

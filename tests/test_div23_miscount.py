@@ -16,25 +16,29 @@ spec.loader.exec_module(miscount)
 
 FIN = 3.52e9
 VDD = 1.08
-PATTERN = [3] * 4 + [2] * 4
 
 
-def waveform(lengths, modes=None, fin=FIN, tail=3, points_per_period=20):
-    """Time, CLK, Q and MC of a cell whose output cycles last `lengths` clock cycles.
+def waveform(cycles, errors=None, fin=FIN, delay=0.3, tail=3, switching=True, points_per_period=20):
+    """Time, CLK, Q and MC of an ideal cell, with the output cycles in `errors` forced to other lengths.
 
-    modes gives the length that MC asks for in each cycle and defaults to lengths.
+    MC follows the bench (high for 12 clock cycles, low for 8, moving 0.3 periods after a
+    rising edge) and Q follows its launching edge by `delay` periods. Returns the rows and
+    the lengths that MC asked for.
     """
-    modes = modes or lengths
+    errors = errors or {}
     period = 1 / fin
     ramp = period / 10
-    launches = [1]
-    for length in lengths:
-        launches.append(launches[-1] + length)
-    stop = launches[-1] + tail
 
-    def step(time, start, rising):
-        share = min(max((time - start) / ramp, 0), 1)
-        return share if rising else 1 - share
+    def mode(time):
+        phase = time / period - 4.8
+        return not switching or (phase >= 0 and phase % 20 < 12)
+
+    launches, wanted = [1], []
+    for index in range(cycles):
+        launch = launches[-1]
+        wanted.append(3 if mode((launch + 2.3) * period) else 2)
+        launches.append(launch + errors.get(index, wanted[-1]))
+    stop = launches[-1] + tail
 
     def clock(time):
         phase = (time / period) % 1
@@ -44,22 +48,20 @@ def waveform(lengths, modes=None, fin=FIN, tail=3, points_per_period=20):
             return 0.0
         return VDD * min((phase - 0.5) / 0.1, 1)
 
+    def output(time):
+        for launch in launches:
+            start = (launch + 0.5 + delay) * period
+            if start <= time < start + period:
+                return min((time - start) / ramp, 1)
+            if start + period <= time < start + period + ramp:
+                return 1 - (time - start - period) / ramp
+        return 0.0
+
     rows = []
     for index in range(stop * points_per_period + 1):
         time = index * period / points_per_period
-        output = 0.0
-        for launch in launches:
-            start = (launch + 0.8) * period
-            if start <= time < start + period:
-                output = step(time, start, True)
-            elif start + period <= time < start + period + ramp:
-                output = step(time, start + period, False)
-        mode = 0.0
-        for launch, wanted in zip(launches, modes + modes[-1:]):
-            if time >= (launch + 1.1) * period:
-                mode = float(wanted == 3)
-        rows.append((time, clock(time), VDD * output, VDD * mode))
-    return rows
+        rows.append((time, clock(time), VDD * output(time), VDD * float(mode(time))))
+    return rows, wanted
 
 
 def write(path, rows):
@@ -67,18 +69,24 @@ def write(path, rows):
     return path
 
 
-def pattern(cycles):
-    return [PATTERN[index % len(PATTERN)] for index in range(cycles)]
-
-
 def run(folder, fin=FIN):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_FIN=repr(fin))
     return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment, cwd=ROOT)
 
 
-def judge(tmp_path, lengths, modes=None, fin=FIN):
-    path = write(tmp_path / miscount.WAVE_FILE, waveform(lengths, modes))
-    return miscount.judge(path, fin)
+def judge(tmp_path, cycles=48, **settings):
+    rows, wanted = waveform(cycles, **settings)
+    return miscount.judge(write(tmp_path / miscount.WAVE_FILE, rows), FIN)[1]
+
+
+def places(cycles, length, count, start=8):
+    """Cycles after settling where MC asks for `length`, spaced apart."""
+    _, wanted = waveform(cycles)
+    found = []
+    for index in range(start, cycles - 2):
+        if wanted[index] == length and (not found or index > found[-1] + 4):
+            found.append(index)
+    return found[:count]
 
 
 # expected length
@@ -105,57 +113,63 @@ def test_hand_count_of_edges():
 # whole waveforms
 
 def test_correct_sequence_gives_zero(tmp_path):
-    fin_measured, count = judge(tmp_path, pattern(48))
+    rows, wanted = waveform(48)
+    assert set(wanted) == {2, 3}
+    fin_measured, count = miscount.judge(write(tmp_path / miscount.WAVE_FILE, rows), FIN)
     assert count == 0
     assert fin_measured == pytest.approx(FIN, rel=1e-3)
 
 
 def test_one_cycle_short_gives_one(tmp_path):
-    modes = pattern(48)
-    lengths = list(modes)
-    lengths[17] = 2
-    assert modes[17] == 3
-    assert judge(tmp_path, lengths, modes)[1] == 1
+    [place] = places(48, 3, 1)
+    assert judge(tmp_path, errors={place: 2}) == 1
 
 
 def test_single_wrong_cycle_at_a_mode_change_gives_one(tmp_path):
-    modes = pattern(48)
-    lengths = list(modes)
-    lengths[20] = 3
-    assert modes[19:21] == [3, 2]
-    assert judge(tmp_path, lengths, modes)[1] == 1
+    _, wanted = waveform(48)
+    place = [index for index in range(8, 46) if wanted[index - 1] == 3 and wanted[index] == 2][0]
+    assert judge(tmp_path, errors={place: 3}) == 1
 
 
 @pytest.mark.parametrize("first, second", [(2, 3), (3, 2)])
 def test_errors_of_both_signs_add_up(tmp_path, first, second):
-    modes = pattern(48)
-    lengths = list(modes)
-    wrong = [index for index in range(8, 48) if modes[index] != first][0]
-    lengths[wrong] = first
-    later = [index for index in range(wrong + 3, 48) if modes[index] != second][0]
-    lengths[later] = second
-    assert judge(tmp_path, lengths, modes)[1] == 2
+    [early] = places(48, 5 - first, 1)
+    [late] = places(48, 5 - second, 1, start=early + 6)
+    errors = {early: first, late: second}
+    _, wanted = waveform(48, errors=errors)
+    assert all(wanted[index] != length for index, length in errors.items())
+    assert judge(tmp_path, errors=errors) == 2
 
 
-@pytest.mark.parametrize("errors", [[4, 2, 2], [2, 2, 4]])
-def test_unequal_errors_in_either_order(tmp_path, errors):
-    modes = pattern(48)
-    lengths = list(modes)
-    places = [index for index in range(8, 48) if modes[index] == 3][: len(errors)]
-    for place, length in zip(places, errors):
-        lengths[place] = length
-    assert judge(tmp_path, lengths, modes)[1] == 3
+@pytest.mark.parametrize("lengths", [[4, 1, 4], [1, 4, 1]])
+def test_unequal_errors_in_either_order(tmp_path, lengths):
+    errors = dict(zip(places(48, 3, 3), lengths))
+    assert judge(tmp_path, errors=errors) == 3
+
+
+@pytest.mark.parametrize("delay, lag", [(0.3, 0), (1.3, 1)])
+def test_slow_output_is_read_at_the_better_lag(tmp_path, delay, lag):
+    [place] = places(48, 3, 1)
+    rows, _ = waveform(48, errors={place: 2}, delay=delay)
+    assert miscount.judge(write(tmp_path / miscount.WAVE_FILE, rows), FIN)[1] == 1
+
+    times, clock, output, mode = miscount.read_waves(tmp_path / miscount.WAVE_FILE)
+    clock_edges = miscount.rising_edges(times, clock, 0.3 * VDD, 0.7 * VDD)
+    output_edges = miscount.rising_edges(times, output, 0.3 * VDD, 0.7 * VDD)
+    mode_high = lambda time: miscount.level_at(times, mode, time) > VDD / 2
+    counts = [miscount.count_miscounts(clock_edges, output_edges, mode_high, other) for other in miscount.LAGS]
+    assert counts[lag] == 1
+    assert counts[1 - lag] > 1
 
 
 def test_output_that_stops_counts(tmp_path):
-    rows = waveform(pattern(48), tail=12)
-    assert miscount.judge(write(tmp_path / miscount.WAVE_FILE, rows), FIN)[1] == 1
+    assert judge(tmp_path, tail=12) == 1
 
 
 # clock frequency
 
 def test_prints_both_figures(tmp_path):
-    write(tmp_path / miscount.WAVE_FILE, waveform(pattern(48)))
+    write(tmp_path / miscount.WAVE_FILE, waveform(48)[0])
     done = run(tmp_path)
     assert done.returncode == 0, done.stderr
     assert "miscount = 0" in done.stdout
@@ -164,7 +178,7 @@ def test_prints_both_figures(tmp_path):
 
 @pytest.mark.parametrize("fin, passes", [(FIN * 1.005, True), (FIN * 1.015, False), (FIN * 2, False)])
 def test_clock_must_match_fin(tmp_path, fin, passes):
-    write(tmp_path / miscount.WAVE_FILE, waveform(pattern(48)))
+    write(tmp_path / miscount.WAVE_FILE, waveform(48)[0])
     done = run(tmp_path, fin)
     assert (done.returncode == 0) == passes
     if not passes:
@@ -196,21 +210,21 @@ def test_missing_environment_fails(tmp_path):
 
 def test_too_few_cycles_fail(tmp_path):
     with pytest.raises(miscount.BenchError, match="at least"):
-        judge(tmp_path, pattern(20))
+        judge(tmp_path, cycles=20)
 
 
 def test_output_that_never_toggles_fails(tmp_path):
-    rows = [(time, clk, 0.0, mc) for time, clk, _, mc in waveform(pattern(48))]
+    rows = [(time, clk, 0.0, mc) for time, clk, _, mc in waveform(48)[0]]
     with pytest.raises(miscount.BenchError, match="never toggles"):
         miscount.judge(write(tmp_path / miscount.WAVE_FILE, rows), FIN)
 
 
 def test_output_stuck_in_the_middle_fails(tmp_path):
-    rows = [(time, clk, VDD / 2, mc) for time, clk, _, mc in waveform(pattern(48))]
+    rows = [(time, clk, VDD / 2, mc) for time, clk, _, mc in waveform(48)[0]]
     with pytest.raises(miscount.BenchError, match="never toggles"):
         miscount.judge(write(tmp_path / miscount.WAVE_FILE, rows), FIN)
 
 
 def test_mode_that_never_switches_fails(tmp_path):
     with pytest.raises(miscount.BenchError, match="MC did not switch"):
-        judge(tmp_path, [3] * 48)
+        judge(tmp_path, switching=False)

@@ -33,7 +33,7 @@ def test_committed_cells_draw_with_a_landing_on_every_pin():
 
 def test_wires_of_two_nets_on_one_track_short():
     spec = bound_inv()
-    spec.wires.append(Wire("B", 5, 0, 2))
+    spec.wires.append(Wire("B", 4, 1, 2))
     with pytest.raises(LayoutError, match="short"):
         draw(spec)
 

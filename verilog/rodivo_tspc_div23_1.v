@@ -8,8 +8,9 @@ module rodivo_tspc_div23_1 (CLK, MC, Q, QN, QD, QDN);
   output QD;
   output QDN;
 
-  reg q;
-  reg qd;
+  // power-up state 0, as the start nets of the sign-off configuration give it
+  reg q = 1'b0;
+  reg qd = 1'b0;
 
   // divide by 3 while MC is high: (Q, QD) runs 10, 01, 00
   always @(posedge CLK) begin
