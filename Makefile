@@ -6,7 +6,7 @@ CELLS := rodivo_inv_1 rodivo_tap_1 rodivo_fill_1 rodivo_tspc_dff_1 rodivo_tspc_d
 # a recipe line that prints its own wall time
 timed = @begin=$$(date +%s); $(2) && echo "step $(1): $$(($$(date +%s) - begin)) s"
 
-.PHONY: all cells views signoff test unit pending doc clean
+.PHONY: all cells views extracted signoff test unit pending doc div23-fmax clean
 
 all: signoff
 
@@ -26,7 +26,10 @@ views: cells
 signoff: cells
 	$(call timed,signoff,signoff run signoff/rodivo.toml)
 
-unit: $(VENV)/stamp
+extracted: cells
+	$(call timed,extracted,signoff extract signoff/rodivo.toml rodivo_tspc_div23_1)
+
+unit: extracted
 	$(call timed,unit,$(PYTHON) -m pytest -q tests)
 
 pending:
@@ -37,6 +40,13 @@ test: cells unit signoff
 
 doc: cells
 	klayout -zz -r rodivo/picture.py -rd gds=build/gds/rodivo_inv_1.gds -rd cell=rodivo_inv_1 -rd out=doc/template_inv.png
+
+# highest frequency of the extracted divider, outside CI
+DIV23_SS := 3.84e9 3.86e9 3.88e9 3.89e9 3.90e9
+DIV23_TT := 6.0e9 6.1e9 6.2e9
+div23-fmax: cells
+	for f in $(DIV23_SS); do signoff sim signoff/rodivo.toml div23 --corner ss --at fin=$$f | grep '^div23'; done
+	for f in $(DIV23_TT); do signoff sim signoff/rodivo.toml div23 --corner tt --at fin=$$f | grep '^div23'; done
 
 clean:
 	rm -rf build
