@@ -15,11 +15,16 @@ IHP SG13G2 kit under `$PDK_ROOT`. Python packages are pinned in `pyproject.toml`
     make         # builds the cells and views, then runs signoff run signoff/rodivo.toml
     make test    # everything CI runs: the cells, the unit tests and signoff run whole
 
-`make div23-fmax` runs the divider bench at a list of frequencies outside CI, to find the
-highest one at which the extracted cell divides correctly (doc/cells.rst).
-
 Only `SIGNOFF PASS` is signed off. Items not met yet stand in `signoff/pending` with their reasons,
 and `.ci/run` prints that list at its end.
+
+## Other targets
+
+| target | what it does |
+| --- | --- |
+| `make views` | copies the LEF views just built into `lef/`, where signoff compares them with the next build |
+| `make doc` | redraws the template picture in `doc/` |
+| `make div23-fmax` | runs the divider bench at a list of frequencies outside CI, for the cell's highest frequency |
 
 ## Layout of the repository
 
