@@ -32,7 +32,7 @@ and `.ci/run` prints that list at its end.
 | --- | --- |
 | rodivo/ | template, layout generator, cell descriptions, LEF writer |
 | cells/ | schematic netlists, written from each cell's circuit |
-| lef/, verilog/ | LEF views (written by `make cells`) and functional Verilog models |
+| lef/, verilog/ | LEF views (copied from the build by `make views`) and functional Verilog models |
 | benches/ | ngspice benches of the project's own, run by signoff |
 | signoff/ | signoff configuration, the locked limits, the pending list |
 | tests/ | unit tests, with their inputs in tests/cases |
