@@ -83,8 +83,8 @@ The extracted netlist holds 2.6 fF of coupling between them.
 In a 2 GHz run of the bench deck at ss with ``q_raw`` written out, the rising CLK edge lifted it to 1.37 V and the falling edge pulled it to -0.24 V.
 The cell divides correctly at speed and in the logic check, but this coupling is a weakness of the present floor plan.
 
-The M2 jumpers that join the NMOS and PMOS drains are covered by OBS in the LEF.
-The single Via1 landing of Q and of QN lies beside the jumper of the same net.
+The Metal2 jumpers that join the NMOS and PMOS drains are covered by OBS in the LEF.
+The Q and QN pins are stretched past the jumpers of their own nets to a Metal2 track that those jumpers leave free.
 
 Flip-flop
 ---------
@@ -115,6 +115,16 @@ Inverter, tap and fill
 Pin access
 ----------
 
-Every signal pin holds at least one Via1 landing centred on a Metal2 track.
-The pins with exactly one are A and Y of ``rodivo_inv_1``, D and QN of ``rodivo_tspc_dff_1``, and Q, QN, QD and QDN of ``rodivo_tspc_div23_1``.
-CLK and MC of the divider and CLK and Q of the flip-flop hold two or more.
+Every signal pin holds at least one Via1 landing centred on a Metal2 track that a router can reach.
+A landing counts when a Metal2 landing of 0.20 x 0.29 um on it keeps the kit's 0.21 um Metal2 spacing from the cell's own Metal2 jumpers, which the LEF covers with OBS.
+``make cells`` prints the count for every pin.
+
+=======================  ========================================
+cell                     landings per pin
+=======================  ========================================
+rodivo_inv_1             A 1, Y 1
+rodivo_tspc_dff_1        CLK 1, D 1, Q 2, QN 1
+rodivo_tspc_div23_1      CLK 13, MC 2, Q 1, QN 1, QD 1, QDN 1
+=======================  ========================================
+
+QN of the flip-flop and QD of the divider are drawn on track 10, over the PMOS band, where no jumper of the cell reaches.

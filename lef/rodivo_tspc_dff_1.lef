@@ -38,7 +38,7 @@ MACRO rodivo_tspc_dff_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.575 2.835 7.105 3.045 ;
+        RECT 6.575 4.095 7.105 4.305 ;
     END
   END QN
   PIN VDD
@@ -75,9 +75,11 @@ MACRO rodivo_tspc_dff_1
         RECT 0.26 1.575 2.04 1.785 ;
         RECT 0.325 0.6 0.485 1.575 ;
         RECT 3.2 2.415 5.665 2.625 ;
+        RECT 6.715 3.565 6.875 4.095 ;
+        RECT 6.69 3.275 6.9 3.565 ;
         RECT 5.695 3.045 5.855 4.43 ;
         RECT 4.65 2.835 5.92 3.045 ;
-        RECT 6.715 3.045 6.875 4.43 ;
+        RECT 6.715 4.305 6.875 4.43 ;
         RECT 1.345 3.565 1.505 4.46 ;
         RECT 1.32 3.275 1.53 3.565 ;
         RECT 1.75 2.835 4.215 3.045 ;
@@ -93,9 +95,9 @@ MACRO rodivo_tspc_dff_1
         RECT 3.715 1.055 3.915 2.665 ;
         RECT 2.265 1.055 2.465 3.085 ;
         RECT 5.675 1.535 5.875 3.085 ;
-        RECT 6.695 1.055 6.895 3.085 ;
         RECT 1.325 1.535 1.525 3.565 ;
         RECT 4.225 2.375 4.425 3.565 ;
+        RECT 6.695 1.055 6.895 3.565 ;
   END
 END rodivo_tspc_dff_1
 

@@ -30,7 +30,7 @@ MACRO rodivo_tspc_div23_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 15.185 2.835 15.985 3.045 ;
+        RECT 15.185 2.835 16.225 3.045 ;
     END
   END Q
   PIN QN
@@ -38,7 +38,7 @@ MACRO rodivo_tspc_div23_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 14.675 1.575 15.73 1.785 ;
+        RECT 14.675 1.575 16.225 1.785 ;
     END
   END QN
   PIN QD

@@ -28,7 +28,8 @@ def main():
         drawn.draw()
         layout.write(str(gds / f"{name}.gds"))
         (lefs / f"{name}.lef").write_text(lef.macro(drawn, order, DIRECTIONS[name], CLASSES.get(name, "CORE")))
-        print(f"{name}: {drawn.width:g} um wide")
+        access = ", ".join(f"{pin} {len(drawn.pin_landings(pin))}" for pin in DIRECTIONS[name])
+        print(f"{name}: {drawn.width:g} um wide" + (f"; Via1 landings per pin: {access}" if access else ""))
 
 
 if __name__ == "__main__":

@@ -115,7 +115,7 @@ def dff_1():
             Wire("store", 6, 9, 15),
             Wire("Q", 4, 9, 19, pin=True),
             Wire("Q", 7, 13, 16),
-            Wire("QN", 7, 20, 20, pin=True),
+            Wire("QN", 10, 20, 20, pin=True),
         ],
         jumpers=[
             Jumper("latch", 4, ("p", 4)),
@@ -123,7 +123,7 @@ def dff_1():
             Jumper("store", 10, ("n", 6)),
             Jumper("store", 12, ("p", 6)),
             Jumper("Q", 16, (4, 7)),
-            Jumper("QN", 20, ("n", 7)),
+            Jumper("QN", 20, ("n", "p")),
         ],
     )
 

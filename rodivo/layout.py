@@ -345,10 +345,39 @@ class CellLayout:
                 self.cell.shapes(self.layers["Metal1.text"]).insert(
                     db.Text(wire.net, db.Trans(nm(self._label_x(x0, x1)), nm(y))))
 
+    def _metal2_boxes(self):
+        """The cell's own Metal2 as (x0, y0, x1, y1), which the LEF covers with OBS."""
+        half = t.M2_WIDTH / 2
+        boxes = []
+        for jumper in self.spec.jumpers:
+            ys = [BAND_LANDING[s] if s in BAND_LANDING else t.track_y(s) for s in jumper.stops]
+            reach = t.VIA1 / 2 + t.VIA1_M2_ENCLOSURE[1]
+            boxes.append((self.x[jumper.slot] - half, min(ys) - reach, self.x[jumper.slot] + half, max(ys) + reach))
+        for strap in self.spec.straps:
+            y = BAND_LANDING[strap.level] if strap.level in BAND_LANDING else t.track_y(strap.level)
+            reach = t.VIA1 / 2 + t.VIA1_M2_ENCLOSURE[1]
+            boxes.append((self.x[min(strap.vias)] - reach, y - half, self.x[max(strap.vias)] + reach, y + half))
+        return boxes
+
+    def _reachable(self, x, y):
+        """Whether a router's Metal2 landing on (x, y) keeps Metal2 spacing from the cell's own Metal2."""
+        reach_x, reach_y = t.M2_WIDTH / 2 + t.M2_SPACE, t.VIA1 / 2 + t.VIA1_M2_ENCLOSURE[1] + t.M2_SPACE
+        return all(x + reach_x <= a or c <= x - reach_x or y + reach_y <= b or d <= y - reach_y
+                   for a, b, c, d in self._metal2_boxes())
+
+    def pin_landings(self, net):
+        """Metal2 tracks on which a router can land a Via1 on the pin of a net."""
+        found = set()
+        for rect in self.pins[net]:
+            b = rect.to_dtype(0.001)
+            found |= {x for x in t.landings(b.left, b.bottom, b.right, b.top, self.width) if self._reachable(x, b.center().y)}
+        return sorted(found)
+
     def _landing_span(self, wire, x0, x1):
-        """Stretch a pin wire over the nearest Metal2 track that it does not yet hold a landing on."""
+        """Stretch a pin wire over the nearest Metal2 track whose landing the cell's own Metal2 leaves free."""
         half = t.LANDING.width / 2
-        tracks = [t.m2_track_x(k) for k in range(round(self.width / t.M2_PITCH))]
+        y = t.track_y(wire.track)
+        tracks = [x for x in (t.m2_track_x(k) for k in range(round(self.width / t.M2_PITCH))) if self._reachable(x, y)]
         if any(x0 + half - 1e-6 <= x <= x1 - half + 1e-6 for x in tracks):
             return x0, x1
         others = [(self.x[w.start] - WIRE_END, self.x[w.end] + WIRE_END) for w in self.spec.wires

@@ -5,7 +5,7 @@ import pytest
 
 from rodivo import schematic, template as t
 from rodivo.cells import CELLS, DIRECTIONS, inv_1
-from rodivo.layout import CellLayout, Gate, LayoutError, Wire, bind
+from rodivo.layout import CellLayout, Gate, Jumper, LayoutError, Wire, bind
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -26,9 +26,18 @@ def test_committed_cells_draw_with_a_landing_on_every_pin():
         drawn = CellLayout(bind(spec, devices), db.Layout())
         drawn.draw()
         for pin in DIRECTIONS[name]:
-            boxes = [rect.to_dtype(0.001) for rect in drawn.pins[pin]]
-            found = [x for b in boxes for x in t.landings(b.left, b.bottom, b.right, b.top, drawn.width)]
-            assert found, f"{name}/{pin} holds no Via1 landing"
+            assert drawn.pin_landings(pin), f"{name}/{pin} holds no Via1 landing that Metal2 can reach"
+
+
+def test_landing_beside_the_cells_own_metal2_is_unreachable():
+    spec = bound_inv()
+    spec.jumpers.append(Jumper("Y", 2, (4, 7)))
+    spec.wires += [Wire("Y", 4, 2, 2), Wire("Y", 7, 2, 2)]
+    drawn = CellLayout(spec, db.Layout())
+    x = drawn.x[2]
+    assert not drawn._reachable(round(x + 0.4, 3), t.track_y(6))
+    assert drawn._reachable(round(x + 0.42, 3), t.track_y(6))
+    assert drawn._reachable(x, t.track_y(10))
 
 
 def test_wires_of_two_nets_on_one_track_short():
