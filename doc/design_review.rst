@@ -88,7 +88,8 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan and the specification, with no simulation.
+These cases were found by reading the plan and the specification.
+Case 13 was then simulated, and the prescaler page holds the run and the rules that follow from all four.
 
 .. list-table::
    :header-rows: 1
@@ -109,8 +110,8 @@ These cases were found by reading the plan and the specification, with no simula
    * - 13
      - At 3.52 GHz and ss, 2T is 568 ps. Less the 140 ps gate pull-up, MC has 428 ps against an estimate of 376 to 496 ps, so the margin rows may miscount through the MC loop, which the ÷2/3 cell's own row does not contain.
      - high
-     - Stage 2 of the 7/8 core is clocked from a glitch-free stage-1 QDN, so MC falls only after a ÷3 cycle and has 3T. Both MC edges are budgeted at 3.52 GHz.
-     - count rows ratio_000_margin and ratio_101_margin at ss; bench div23_mc
+     - Confirmed by a study run of two extracted ÷2/3 cells and a NAND/OR stand-in: with stage 2 clocked from stage-1 Q the core reads 9 for ÷8 and 8 for ÷7 at ss from 2.8 to 3.1 GHz, yet counts right at 3.52 GHz, because MC arrives 616 to 676 ps after launch against a 568 ps window and both edges are taken a cycle late. Clocking from QN fails ÷8 at 3.52 GHz because the cell's QN inverter cannot drive a second CLK pin. Stage 2 must be clocked by a driver sized for a ÷2/3 CLK load and the MC path budgeted with it, for both edges (prescaler rules).
+     - every count row at ss, each at its own channel frequency as well as at 3.52 GHz; bench div23_mc
      - no (core not built)
    * - 14
      - A bench that doubled the clock period by mistake would pass every speed row, and the Icarus comparison cannot see it because m is the same at any working frequency. idd_ma has no comparison at all.
