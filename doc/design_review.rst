@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the library was started, and a second set of cases was found later by reading the plan and the specification.
+The first table carries the cases of the design review of the first plan, and the second the cases found later by reading the plan and the specification.
 Each row below gives a failing case, its severity, the fix carried by the design and the test or run that covers it.
 A covering item that is not built yet says so, and the item stands in ``signoff/pending``.
 

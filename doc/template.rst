@@ -5,7 +5,7 @@ Every rodivo cell is drawn on one template, whose numbers live in ``rodivo/templ
 The generators, the site LEF and this page take them from there.
 The kit's rule values in that module are read from the PDKMaster technology of
 c4m-pdk-ihpsg13g2, apart from a few well and implant rules that the technology does not carry,
-which are copied from the SG13G2 layout rules (sections 5.1, 5.10 and 5.14).
+which are copied from the SG13G2 layout rules (sections 5.1, 5.8, 5.10 and 5.14).
 
 .. image:: template_inv.png
    :alt: rodivo_inv_1 on the template

@@ -85,14 +85,6 @@ class Strap:
 
 
 @dataclass
-class Stub:
-    net: str
-    slot: int
-    low: int
-    high: int
-
-
-@dataclass
 class Jumper:
     """Metal2 through landings in one column: track numbers, or "n" or "p" on a contact strip."""
     net: str
@@ -123,13 +115,12 @@ class Short:
 
 @dataclass
 class CellSpec:
-    """A row of gate columns: even slots hold diffusion (a contact net, '' for none), odd slots gates."""
+    """A row of columns: even slots hold diffusion (a contacted net, Bare, Short or None), odd slots a Gate or None."""
     name: str
     nmos: list = field(default_factory=list)
     pmos: list = field(default_factory=list)
     wires: list = field(default_factory=list)
     jumpers: list = field(default_factory=list)
-    stubs: list = field(default_factory=list)
     straps: list = field(default_factory=list)
     sites: int = 0
     end_cap: bool = False
@@ -207,7 +198,6 @@ class CellLayout:
         self._wires()
         self._gates()
         self._jumpers()
-        self._stubs()
         self._check_shorts()
         return self.cell
 
@@ -492,13 +482,6 @@ class CellLayout:
             x1 = self.x[max(strap.vias)] + t.VIA1 / 2 + t.VIA1_M2_ENCLOSURE[1]
             self.shape("Metal2", box(x0, y - half, x1, y + half), strap.net)
 
-    def _stubs(self):
-        for stub in self.spec.stubs:
-            x = self.x[stub.slot]
-            y0 = t.track_y(stub.low) - t.TRACK_WIRE / 2
-            y1 = t.track_y(stub.high) + t.TRACK_WIRE / 2
-            self.shape("Metal1", box(x - t.M1_WIDTH / 2, y0, x + t.M1_WIDTH / 2, y1), stub.net)
-
     def _check_shorts(self):
         names = sorted(self.nets)
         for layer in ("Metal1", "Metal2", "GatPoly"):
@@ -508,15 +491,6 @@ class CellLayout:
                     continue
                 for b in names[i + 1:]:
                     region_b = self.nets[b].get(layer)
-                    if region_b is not None and not (region_a.merged() & region_b.merged()).is_empty():
-                        raise LayoutError(f"{self.spec.name}: {a} and {b} short on {layer}")
                     if region_b is not None and region_a.merged().interacting(region_b.merged()).count():
-                        raise LayoutError(f"{self.spec.name}: {a} and {b} touch on {layer}")
+                        raise LayoutError(f"{self.spec.name}: {a} and {b} short on {layer}")
 
-
-def write_gds(cells, path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    for spec in cells:
-        CellLayout(spec, layout).draw()
-    layout.write(str(path))

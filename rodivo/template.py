@@ -41,7 +41,7 @@ SD_EXTENSION = _rule(_prims["lvmosgate"].min_sd_width)
 PSD_GATE_ENCLOSURE = _rule(_prims["sg13g2_lv_pmos"].min_gateimplant_enclosure[0].spec)
 NWELL_ACTIV_ENCLOSURE = _rule(_prims["Activ"].min_well_enclosure[0].spec)
 
-# kit rules the PDKMaster technology does not carry (layout rules, sections 5.1, 5.10, 5.14)
+# kit rules that the PDKMaster technology does not carry, from the SG13G2 layout rules (sections 5.1, 5.8, 5.10, 5.14)
 NWELL_NTAP_ENCLOSURE = 0.24
 NWELL_NACTIV_SPACE = 0.31
 PSD_PTAP_ENCLOSURE = 0.03
