@@ -81,7 +81,7 @@ CLK runs on channel track 5 and ``q_raw`` on track 6 over most of the cell, beca
 The extracted netlist holds 2.6 fF of coupling between them.
 ``q_raw`` floats while CLK is low, so each CLK edge moves it beyond the rail before it settles.
 In a 2 GHz run of the bench deck at ss with ``q_raw`` written out, the rising CLK edge lifted it to 1.37 V and the falling edge pulled it to -0.24 V.
-Toward the opposite rail it moved by at most 0.17 V, so the stored level is kept.
+Toward the opposite rail it moved by about 0.2 V at most, so the stored level is kept.
 The cell divides correctly at speed and in the logic check, but this coupling is a weakness of the present floor plan.
 
 The Metal2 jumpers that join the NMOS and PMOS drains are covered by OBS in the LEF.
