@@ -3,9 +3,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from rodivo import lef
+from rodivo import lef, schematic
 from rodivo.cells import CELLS, CLASSES, DIRECTIONS
-from rodivo import schematic
 from rodivo.layout import CellLayout, bind
 
 

@@ -26,6 +26,8 @@ def run_bench(folder, fin):
     ])
     (folder / "run.sp").write_text(deck)
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as init:
+        init.write("\nset num_threads=1\n")
     environment = dict(os.environ, PDK="ihp-sg13g2", SIGNOFF_DIR=str(folder), SIGNOFF_FIN=str(fin))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
