@@ -6,7 +6,7 @@ CELLS := rodivo_inv_1 rodivo_tap_1 rodivo_fill_1 rodivo_tspc_dff_1 rodivo_tspc_d
 # a recipe line that prints its own wall time
 timed = @begin=$$(date +%s); $(2) && echo "step $(1): $$(($$(date +%s) - begin)) s"
 
-.PHONY: all cells views extracted signoff test unit pending doc div23-fmax clean
+.PHONY: all cells extracted lib verilog views signoff test unit pending doc div23-fmax clean
 
 all: signoff
 
@@ -19,15 +19,25 @@ $(VENV)/stamp: pyproject.toml
 cells: $(VENV)/stamp
 	$(call timed,cells,$(PYTHON) -m rodivo.build $(CELLS))
 
-# the committed LEF views, which signoff compares with the ones just built
-views: cells
-	cp build/lef/*.lef lef/
-
-signoff: cells
-	$(call timed,signoff,signoff run signoff/rodivo.toml)
-
 extracted: cells
-	$(call timed,extracted,signoff extract signoff/rodivo.toml rodivo_tspc_div23_1)
+	$(call timed,extracted,signoff extract signoff/rodivo.toml $(CELLS))
+
+# Liberty views at every corner, from ngspice on the extracted netlists
+lib: extracted
+	$(call timed,lib,$(PYTHON) -m rodivo.characterize)
+
+# specify blocks of the Verilog models, from the typical Liberty just written
+verilog: lib
+	$(PYTHON) -m rodivo.characterize.specify $(CELLS)
+
+# the committed views, which signoff compares with the ones just built
+views: cells lib verilog
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+signoff: cells lib verilog
+	$(call timed,signoff,signoff run signoff/rodivo.toml)
 
 unit: extracted
 	$(call timed,unit,$(PYTHON) -m pytest -q tests)
@@ -36,17 +46,17 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: cells unit signoff
+test: cells lib verilog unit signoff
 
 doc: cells
 	klayout -zz -r rodivo/picture.py -rd gds=build/gds/rodivo_inv_1.gds -rd cell=rodivo_inv_1 -rd out=doc/template_inv.png
 
 # highest frequency of the extracted divider, outside CI
-DIV23_SS := 3.84e9 3.86e9 3.88e9 3.89e9 3.90e9
-DIV23_TT := 6.0e9 6.1e9 6.2e9
+DIV23_SS := 3.850e9 3.855e9 3.860e9 3.865e9 3.870e9 3.875e9 3.880e9 3.885e9 3.890e9 3.895e9 3.900e9
+DIV23_TT := 6.000e9 6.025e9 6.050e9 6.075e9 6.100e9 6.125e9 6.150e9 6.175e9 6.200e9
 div23-fmax: cells
-	for f in $(DIV23_SS); do signoff sim signoff/rodivo.toml div23 --corner ss --at fin=$$f | grep '^div23'; done
-	for f in $(DIV23_TT); do signoff sim signoff/rodivo.toml div23 --corner tt --at fin=$$f | grep '^div23'; done
+	for f in $(DIV23_SS); do signoff sim signoff/rodivo.toml div23 --corner ss --at fin=$$f --out build/signoff/div23-fmax -j 1 | grep '^div23' || exit 1; done
+	for f in $(DIV23_TT); do signoff sim signoff/rodivo.toml div23 --corner tt --at fin=$$f --out build/signoff/div23-fmax -j 1 | grep '^div23' || exit 1; done
 
 clean:
 	rm -rf build

@@ -64,11 +64,12 @@ div23_speed_margin     3.84 GHz    tt           0           met        CI, ``sig
 div23_speed_margin     3.84 GHz    ss           0           met        CI, ``signoff run signoff/rodivo.toml``
 =====================  ==========  ===========  ==========  =========  ======================================
 
-The highest frequency with no miscount on the extracted cell is 3.88 GHz at ss (3.89 GHz gives 9) and 6.1 GHz at tt (6.2 GHz gives 9).
-These figures come from ``make div23-fmax``, which runs ``signoff sim`` on the bench at fixed frequencies.
-The margin at ss is therefore 10% over the binding 3.52 GHz and 1% over the 3.84 GHz aim.
+The highest frequency with no miscount on the extracted cell is 3.875 GHz at ss (3.880 GHz gives 9) and 6.175 GHz at tt (6.200 GHz gives 9).
+These figures come from two runs of ``make div23-fmax`` on one machine, one after the other, which run ``signoff sim`` on the bench at fixed frequencies in 5 MHz steps at ss and 25 MHz steps at tt.
+The two runs gave the same miscount at every frequency, and the edge did not move between them.
+The margin at ss is therefore 10% over the binding 3.52 GHz and 0.9% over the 3.84 GHz aim.
 
-Above 3.88 GHz at ss the delay from a rising CLK edge to the rising Q edge nears one period.
+From 3.88 GHz at ss the delay from a rising CLK edge to the rising Q edge nears one period.
 In a 3.90 GHz run of the same deck at ss, whose wave file was read record by record, it lay between 218 and 256 ps against a period of 256 ps.
 The Q edge then falls on one side or the other of the next CLK edge, which the count by CLK edges reports as pairs of cycles one long and one short.
 The unit test ``tests/test_div23_bench.py`` runs the same bench at 4.0 GHz at ss and requires a miscount, so the measure is shown to fail above the cell's limit.
