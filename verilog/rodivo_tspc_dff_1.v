@@ -13,4 +13,15 @@ module rodivo_tspc_dff_1 (CLK, D, Q, QN);
 
   assign Q = state;
   assign QN = ~state;
+
+  // specify block written by rodivo.characterize.specify from rodivo_typ_1p20V_25C.lib
+  // delays at 0.03 ns input slew and 2 fF load, checks at 0.07 ns clock and data slew
+  specify
+    (posedge CLK => (Q : D)) = (0.123, 0.172);
+    (posedge CLK => (QN : D)) = (0.206, 0.159);
+    $setuphold(posedge CLK, posedge D, -0.003, 0.058);
+    $setuphold(posedge CLK, negedge D, 0.092, -0.083);
+    $width(posedge CLK, 0.135);
+    $width(negedge CLK, 0.123);
+  endspecify
 endmodule

@@ -22,4 +22,17 @@ module rodivo_tspc_div23_1 (CLK, MC, Q, QN, QD, QDN);
   assign QN = ~q;
   assign QD = qd;
   assign QDN = ~qd;
+
+  // specify block written by rodivo.characterize.specify from rodivo_typ_1p20V_25C.lib
+  // delays at 0.03 ns input slew and 2 fF load, checks at 0.07 ns clock and data slew
+  specify
+    (posedge CLK => (Q : MC)) = (0.151, 0.163);
+    (posedge CLK => (QN : MC)) = (0.127, 0.119);
+    (posedge CLK => (QD : MC)) = (0.222, 0.191);
+    (posedge CLK => (QDN : MC)) = (0.143, 0.177);
+    $setuphold(posedge CLK, posedge MC, -0.003, 0.013);
+    $setuphold(posedge CLK, negedge MC, 0.092, -0.081);
+    $width(posedge CLK, 0.123);
+    $width(negedge CLK, 0.123);
+  endspecify
 endmodule

@@ -1,0 +1,17 @@
+from rodivo.characterize.logic import Flop, Model
+
+MODELS = {
+    model.name: model
+    for model in (
+        Model("rodivo_inv_1", ["A"], ["Y"], {"Y": "!A"}),
+        Model("rodivo_tspc_dff_1", ["CLK", "D"], ["Q", "QN"], {"Q": "IQ", "QN": "IQN"},
+              [Flop("IQ", "IQN", "CLK", "D")]),
+        Model("rodivo_tspc_div23_1", ["CLK", "MC"], ["Q", "QN", "QD", "QDN"],
+              {"Q": "IQ", "QN": "IQN", "QD": "IQD", "QDN": "IQDN"},
+              [Flop("IQ", "IQN", "CLK", "!(Q | (MC & QD))"), Flop("IQD", "IQDN", "CLK", "Q")],
+              start={"IQ": 0, "IQD": 0}, start_nets={"q_raw": "0", "qdn_raw": "vdd"}),
+    )
+}
+
+# cells with no signal pin: area and supplies only
+PHYSICAL = ["rodivo_tap_1", "rodivo_fill_1"]

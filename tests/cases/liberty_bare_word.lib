@@ -1,0 +1,7 @@
+library (broken) {
+  cell (a) {
+    pin (A) {
+      direction input;
+    }
+  }
+}

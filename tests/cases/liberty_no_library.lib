@@ -1,0 +1,3 @@
+cell (a) {
+  area : 1;
+}

@@ -1,0 +1,5 @@
+library (broken) {
+  cell (a) {
+    area : 1
+  }
+}

@@ -1,0 +1,8 @@
+library (broken) {
+  cell (a) {
+    area : 1;
+  }
+}
+cell (b) {
+  area : 2;
+}

@@ -1,0 +1,3 @@
+library (broken) {
+  cell (a) {
+    area : 1;
