@@ -1,0 +1,239 @@
+import importlib.util
+import os
+import shutil
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+DECK = ROOT / "benches" / "hold.sp"
+SCRIPT = ROOT / "benches" / "hold_measure.py"
+EXTRACTED = ROOT / "build" / "extracted"
+NO_KEEPERS = Path(__file__).resolve().parent / "faults" / "dff_1_no_keepers.patch"
+FLIP_FLOP = ROOT / "cells" / "rodivo_tspc_dff_1.spice"
+
+spec = importlib.util.spec_from_file_location("hold_measure", SCRIPT)
+measure = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(measure)
+
+VDD = 1.08
+EPSILON_OX = 3.9 * 8.854e-12
+
+# device capacitance from the kit's low-voltage MOS parameters (toxo, lov with toxovo, cjorbot,
+# cjorsti, cjorgat), per m2 of gate or junction and per m of edge. Junctions are taken at zero bias
+# and gates in inversion, so both are upper bounds, and the outer fringe is left out.
+CAPACITANCE = {
+    "sg13_lv_nmos": {"oxide": EPSILON_OX / 2.2404e-9, "overlap": EPSILON_OX * 2.9423e-8 / 2.2404e-9,
+                     "bottom": 0.97636e-3, "isolation": 2.5279e-11, "gate_edge": 3e-11},
+    "sg13_lv_pmos": {"oxide": EPSILON_OX / 1.9704e-9, "overlap": EPSILON_OX * 2.5254e-8 / 1.9704e-9,
+                     "bottom": 0.86306e-3, "isolation": 3.1915e-11, "gate_edge": 2.7474e-11},
+}
+
+# bias of the nets around a storage node in one bench case. Nets in `inner` are left to settle
+# between the devices around them, as in an off stack.
+HAND_MODELS = {
+    ("div23_mc1_00_high", "d_latch"): {
+        "stored": 1, "inner": [],
+        "bias": {"CLK": VDD, "d_pu1": VDD, "q_raw": 0, "d_pd2": 0, "d_eval": 0, "VDD": VDD, "VSS": 0},
+    },
+    ("div23_mc1_01_high", "qdn_raw"): {
+        "stored": 0, "inner": ["d_pd3"],
+        "bias": {"CLK": VDD, "d_eval": VDD, "qd_int": VDD, "VDD": VDD, "VSS": 0},
+    },
+    ("div23_mc0_01_low", "qdn_raw"): {
+        "stored": 0, "inner": ["d_pd3"],
+        "bias": {"CLK": 0, "d_eval": VDD, "qd_int": VDD, "VDD": VDD, "VSS": 0},
+    },
+}
+
+
+def value(word):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
+
+
+def prepare(folder, cells):
+    """The hold deck at ss with its own copies of the cells, run by ngspice in one thread."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = DECK.read_text().splitlines()
+    supply = [index for index, line in enumerate(lines) if line.startswith(".param vdd=")]
+    assert len(supply) == 1, "the deck must set vdd on one line"
+    lines[supply[0]] = f".param vdd={VDD}"
+    deck = [lines[0], f".lib {MODELS}/cornerMOSlv.lib mos_ss", ".temp 125",
+            *(f".include {cell}" for cell in cells), *lines[1:]]
+    (folder / "run.sp").write_text("\n".join(deck) + "\n")
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as init:
+        init.write("\nset num_threads=1\n")
+
+
+def simulate(folder):
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                              capture_output=True, text=True, timeout=300)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"ngspice in {folder} took over 300 s")
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+
+
+def figures(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    done = subprocess.run([sys.executable, str(SCRIPT)], env=environment, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return {name.strip(): float(number) for name, number in (line.split("=") for line in done.stdout.splitlines())}
+
+
+def extracted(cell):
+    path = EXTRACTED / f"{cell}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run signoff extract signoff/rodivo.toml {cell} first")
+    return path
+
+
+@pytest.fixture(scope="module")
+def bench_run(tmp_path_factory):
+    # the flip-flop runs from its schematic here, so that the keeperless copy has its own original beside it
+    folder = tmp_path_factory.mktemp("hold")
+    prepare(folder, [FLIP_FLOP, extracted("rodivo_tspc_div23_1")])
+    simulate(folder)
+    return folder
+
+
+# keeperless flip-flop
+
+def test_flip_flop_without_keepers_loses_its_state(bench_run, tmp_path):
+    # the copy is simulated from its schematic, because the layout is drawn from the schematic
+    copy = tmp_path / "copy"
+    (copy / "cells").mkdir(parents=True)
+    shutil.copy(FLIP_FLOP, copy / "cells")
+    done = subprocess.run(["patch", "-p1", "--batch", "-i", str(NO_KEEPERS)], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    patched = copy / "cells" / FLIP_FLOP.name
+    names = [line.split()[0] for line in patched.read_text().splitlines() if line.strip()]
+    assert not {"XP4", "XP5", "XP6", "XN5"} & set(names)
+
+    prepare(tmp_path / "run", [patched, extracted("rodivo_tspc_div23_1")])
+    simulate(tmp_path / "run")
+
+    assert figures(tmp_path / "run")["dff_lost"] >= 1
+    assert figures(bench_run)["dff_lost"] == 0
+
+
+# hand estimate of the divider's hold
+
+def read_cell(path):
+    devices, wiring = [], []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("X"):
+            devices.append({"name": words[0], "d": words[1], "g": words[2], "s": words[3], "b": words[4],
+                            "model": words[5], "sizes": dict(word.split("=") for word in words[6:])})
+        elif words and words[0].startswith("Cw"):
+            wiring.append((words[1], words[2], value(words[3])))
+    return devices, wiring
+
+
+def node_capacitance(devices, wiring, node):
+    parts = {"wiring": sum(farad for first, second, farad in wiring if node in (first, second)),
+             "gate": 0.0, "overlap": 0.0, "junction": 0.0}
+    for device in devices:
+        kind = CAPACITANCE[device["model"]]
+        width, length = value(device["sizes"]["w"]), value(device["sizes"]["l"])
+        if device["g"] == node:
+            parts["gate"] += kind["oxide"] * width * length
+            parts["overlap"] += 2 * kind["overlap"] * width
+        for terminal, area, perimeter in (("d", "ad", "pd"), ("s", "as", "ps")):
+            if device[terminal] == node:
+                area, perimeter = value(device["sizes"][area]), value(device["sizes"][perimeter])
+                parts["junction"] += (kind["bottom"] * area + kind["isolation"] * (perimeter - width)
+                                      + kind["gate_edge"] * width)
+                parts["overlap"] += kind["overlap"] * width
+    return parts
+
+
+def node_leakage(devices, node, model, folder):
+    """Net current that drives the node from its stored rail toward VDD/2, at 25 points over that half of the rail."""
+    nets = {node, *model["inner"]}
+    chosen = [device for device in devices if nets & {device["d"], device["g"], device["s"]}]
+    lines = ["leakage of one floating node", f".lib {MODELS}/cornerMOSlv.lib mos_ss", ".temp 125",
+             f"VNODE node 0 {VDD}"]
+    biased = set()
+    for device in chosen:
+        terminals = []
+        for net in (device["d"], device["g"], device["s"], device["b"]):
+            if net == node:
+                terminals.append("node")
+            elif net in model["inner"]:
+                terminals.append(f"inner_{net}")
+            elif net in model["bias"]:
+                terminals.append(f"bias_{net}")
+                biased.add(net)
+            else:
+                pytest.fail(f"{device['name']} reaches {net}, which the hand model of {node} does not bias")
+        sizes = " ".join(f"{key}={size}" for key, size in device["sizes"].items())
+        lines.append(f"{device['name']} {' '.join(terminals)} {device['model']} {sizes}")
+    lines += [f"V_{net} bias_{net} 0 {model['bias'][net]}" for net in sorted(biased)]
+    low = VDD / 2 if model["stored"] else 0.0
+    lines += [".control", f"dc VNODE {low} {low + VDD / 2} {VDD / 48}", "wrdata leakage.txt i(VNODE)", ".endc", ".end"]
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as init:
+        init.write("\nset num_threads=1\n")
+    simulate(folder)
+
+    rows = [[float(word) for word in line.split()] for line in (folder / "leakage.txt").read_text().splitlines()
+            if line.strip()]
+    assert len(rows) == 25, f"the leakage sweep has {len(rows)} points, not 25"
+    # i(VNODE) is positive where the devices drive current into the node, which would raise it
+    return [-row[1] if model["stored"] else row[1] for row in rows]
+
+
+def hand_estimate(case, node, folder):
+    model = HAND_MODELS.get((case, node))
+    if model is None:
+        pytest.fail(f"{node} of {case} has no hand model")
+    devices, wiring = read_cell(extracted("rodivo_tspc_div23_1"))
+    parts = node_capacitance(devices, wiring, node)
+    current = statistics.mean(node_leakage(devices, node, model, folder))
+    return sum(parts.values()), parts, current
+
+
+def measured_crossing(folder, case, node):
+    found = {name: crossings for name, _, crossings in measure.div23_crossings(folder / measure.DIV23_FILE)}
+    return found[case][node]
+
+
+def compare(case, node, measured, folder):
+    capacitance, parts, current = hand_estimate(case, node, folder)
+    described = ", ".join(f"{part} {farad * 1e15:.2f} fF" for part, farad in parts.items())
+    if current <= 0:
+        pytest.fail(f"{node} of {case}: the devices around it hold it at its rail (mean {current:.3g} A toward "
+                    f"VDD/2 over {capacitance * 1e15:.2f} fF: {described}), yet it crosses VDD/2 "
+                    f"{measured * 1e9:.0f} ns after the last edge in the bench")
+    estimate = capacitance * (VDD / 2) / current
+    ratio = estimate / measured
+    assert 0.5 <= ratio <= 2, (f"{node} of {case}: hand estimate {estimate * 1e9:.0f} ns "
+                               f"({capacitance * 1e15:.2f} fF: {described}; {current:.3g} A) against "
+                               f"{measured * 1e9:.0f} ns in the bench")
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the first crossing follows the evaluate NMOS turning on, not the leak itself")
+def test_hand_estimate_of_the_first_crossing(bench_run, tmp_path):
+    first = min((crossing, case, node) for case, _, found in measure.div23_crossings(bench_run / measure.DIV23_FILE)
+                for node, crossing in found.items() if crossing is not None)
+    assert first[0] * 1e9 == pytest.approx(figures(bench_run)["div23_hold_ns"], rel=1e-4)
+    compare(first[1], first[2], first[0], tmp_path / "leakage")
+
+
+def test_hand_estimate_of_the_clock_low_leak(bench_run, tmp_path):
+    measured = measured_crossing(bench_run, "div23_mc0_01_low", "qdn_raw")
+    assert measured is not None
+    compare("div23_mc0_01_low", "qdn_raw", measured, tmp_path / "leakage")
