@@ -11,6 +11,7 @@ from pathlib import Path
 
 from rodivo import liberty
 from rodivo.characterize.corners import corner as find_corner
+from rodivo.waves import BenchError, read_columns
 
 CELL = "rodivo_tspc_div23_1"
 
@@ -31,10 +32,6 @@ WAVE_FILE = "div23_mc_wave.txt"
 LOG_FILE = "div23_mc.log"
 TIME_UNITS = {"1ps": 1e-12, "1ns": 1e-9, "1us": 1e-6}
 SPICE_ERRORS = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|no such vector|unable to open|could not find", re.I)
-
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -261,29 +258,7 @@ def read_waves(path):
     heading = [word.removeprefix("v(").removesuffix(")") for word in lines[0].split()] if lines else []
     if heading != names:
         raise BenchError(f"{path}: the first line does not name the columns {' '.join(names)}")
-
-    columns = [[] for _ in names]
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(names):
-            raise BenchError(f"{path}:{number} has {len(words)} columns, not {len(names)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BenchError(f"{path}:{number} is not a line of numbers: {line.strip()[:60]}") from None
-        if any(value != value or abs(value) == float("inf") for value in values):
-            raise BenchError(f"{path}:{number} holds a value that is not finite")
-        for column, value in zip(columns, values):
-            column.append(value)
-
-    times = columns[0]
-    if len(times) < 2:
-        raise BenchError(f"{path} holds no waveform")
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise BenchError(f"{path} has times that do not increase")
-    return dict(zip(names, columns))
+    return dict(zip(names, read_columns(path, len(names), skip=1, increasing=True)))
 
 
 def crossings(times, values, level):

@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+from rodivo.waves import BenchError, read_columns
+
 WAVE_FILE = "div23_wave.txt"
 COLUMNS = 4
 SETTLE_CYCLES = 4
@@ -14,36 +16,8 @@ LONGEST = 3
 LAGS = (0, 1)
 
 
-class BenchError(Exception):
-    pass
-
-
 def read_waves(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-
-    columns = [[] for _ in range(COLUMNS)]
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != COLUMNS:
-            raise BenchError(f"{path}:{number} has {len(words)} columns, not {COLUMNS} (time, clk, q, mc)")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BenchError(f"{path}:{number} is not a line of numbers: {line.strip()[:60]}") from None
-        if any(value != value or abs(value) == float("inf") for value in values):
-            raise BenchError(f"{path}:{number} holds a value that is not finite")
-        for column, value in zip(columns, values):
-            column.append(value)
-
-    times = columns[0]
-    if len(times) < 2:
-        raise BenchError(f"{path} holds no waveform")
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise BenchError(f"{path} has times that go backwards")
+    columns = read_columns(path, COLUMNS, names="time, clk, q, mc")
     return columns
 
 

@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+from rodivo.waves import BenchError, read_columns
+
 DFF_FILE = "hold_dff.txt"
 DIV23_FILE = "hold_div23.txt"
 HOLD = 100e-6
@@ -34,37 +36,8 @@ DIV23_NODES = ("q_raw", "qdn_raw", "q_latch", "q_eval", "d_latch", "d_eval")
 STATE_NODES = ("q_raw", "qdn_raw")
 
 
-class BenchError(Exception):
-    pass
-
-
 def read_waves(path, count):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-
-    columns = [[] for _ in range(count)]
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != count:
-            raise BenchError(f"{path}:{number} has {len(words)} columns, not {count}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BenchError(f"{path}:{number} is not a line of numbers: {line.strip()[:60]}") from None
-        if any(value != value or abs(value) == float("inf") for value in values):
-            raise BenchError(f"{path}:{number} holds a value that is not finite")
-        for column, value in zip(columns, values):
-            column.append(value)
-
-    times = columns[0]
-    if len(times) < 2:
-        raise BenchError(f"{path} holds no waveform")
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise BenchError(f"{path} has times that do not increase")
-    return columns
+    return read_columns(path, count, increasing=True)
 
 
 def level_at(times, values, time):

@@ -2,8 +2,10 @@ Cells
 =====
 
 The central cells are drawn on the 5.04 um template and signed off by ``signoff run signoff/rodivo.toml``.
-Each cell has a schematic in ``cells/``, written from its circuit, a LEF view in ``lef/`` and a functional Verilog model in ``verilog/``.
+Each cell has a schematic in ``cells/``, written from its circuit, a LEF view in ``lef/``, Liberty views at tt and ss in ``lib/``
+and a Verilog model in ``verilog/`` whose specify block is written from the typical Liberty view.
 The layout generator takes every device width and length from the schematic, so the two cannot drift apart.
+The characterisation is described in its own chapter.
 
 =======================  ==========================================  ==========  ===========  =======
 cell                     function                                    width (um)  area (um2)   devices
@@ -16,7 +18,49 @@ rodivo_fill_1            filler                                      0.48       
 =======================  ==========================================  ==========  ===========  =======
 
 The areas are the figures of the CI run of ``signoff run signoff/rodivo.toml`` (``CELL.area_um2``).
-Liberty views are not written yet, so no delay, capacitance or energy is given here.
+
+Data sheet
+----------
+
+The figures below are read from the Liberty views that ``make lib`` writes in CI.
+Delays are given at an input slew of 0.03 ns with 2 fF on every output, as the rise and fall of the output.
+The hold is the time a state survives with the clock stopped, from the hold bench of the CI signoff run.
+
+=======================  ===========  ============  ==================  ==================  =======================
+cell                     pin          capacitance   delay, tt (ps)      delay, ss (ps)      hold with clock stopped
+                                      tt / ss (fF)
+=======================  ===========  ============  ==================  ==================  =======================
+rodivo_inv_1             A            3.24 / 3.12   A to Y: 27.2, 25.4  A to Y: 36.3, 33.7  static
+rodivo_tspc_dff_1        CLK          4.97 / 4.84   CLK to Q:           CLK to Q:           kept for 100 us at either
+                                                    122.9, 172.3        191.4, 264.3        clock level, tt and ss
+rodivo_tspc_dff_1        D            2.00 / 1.93   CLK to QN:          CLK to QN:
+                                                    205.5, 158.8        318.6, 250.8
+rodivo_tspc_div23_1      CLK          19.1 / 18.5   CLK to Q:           CLK to Q:           2.28 us at ss, 17.5 us at
+                                                    150.6, 163.0        235.6, 258.1        tt (clock stopped high)
+rodivo_tspc_div23_1      MC           3.38 / 3.24   CLK to QD:          CLK to QD:
+                                                    221.8, 191.4        351.7, 304.0
+=======================  ===========  ============  ==================  ==================  =======================
+
+Setup, hold and the minimum pulse widths are given where the cell still stores right (see the characterisation chapter),
+here at 0.07 ns on both the clock and the data pin.
+
+=======================  ======================  ===============  ===============
+cell                     constraint              tt (ps)          ss (ps)
+=======================  ======================  ===============  ===============
+rodivo_tspc_dff_1        setup, D rise / fall    -3.4 / 91.6      -3.1 / 121.7
+rodivo_tspc_dff_1        hold, D rise / fall     58.3 / -82.7     80.9 / -112.8
+rodivo_tspc_dff_1        CLK high / low          134.8 / 122.7    191.5 / 142.9
+rodivo_tspc_div23_1      setup, MC rise / fall   -3.4 / 91.6      -7.3 / 122.5
+rodivo_tspc_div23_1      hold, MC rise / fall    13.2 / -80.7     21.8 / -109.6
+rodivo_tspc_div23_1      CLK high / low          122.7 / 122.7    127.2 / 135.1
+=======================  ======================  ===============  ===============
+
+At a clock slew of 0.3 ns every pulse width is that of the clock's own two edges (0.506 ns), because a pulse as short as its edges still stores.
+
+The TSPC cells draw a static current in some states, which the leakage tables carry state by state.
+The flip-flop draws 17 uW at tt when D rises while CLK is high after it has stored a 0, because the first-stage keeper then fights the D NMOS until CLK falls.
+Its other states leak 0.2 to 0.35 nW, so the mean in ``cell_leakage_power`` (2.1 uW) is set by that one state.
+The divider's figures are discussed with the characterisation.
 
 Divide-by-2/3 cell
 ------------------
@@ -74,6 +118,73 @@ In a 3.90 GHz run of the same deck at ss, whose wave file was read record by rec
 The Q edge then falls on one side or the other of the next CLK edge, which the count by CLK edges reports as pairs of cycles one long and one short.
 The unit test ``tests/test_div23_bench.py`` runs the same bench at 4.0 GHz at ss and requires a miscount, so the measure is shown to fail above the cell's limit.
 
+MC setup
+~~~~~~~~
+
+The MC setup of the Liberty views is checked on the extracted cell by the command bench ``benches/div23_mc.py``.
+At each corner the bench reads the setup_rising constraint of MC against CLK from that corner's Liberty view at the first point of the table,
+where CLK and MC both have a 10 ps transition.
+Four copies of the cell share one 1 GHz clock in one ngspice run, and each output carries 2 fF.
+Each copy starts in state 00 and divides in its old mode (by 2 ahead of a rising MC, by 3 ahead of a falling MC)
+until it reaches state 01 before the ninth rising CLK edge, the decision edge.
+MC crosses VDD/2 either exactly the Liberty setup before that edge or 30% of the setup later.
+The mode has changed when Q stays low after the decision edge for a rising MC, or rises for a falling MC.
+Q and QD are read 0.85 periods after the edge against 20% and 80% of VDD, and a level between the two fails the run.
+
+==================  ======  =========  ==========  ======  ======
+row                 corner  setup      MC at       figure  status
+==================  ======  =========  ==========  ======  ======
+div23_mc_rise       tt      -0.4 ps    setup       1       met
+div23_mc_rise_late  tt      -0.4 ps    30% later   1       missed
+div23_mc_fall       tt      50.4 ps    setup       1       met
+div23_mc_fall_late  tt      50.4 ps    30% later   0       met
+div23_mc_rise       ss      -4.3 ps    setup       1       met
+div23_mc_rise_late  ss      -4.3 ps    30% later   1       missed
+div23_mc_fall       ss      75.8 ps    setup       1       met
+div23_mc_fall_late  ss      75.8 ps    30% later   0       met
+==================  ======  =========  ==========  ======  ======
+
+The figures come from the CI signoff run.
+For a rising MC the setup is set by QN, which must stand at VDD and first dips through VDD/2 when MC crosses 0.4 ps (tt) and 4.3 ps (ss) before the edge.
+The mode itself still changes with MC 3 ps (tt) and 8 ps (ss) after the edge, in runs of the same deck with MC moved in 1 ps steps.
+Because signoff's arcs check allows a standing output to move by half its swing at most, the setup cannot be placed where only the mode counts,
+and div23_mc_rise_late stands in ``signoff/pending``.
+
+Hold with the clock stopped
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hold bench ``benches/hold.sp`` clocks each TSPC cell into a known state, stops its clock high or low and leaves it for 100 us.
+The flip-flop is tried storing 0 and storing 1 at each clock level.
+The divider starts in state 00 from its start nets and is stopped in states 10, 01 and 00 with MC high and in 10 and 01 with MC low.
+The post script ``benches/hold_measure.py`` counts the flip-flop cases whose Q crosses VDD/2, and gives the divider's hold as the time from the last clock edge
+until the first of ``q_raw``, ``qdn_raw``, ``q_latch``, ``q_eval``, ``d_latch`` and ``d_eval`` crosses VDD/2.
+A case in which no node crosses is entered as 100 us, which is a lower bound.
+The run fails when a wave is missing, garbled or shorter than the hold, or when a node is not at its expected level 1 ns after the last edge.
+
+===================  =============  =========================  =========================
+cell                 clock stopped  tt                         ss
+===================  =============  =========================  =========================
+rodivo_tspc_dff_1    low            kept for 100 us, 0 and 1   kept for 100 us, 0 and 1
+rodivo_tspc_dff_1    high           kept for 100 us, 0 and 1   kept for 100 us, 0 and 1
+rodivo_tspc_div23_1  low            68.4 us (q_latch, 01)      7.19 us (q_latch, 01)
+rodivo_tspc_div23_1  high           17.5 us (d_latch, 00)      2.28 us (d_latch, 00)
+===================  =============  =========================  =========================
+
+The figures come from ``signoff sim`` on the bench at tt and at ss, on the extracted cells.
+With CLK stopped high, a first-stage node that floats at 0 (``q_latch`` in state 00 with MC high, ``d_latch`` in state 01) leaks up through the off CLK PMOS above it.
+At about 0.15 V it turns the evaluate NMOS on far enough to discharge the precharged node, so the state is lost well before any node leaks to VDD/2 by itself.
+With CLK stopped low, ``qdn_raw`` floats at 0 in state 01 and leaks up through the off PMOS of its output stage, and ``q_latch`` follows it through ``qd_int``.
+The precharged nodes start the hold 0.2 to 0.3 V below the rail, because the output stage couples its own edge back into them.
+The logic check steps the divider every 2 ns (``step_ns``), well inside the hold.
+
+The clock-low hold at ss was estimated by hand from the capacitance of ``qdn_raw`` in the extracted netlist (7.8 fF) and the leakage of its off PMOS
+in a DC run at ss (444 pA), which gives 9.5 us against 9.2 us in the bench (``tests/test_hold_bench.py``).
+The same estimate of the first crossing with CLK stopped high misses, because that node is discharged through the evaluate NMOS rather than by its own leakage,
+and it stands in ``signoff/pending``.
+
+A copy of the flip-flop without its keepers, made by the patch ``tests/faults/dff_1_no_keepers.patch`` and simulated from its schematic at ss,
+loses a stored 1 with CLK low 17.7 us after the edge, so the bench can fail.
+
 Layout notes
 ~~~~~~~~~~~~
 
@@ -105,7 +216,18 @@ QN        output     complement of Q
 VDD, VSS  supply     1.2 V core supply
 ========  =========  ===========================
 
-Its hold with the clock stopped is measured by the hold bench, which is not written yet.
+Its hold with the clock stopped is given with the divider's hold bench above.
+
+The table compares it with the kit's sg13g2_dfrbpq_1, a static flip-flop with reset, at one point of the kit's own table
+(CLK slew 0.0966 ns, load 23.4 fF, read from the kit's typical and slow Liberty files).
+The rodivo figures at that point are interpolated in its own Liberty views.
+
+=======================  ===========  =============================  =============================
+cell                     area (um2)   CLK to Q rise / fall, tt (ps)  CLK to Q rise / fall, ss (ps)
+=======================  ===========  =============================  =============================
+rodivo_tspc_dff_1        36.29        219.4 / 259.4                  331.3 / 392.8
+sg13g2_dfrbpq_1          48.99        259.6 / 246.8                  387.9 / 374.9
+=======================  ===========  =============================  =============================
 
 Inverter, tap and fill
 ----------------------

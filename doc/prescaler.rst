@@ -14,7 +14,7 @@ The rules come from the second review of the plan (design review cases 12 to 15)
 
 * Stage 2 of the 7/8 core must be clocked by a driver sized for the CLK load of a ÷2/3 cell, and the MC path must be budgeted with that driver in it, for both MC edges, at 3.52 GHz at ss.
 * Every count row must be met at its own channel frequency as well as at 3.52 GHz. A core that counts right at the margin frequency can still count wrong in the band.
-* The prescaler must have its own VDD pin and power net in rodivo_core, and the count bench must take ``idd_ma`` from that net alone. The ring oscillators must have an enable.
+* The prescaler's current ``idd_ma`` must be the difference of a running and a stopped run of rodivo_core, with every other clock still and the ring oscillators disabled.
 * The die must bring a rail-to-rail clock of 2.95 to 3.20 GHz to clk_in from an on-chip source, with a divided monitor output, and one 3.20 GHz count at tt and ss must run through that path.
 * The count bench must measure the simulated clk_in period and fail when it is more than 1% off 1/fin, and ``idd_ma`` must be compared with a C·V·f estimate.
 

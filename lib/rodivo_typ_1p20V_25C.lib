@@ -1,5 +1,5 @@
 library (rodivo_typ_1p20V_25C) {
-  comment : "written by rodivo.characterize from ngspice runs on the netlists that signoff extract writes";
+  comment : "written by rodivo.characterize from ngspice runs on the netlists that signoff extract writes; inputs are straight rail-to-rail ramps lasting the slew divided by 0.6";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";

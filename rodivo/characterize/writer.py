@@ -79,7 +79,8 @@ def header(text, corner):
     name = corner.library
     conditions = name.removeprefix("rodivo_")
     text.open(f"library ({name})")
-    text.add(f'comment : "written by {GENERATOR} from ngspice runs on the netlists that signoff extract writes";')
+    text.add(f'comment : "written by {GENERATOR} from ngspice runs on the netlists that signoff extract writes; '
+             'inputs are straight rail-to-rail ramps lasting the slew divided by 0.6";')
     text.add("delay_model : table_lookup;")
     for key, value in (("time_unit", "1ns"), ("voltage_unit", "1V"), ("current_unit", "1uA"),
                        ("pulling_resistance_unit", "1kohm"), ("leakage_power_unit", "1pW")):
@@ -106,7 +107,6 @@ def header(text, corner):
     text.add("default_fanout_load : 1;")
     text.add("in_place_swap_mode : match_footprint;")
 
-    # inputs are driven by straight ramps between the rails, lasting slew / 0.6
     for kind, name_, variables, first, second in (
             ("lu_table_template", "delay_template", ("input_net_transition", "total_output_net_capacitance"), grid.SLEWS, grid.LOADS),
             ("power_lut_template", "energy_template", ("input_transition_time", "total_output_net_capacitance"), grid.SLEWS, grid.LOADS),

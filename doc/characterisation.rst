@@ -1,0 +1,116 @@
+Characterisation
+================
+
+The Liberty views ``lib/rodivo_typ_1p20V_25C.lib`` and ``lib/rodivo_slow_1p08V_125C.lib`` are written by ``make lib``,
+which runs the Python package ``rodivo.characterize``.
+It drives ngspice on the netlists that ``signoff extract`` writes into ``build/extracted``, with the kit's models at each corner,
+so the views describe the same extracted cells that signoff simulates.
+``make verilog`` then writes the specify blocks of the Verilog models from the typical view, and ``make views`` copies both into the repository.
+Signoff's rebuilt check compares the committed views with the ones that CI has just built.
+
+========  ======  ========  ===========  ======================================
+corner    models  VDD       temperature  Liberty view
+========  ======  ========  ===========  ======================================
+tt        mos_tt  1.20 V    25 C         ``lib/rodivo_typ_1p20V_25C.lib``
+ss        mos_ss  1.08 V    125 C        ``lib/rodivo_slow_1p08V_125C.lib``
+========  ======  ========  ===========  ======================================
+
+A further corner is one more entry in ``rodivo/characterize/corners.py``.
+
+Conventions
+-----------
+
+The thresholds, the templates and their indices are declared in each Liberty file.
+
+=============================  =================================================================
+item                           value
+=============================  =================================================================
+delay                          input at 50% to output at 50% of VDD
+transition                     20% to 80% of VDD, slew_derate_from_library 1
+input edge                     straight ramp from rail to rail, lasting the slew divided by 0.6
+delay and transition index     slew 0.01, 0.03, 0.07, 0.15, 0.3 ns by load 0.5, 2, 5, 12, 30 fF
+output loads                   every output of the cell carries the load of the point
+setup and hold index           clock slew 0.01, 0.07, 0.3 ns by data slew 0.01, 0.07, 0.3 ns
+minimum pulse width index      clock slew 0.01, 0.07, 0.3 ns
+input energy index             slew 0.01, 0.07, 0.3 ns, at 0.5 fF on every output
+=============================  =================================================================
+
+A delay table gains a point on each side of its sharpest bend, along either index, where the point lies more than a tenth of its value
+(plus a quarter of its slew and 2 ps) off the line through its neighbours.
+Of the present cells only the inverter at ss bends that far, and its tables have seven slews (0.02 and 0.05 ns added).
+
+Because every output carries the load of the point, a table of the divider's Q holds the delay with QN loaded alike.
+Q is driven from QN inside the cell, so Q is slower than its table where QN carries more than Q.
+
+Method
+------
+
+Each cell's function is written in ``rodivo/characterize/library.py`` as Liberty functions and flip-flop groups, and is run as a state machine.
+Every state with known outputs is reached from power-up along the shortest path of single input changes, one change a nanosecond,
+and its node voltages are written out by ngspice and given to later runs as initial conditions.
+The divider starts from its start nets, the same ones that signoff's logic check uses, and a test holds the two in step.
+
+Every sweep runs in one ngspice process with one thread: one input edge from one state over its whole slew and load index,
+or one bisection of a setup, hold or pulse width in the process's control block.
+A pool of workers, one a core, runs the sweeps side by side, each worker in its own folder.
+
+============================  =========================================================================================
+figure                        how it is taken
+============================  =========================================================================================
+delay, transition             the slowest side state, where several states make the same output edge
+internal energy               supply energy of the input edge, less the energy that the supply puts into the loads of
+                              the rising outputs, shared equally among the outputs that switch; mean over side states
+input pin energy              supply energy of an input edge that moves no output, at 0.5 fF
+pin capacitance               charge that the input's source delivers over its edge, divided by VDD, at 0.5 fF;
+                              mean over every edge of the pin, rising and falling apart
+leakage by state              operating point of the state, set up from its node voltages; where the operating point
+                              loses the state's outputs, the supply current averaged over the last nanosecond of the run
+                              that reached it
+setup, hold, pulse width      least offset at which the cell still stores right, by bisection to 3 ps
+============================  =========================================================================================
+
+The cell stores right when every output ends at its new level, no output that should stand crosses VDD/2,
+and every output that switches passes VDD/2 within twice its own delay, which is taken from the clock edge run alone.
+Setup and hold are therefore given near the loss of the value rather than at the first push-out of the delay.
+The divider's MC path slows by more than a tenth well before its mode fails.
+With a falling MC at tt, for example, the clock-to-Q delay is a tenth longer at 72 ps of setup, while the mode is lost only at about 37 ps.
+A data edge that arrives right at the setup can therefore delay an output by up to twice its table delay.
+
+A table's first point is searched within -100 to 150 ps and widens its bracket by doubling.
+Each later point starts from a bracket predicted from the points found before it: a plane through three neighbours,
+or the last step carried on along the first row or column.
+Where several states race the same data edge against the clock (two for each edge of the flip-flop's D), the table holds the greatest.
+At later points only the state that was greatest at the neighbouring point is searched, and every other state is run once at that value,
+which it must pass, and searched upward only where it fails.
+
+The operating point of a dynamic cell settles every floating node.
+In some clock-high states of the divider a node then sits near mid-rail, and the states' leakage in the typical view reaches 33 uW and 53 uW.
+This is the current of a divider that has been stopped for some microseconds, which the hold bench shows, and not the current of a running one.
+
+Run time
+--------
+
+CI prints the step ``lib``, and the characteriser prints its own wall time and worker count.
+Both corners of the five cells took 153 s on two workers pinned to two cores of this machine (``taskset -c 6,7 python -m rodivo.characterize --workers 2``).
+
+Checks of the characteriser
+---------------------------
+
+Signoff re-simulates the delays, transitions, capacitances, energies, leakage and constraints of the views (its arcs check).
+The project's own tests compare the figures that signoff does not re-simulate, and one that it cannot judge.
+
+=================================================  ==================================================================================
+item                                               compared with
+=================================================  ==================================================================================
+inverter delay, A rising, 0.07 ns, 5 fF, tt        a deck written by hand in ``tests/test_characterize.py``, within 2% (0.6% apart)
+input capacitance of the inverter's A, tt          a charge estimate from the extracted netlist and the kit's oxide and overlap
+                                                   parameters, within 25% (3.94 fF against 3.24 fF)
+capacitance method                                 a plain 3 fF capacitor in place of the cell, within 1%
+divider and flip-flop energy of each clock edge    a running clock in a deck of its own, within a factor of 1.35 at tt and ss
+                                                   (``tests/test_energy_events.py``, worst 1.09)
+specify blocks                                     the Liberty entries that they are taken from (``tests/test_specify.py``)
+=================================================  ==================================================================================
+
+Signoff's energy check divides the energy of both edges of an output by the number of outputs that switch in its rising edge.
+The divider's rising clock edges switch two outputs from state 00 and four from states 10 and 01, so no equal share meets it on output Q,
+and the item stands in ``signoff/pending`` as a tool row, with the energy test above in its place.

@@ -4,7 +4,7 @@ rodivo is a library of true single-phase clock (TSPC) divider cells for the IHP 
 with the 59 to 64 integer-N prescaler built from them.
 The cells are generated in Python on a 5.04 um template of the library's own, with guard-ringed rows.
 The layout is drawn with klayout.db from the rule values of the PDKMaster technology in c4m-pdk-ihpsg13g2,
-because c4m-flexcell cannot draw on this template (doc/template.rst).
+because c4m-flexcell cannot draw on this template (see the Template chapter of the reference manual).
 
 ## Set-up
 
@@ -13,7 +13,7 @@ IHP SG13G2 kit under `$PDK_ROOT`. Python packages are pinned in `pyproject.toml`
 `.venv` by the Makefile.
 
     make         # builds the cells and views, then runs signoff run signoff/rodivo.toml
-    make test    # everything CI runs: the cells, the unit tests and signoff run whole
+    make test    # everything CI runs: the cells, their characterisation, the unit tests and signoff run whole
 
 Only `SIGNOFF PASS` is signed off. Items not met yet stand in `signoff/pending` with their reasons,
 and `.ci/run` prints that list at its end.
@@ -22,7 +22,9 @@ and `.ci/run` prints that list at its end.
 
 | target | what it does |
 | --- | --- |
-| `make views` | copies the LEF views just built into `lef/`, where signoff compares them with the next build |
+| `make lib` | characterises the cells in ngspice at tt and ss and writes their Liberty views into `build/lib/` |
+| `make verilog` | writes the specify blocks of the Verilog models from the typical Liberty into `build/verilog/` |
+| `make views` | copies the LEF, Liberty and Verilog views just built into `lef/`, `lib/` and `verilog/`, where signoff compares them with the next build |
 | `make doc` | redraws the template picture in `doc/` |
 | `make div23-fmax` | runs the divider bench at a list of frequencies outside CI, for the cell's highest frequency |
 
@@ -30,10 +32,10 @@ and `.ci/run` prints that list at its end.
 
 | folder | content |
 | --- | --- |
-| rodivo/ | template, layout generator, cell descriptions, LEF writer |
+| rodivo/ | template, layout generator, cell descriptions, LEF writer, characteriser (`rodivo/characterize`) |
 | cells/ | schematic netlists, written from each cell's circuit |
-| lef/, verilog/ | LEF views (copied from the build by `make views`) and functional Verilog models |
+| lef/, lib/, verilog/ | LEF and Liberty views and Verilog models with their specify blocks, copied from the build by `make views` |
 | benches/ | ngspice benches of the project's own, run by signoff |
 | signoff/ | signoff configuration, the locked limits, the pending list |
-| tests/ | unit tests, with their inputs in tests/cases |
+| tests/ | unit tests, with their inputs in tests/cases and deliberate test bugs in tests/faults |
 | doc/ | reference manual |
