@@ -91,7 +91,7 @@ Run time
 --------
 
 CI prints the step ``lib``, and the characteriser prints its own wall time and worker count.
-Both corners of the five cells took 153 s on two workers pinned to two cores of this machine (``taskset -c 6,7 python -m rodivo.characterize --workers 2``).
+In a run of ``.ci/run`` on a clean clone pinned to two cores (``taskset -c 6,7``), both corners of the five cells took 156 s on two workers.
 
 Checks of the characteriser
 ---------------------------

@@ -211,7 +211,7 @@ Cases 21 to 23 come from that study, and cases 24 to 27 from a reading of the pl
      - 5 x 5 setup and hold tables for four sequential cells at three corners need about 1,200 bisections, 15 minutes on two cores.
      - high
      - Constraint tables are 3 x 3, and each bisection starts from a bracket predicted from the points found before it.
-     - step ``lib`` printed by ``.ci/run`` (153 s for the five central cells at two corners on two cores)
+     - step ``lib`` printed by ``.ci/run`` (156 s for the five central cells at two corners on two cores)
      - yes
    * - 25
      - Once the counters drive div_sel, a core bench that forces a div_sel pin fights the counters or drives a port buffer.

@@ -27,7 +27,7 @@ def read_columns(path, count, skip=0, increasing=False, names=""):
         except ValueError:
             raise BenchError(f"{path}:{number} is not a line of numbers: {line.strip()[:60]}") from None
         if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}:{number} holds a value that is not finite")
+            raise BenchError(f"{path}:{number} is not a line of finite numbers")
         for column, value in zip(columns, values):
             column.append(value)
 

@@ -1,9 +1,10 @@
-import math
 import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
+
+from rodivo import waves
 
 # gear integration, because the trapezoidal rule leaves supply and input currents ringing from step to step;
 # trtol 1 keeps the divider's delays within 0.5 ps of a run at reltol 1e-4 and trtol 0.05
@@ -81,28 +82,13 @@ def printed(log, name):
 
 def columns(path, count):
     """The columns of a wrdata file written with wr_singlescale: time and count - 1 vectors."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpiceError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != count:
-            raise SpiceError(f"{path}:{number} has {len(words)} columns, not {count}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise SpiceError(f"{path}:{number} is not a line of numbers") from None
-        if not all(math.isfinite(value) for value in values):
-            raise SpiceError(f"{path}:{number} is not a line of finite numbers")
-        rows.append(values)
-    if len(rows) < 3:
+    try:
+        found = waves.read_columns(path, count)
+    except waves.BenchError as error:
+        raise SpiceError(str(error)) from None
+    if len(found[0]) < 3:
         raise SpiceError(f"{path} holds no waveform")
-    if any(later[0] < earlier[0] for earlier, later in zip(rows, rows[1:])):
-        raise SpiceError(f"{path} has times that go backwards")
-    return [list(column) for column in zip(*rows)]
+    return found
 
 
 def ramp(slew, lower=0.2, upper=0.8):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from rodivo.characterize import spice
 from rodivo.characterize.grid import LOADS
-from rodivo.characterize.spice import SpiceError, edge_points, pwl, ramp
+from rodivo.characterize.spice import SpiceError, edge_points, pwl
 
 QUICK_SLEW = 50e-12
 STEP = 1e-9
