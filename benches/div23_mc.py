@@ -2,14 +2,12 @@
 import argparse
 import bisect
 import os
-import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from rodivo import liberty
+from rodivo.characterize import spice
 from rodivo.characterize.corners import corner as find_corner
 from rodivo.waves import BenchError, read_columns
 
@@ -29,9 +27,7 @@ STEP = "5p"
 TIMEOUT = 900
 DECK_FILE = "div23_mc.sp"
 WAVE_FILE = "div23_mc_wave.txt"
-LOG_FILE = "div23_mc.log"
 TIME_UNITS = {"1ps": 1e-12, "1ns": 1e-9, "1us": 1e-6}
-SPICE_ERRORS = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|no such vector|unable to open|could not find", re.I)
 
 
 @dataclass(frozen=True)
@@ -220,27 +216,11 @@ def deck(plan, header, netlist):
 
 
 def run_ngspice(folder, plan, header, netlist):
-    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
-    init = kit / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise BenchError(f"{init} is missing")
-    shutil.copy(init, folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as stream:
-        stream.write("\nset num_threads=1\nset numdgt=10\n")
-
-    (folder / DECK_FILE).write_text(deck(plan, header, netlist))
     (folder / WAVE_FILE).unlink(missing_ok=True)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
     try:
-        done = subprocess.run(["ngspice", "-b", DECK_FILE], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {TIMEOUT} s") from None
-    log = done.stdout + done.stderr
-    (folder / LOG_FILE).write_text(log)
-    errors = [line for line in log.splitlines() if SPICE_ERRORS.search(line)]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed (exit {done.returncode}): {(errors or log.splitlines()[-1:] or [''])[0][:200]}")
+        spice.run(deck(plan, header, netlist), folder, Path(DECK_FILE).stem, timeout=TIMEOUT)
+    except spice.SpiceError as error:
+        raise BenchError(f"ngspice failed: {error}") from None
 
 
 # wave file
