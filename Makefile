@@ -6,7 +6,7 @@ CELLS := rodivo_inv_1 rodivo_tap_1 rodivo_fill_1 rodivo_tspc_dff_1 rodivo_tspc_d
 # a recipe line that prints its own wall time
 timed = @begin=$$(date +%s); $(2) && echo "step $(1): $$(($$(date +%s) - begin)) s"
 
-.PHONY: all cells extracted lib verilog views signoff test unit pending doc div23-fmax clean
+.PHONY: all cells extracted lib verilog views block signoff test unit pending doc div23-fmax clean
 
 all: signoff
 
@@ -36,7 +36,28 @@ views: cells lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-signoff: cells lib verilog
+# the core block: the kit's flow platform with the library's cells (build/platform), then
+# OpenROAD-flow-scripts from the structural netlist to a routed database, a merged GDS and an
+# abstract LEF, and the block's schematic converted from the post-route Verilog netlist
+FLOW_HOME ?= /opt/orfs/flow
+PLATFORM_DIR := $(CURDIR)/build/platform/ihp-sg13g2-rodivo
+FLOW_WORK := $(CURDIR)/build/block/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/rodivo_core/base
+FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/core/config.mk \
+	PLATFORM_DIR=$(PLATFORM_DIR) WORK_HOME=$(FLOW_WORK) NUM_CORES=$$(nproc)
+block: cells
+	$(PYTHON) -m rodivo.overlay --out $(PLATFORM_DIR) $(CELLS)
+	rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
+	$(call timed,block flow,$(FLOW) generate_abstract > $(FLOW_WORK)/flow.txt 2>&1 \
+		|| { tail -40 $(FLOW_WORK)/flow.txt; exit 1; })
+	for f in odb gds v def; do cp $(FLOW_RESULTS)/6_final.$$f build/block/rodivo_core.$$f; done
+	cp $(FLOW_RESULTS)/rodivo_core.lef build/block/rodivo_core.lef
+	$(PYTHON) -m rodivo.netlist build/block/rodivo_core.v --cells $(CELLS) --out build/block/rodivo_core.spice
+	for corner in "tt rodivo_typ_1p20V_25C" "ss rodivo_slow_1p08V_125C"; do set -- $$corner; \
+		FLOW_RESULTS=$(FLOW_RESULTS) CORNER=$$1 CORNER_LIB=lib/$$2.lib \
+		openroad -exit -no_splash block/core/corner_slack.tcl | grep "^block timing" || exit 1; done
+
+signoff: cells lib verilog block
 	$(call timed,signoff,signoff run signoff/rodivo.toml)
 
 unit: extracted
@@ -46,10 +67,12 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: cells lib verilog unit signoff
+test: cells lib verilog block unit signoff
 
-doc: cells
+doc: cells block
 	klayout -zz -r rodivo/picture.py -rd gds=build/gds/rodivo_inv_1.gds -rd cell=rodivo_inv_1 -rd out=doc/template_inv.png
+	klayout -zz -r rodivo/picture.py -rd gds=build/block/rodivo_core.gds -rd cell=rodivo_core -rd out=doc/core_block.png \
+		-rd width=1000 -rd height=1000
 
 # highest frequency of the extracted divider, outside CI
 DIV23_SS := 3.850e9 3.855e9 3.860e9 3.865e9 3.870e9 3.875e9 3.880e9 3.885e9 3.890e9 3.895e9 3.900e9

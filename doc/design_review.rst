@@ -72,7 +72,7 @@ First review
      - medium
      - The routed block rodivo_core holds a divider test path that uses every row cell.
      - signoff routed
-     - no
+     - yes for the five cells drawn so far; each later cell joins the test path when it is drawn
    * - 10
      - Count benches, an fmax bisection and unbatched characterisation add up to about 100 minutes on two cores.
      - high

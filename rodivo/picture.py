@@ -1,4 +1,4 @@
-# klayout -zz -r rodivo/picture.py -rd gds=FILE -rd cell=NAME -rd out=PNG
+# klayout -zz -r rodivo/picture.py -rd gds=FILE -rd cell=NAME -rd out=PNG [-rd width=PX -rd height=PX]
 import os
 
 import pya
@@ -16,4 +16,6 @@ top = layout.cell(cell)
 view.select_cell(top.cell_index(), index)
 view.max_hier()
 view.zoom_box(top.dbbox().enlarged(0.3, 0.3))
-view.save_image(out, 900, 1100)
+width = int(globals().get("width", 900))
+height = int(globals().get("height", 1100))
+view.save_image(out, width, height)

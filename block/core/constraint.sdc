@@ -1,0 +1,18 @@
+# rodivo_core: the 3.2 GHz input clock of the prescaler (the top of the band, 2.95 to 3.20 GHz)
+current_design rodivo_core
+
+set clk_period 0.3125
+create_clock -name clk_in -period $clk_period [get_ports clk_in]
+set_clock_uncertainty 0.010 [get_clocks clk_in]
+set_input_transition 0.030 [get_ports clk_in]
+
+# mc is the test path's mode pin, set from outside the die and static while the divider counts:
+# it has no timing to clk_in (the prescaler's MC flip-flop, which does, is timed inside the block)
+set_input_transition 0.070 [get_ports mc]
+set_false_path -from [get_ports mc]
+
+# the cells are clocked through rodivo_inv_1, on the falling edge of clk_in; div_out is the
+# divided clock brought out for test, which no register outside the block captures, so it only
+# has to settle before the next falling edge
+set_output_delay 0 -clock clk_in -clock_fall [get_ports div_out]
+set_load 0.005 [get_ports div_out]

@@ -1,0 +1,101 @@
+"""rodivo.netlist: the block's schematic converted from the post-route Verilog netlist."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from rodivo import netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
+CELLS = ["rodivo_inv_1", "rodivo_tap_1", "rodivo_fill_1", "rodivo_tspc_dff_1", "rodivo_tspc_div23_1"]
+SCHEMATIC = str(ROOT / "cells" / "{cell}.spice")
+LEF = str(ROOT / "lef" / "{cell}.lef")
+
+
+def convert(path, cells=CELLS):
+    return netlist.convert(path, cells, SCHEMATIC, LEF)
+
+
+def run(path, out):
+    return subprocess.run([sys.executable, "-m", "rodivo.netlist", str(path), "--cells", *CELLS, "--out", str(out),
+                           "--schematic", SCHEMATIC, "--lef", LEF], capture_output=True, text=True, cwd=ROOT)
+
+
+def test_routed_netlist():
+    # the flow's 6_final.v of the first routed block: every pin in its cell's schematic order,
+    # the rails added, open outputs on nets of their own
+    text, module, ports, unused, physical = convert(FIXTURES / "rodivo_core_final.v")
+    assert module == "rodivo_core"
+    assert ports == ["clk_in", "div_out", "mc"]
+    lines = [line for line in text.splitlines() if line and not line.startswith("*")]
+    assert lines == [
+        ".subckt rodivo_core clk_in div_out mc VDD VSS",
+        "Xclk_in_inv clk_in clk_n VDD VSS rodivo_inv_1",
+        "Xdiv23 clk_n mc div_q div23_QN_open div23_QD_open div23_QDN_open VDD VSS rodivo_tspc_div23_1",
+        "Xresample clk_n div_q div_out resample_QN_open VDD VSS rodivo_tspc_dff_1",
+        ".ends",
+    ]
+    assert unused == []
+    assert physical == ["rodivo_tap_1", "rodivo_fill_1"]
+
+
+def test_structural_netlist_kept():
+    # the flow keeps the block's netlist: the routed one has the structural netlist's instances
+    _m, _p, written = netlist.parse((ROOT / "block" / "core" / "rodivo_core.v").read_text())
+    _m, _p, routed = netlist.parse((FIXTURES / "rodivo_core_final.v").read_text())
+    connected = lambda instances: sorted((c, n, sorted((p, v) for p, v in pins.items() if v))
+                                         for c, n, pins in instances)
+    assert connected(written) == connected(routed)
+
+
+def test_unused_cell_reported_by_name(tmp_path):
+    done = run(CASES / "core_no_dff.v", tmp_path / "core.spice")
+    assert done.returncode == 0, done.stderr
+    assert "library cells the block does not use: rodivo_tspc_dff_1\n" in done.stdout
+    assert "physical only, not in the Verilog netlist: rodivo_tap_1 rodivo_fill_1" in done.stdout
+
+
+def test_bus_and_escaped_names():
+    text, _m, ports, unused, _p = convert(CASES / "core_bus.v")
+    assert ports == ["clk_in", "div_out[1]", "div_out[0]", "mc"]
+    assert "Xclk_in_inv clk_in clk_n VDD VSS rodivo_inv_1" in text
+    assert "Xresample clk_n div_out[1] div_out[0] resample_QN_open VDD VSS rodivo_tspc_dff_1" in text
+    assert unused == []
+
+
+@pytest.mark.parametrize("case, words", [
+    ("core_unknown_cell.v", "nokit_div23_1, which is not a library cell"),
+    ("core_truncated.v", "no module header"),
+    ("core_assign.v", "an assign"),
+    ("core_constant.v", "constant 1'b1"),
+    ("core_positional.v", "connections by position"),
+    ("core_no_direction.v", "ports with no direction: mc"),
+    ("core_bad_pin.v", "has no pin Z"),
+    ("core_dotted.v", "would not survive netgen"),
+    ("core_two_modules.v", "2 modules"),
+    ("no_such_netlist.v", "missing netlist"),
+])
+def test_refused(case, words):
+    with pytest.raises(netlist.NetlistError, match=words.replace("(", r"\(")):
+        convert(CASES / case)
+
+
+def test_refused_on_the_command_line(tmp_path):
+    done = run(CASES / "core_unknown_cell.v", tmp_path / "core.spice")
+    assert done.returncode == 1
+    assert "nokit_div23_1" in done.stderr
+    assert not (tmp_path / "core.spice").exists()
+
+
+def test_missing_schematic():
+    with pytest.raises(netlist.NetlistError, match="missing schematic"):
+        convert(FIXTURES / "rodivo_core_final.v", CELLS + ["nokit_inv_1"])
+
+
+def test_missing_lef(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="missing LEF"):
+        netlist.convert(FIXTURES / "rodivo_core_final.v", CELLS, SCHEMATIC, str(tmp_path / "{cell}.lef"))

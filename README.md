@@ -8,12 +8,12 @@ because c4m-flexcell cannot draw on this template (see the Template chapter of t
 
 ## Set-up
 
-The project needs the machine's `signoff` command, ngspice, Magic, Netgen and KLayout, and the
-IHP SG13G2 kit under `$PDK_ROOT`. Python packages are pinned in `pyproject.toml` and installed into
+The project needs the machine's `signoff` command, ngspice, Magic, Netgen, KLayout, Icarus Verilog,
+OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. Python packages are pinned in `pyproject.toml` and installed into
 `.venv` by the Makefile.
 
     make         # builds the cells and views, then runs signoff run signoff/rodivo.toml
-    make test    # everything CI runs: the cells, their characterisation, the unit tests and signoff run whole
+    make test    # everything CI runs: the cells, their characterisation, the core block, the unit tests and signoff run whole
 
 Only `SIGNOFF PASS` is signed off. Items not met yet stand in `signoff/pending` with their reasons,
 and `.ci/run` prints that list at its end.
@@ -24,15 +24,18 @@ and `.ci/run` prints that list at its end.
 | --- | --- |
 | `make lib` | characterises the cells in ngspice at tt and ss and writes their Liberty views into `build/lib/` |
 | `make verilog` | writes the specify blocks of the Verilog models from the typical Liberty into `build/verilog/` |
+| `make block` | builds the flow platform with the library's cells, places and routes rodivo_core with OpenROAD-flow-scripts into `build/block/`, converts its post-route netlist into its schematic, and prints the flow time and the block's worst slack at tt and ss |
 | `make views` | copies the LEF, Liberty and Verilog views just built into `lef/`, `lib/` and `verilog/`, where signoff compares them with the next build |
-| `make doc` | redraws the template picture in `doc/` |
+| `make doc` | redraws the template and core block pictures in `doc/` |
 | `make div23-fmax` | runs the divider bench at a list of frequencies outside CI, for the cell's highest frequency |
 
 ## Layout of the repository
 
 | folder | content |
 | --- | --- |
-| rodivo/ | template, layout generator, cell descriptions, LEF writer, characteriser (`rodivo/characterize`) |
+| rodivo/ | template, layout generator, cell descriptions, LEF writer, characteriser (`rodivo/characterize`), flow platform overlay, block schematic converter |
+| block/core/ | structural and register-level Verilog of rodivo_core, its constraints and flow configuration |
+| platform/ | the files that the overlay puts over the kit's flow platform |
 | cells/ | schematic netlists, written from each cell's circuit |
 | lef/, lib/, verilog/ | LEF and Liberty views and Verilog models with their specify blocks, copied from the build by `make views` |
 | benches/ | ngspice benches of the project's own, run by signoff |
