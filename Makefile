@@ -1,12 +1,12 @@
 PYTHON_SYSTEM ?= /usr/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := rodivo_inv_1 rodivo_tap_1 rodivo_fill_1 rodivo_tspc_dff_1 rodivo_tspc_div23_1
+CELLS := rodivo_inv_1 rodivo_inv_4 rodivo_buf_4 rodivo_nandor_1 rodivo_tiehi rodivo_tielo rodivo_tap_1 rodivo_fill_1 rodivo_fill_2 rodivo_tspc_dff_1 rodivo_tspc_dff_2 rodivo_tspc_div23_1
 
 # a recipe line that prints its own wall time
 timed = @begin=$$(date +%s); $(2) && echo "step $(1): $$(($$(date +%s) - begin)) s"
 
-.PHONY: all cells extracted lib verilog views block signoff test unit pending doc div23-fmax clean
+.PHONY: all cells extracted lib verilog access views block signoff test unit pending doc div23-fmax clean
 
 all: signoff
 
@@ -30,11 +30,16 @@ lib: extracted
 verilog: lib
 	$(PYTHON) -m rodivo.characterize.specify $(CELLS)
 
+# the pin access report of the LEF views just built
+access: cells
+	$(PYTHON) -m rodivo.access --lef build/lef --site build/lef/rodivo_site.lef --out build/access/pin_access.rst $(CELLS)
+
 # the committed views, which signoff compares with the ones just built
-views: cells lib verilog
+views: cells lib verilog access
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/access/pin_access.rst doc/
 
 # the core block: the kit's flow platform with the library's cells (build/platform), then
 # OpenROAD-flow-scripts from the structural netlist to a routed database, a merged GDS and an
@@ -46,7 +51,7 @@ FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/rodivo_core/base
 FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/core/config.mk \
 	PLATFORM_DIR=$(PLATFORM_DIR) WORK_HOME=$(FLOW_WORK) NUM_CORES=$$(nproc)
 block: cells
-	$(PYTHON) -m rodivo.overlay --out $(PLATFORM_DIR) $(CELLS)
+	$(PYTHON) -m rodivo.overlay --lef build/lef --site build/lef/rodivo_site.lef --out $(PLATFORM_DIR) $(CELLS)
 	rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
 	$(call timed,block flow,$(FLOW) generate_abstract > $(FLOW_WORK)/flow.txt 2>&1 \
 		|| { tail -40 $(FLOW_WORK)/flow.txt; exit 1; })
@@ -57,7 +62,7 @@ block: cells
 		FLOW_RESULTS=$(FLOW_RESULTS) CORNER=$$1 CORNER_LIB=lib/$$2.lib \
 		openroad -exit -no_splash block/core/corner_slack.tcl | grep "^block timing" || exit 1; done
 
-signoff: cells lib verilog block
+signoff: cells lib verilog block access
 	$(call timed,signoff,signoff run signoff/rodivo.toml)
 
 unit: extracted

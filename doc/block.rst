@@ -13,24 +13,31 @@ The picture is drawn by ``make doc`` from the routed GDS with ``klayout -zz`` an
 Test path
 ---------
 
-clk_in is inverted by rodivo_inv_1, and the inverted clock (clk_n) drives a standalone ÷2/3 cell and a flip-flop that resamples the cell's Q.
-Every cell is therefore clocked on the falling edge of clk_in.
+clk_in is buffered by rodivo_inv_1 and rodivo_inv_4, and the buffered clock (clk) drives a standalone ÷2/3 cell and two flip-flops that resample its Q.
+Every cell is therefore clocked on the rising edge of clk_in.
 The divider divides by 3 while mc is high and by 2 while it is low.
+The NAND/OR cell between the flip-flops has B held high by rodivo_tiehi and C held low by rodivo_tielo, so it inverts, and rodivo_buf_4 drives div_out.
 
-==========  ====================  ==============================================
+==========  ====================  ==================================================
 instance    cell                  connections
-==========  ====================  ==============================================
-clk_in_inv  rodivo_inv_1          A = clk_in, Y = clk_n
-div23       rodivo_tspc_div23_1   CLK = clk_n, MC = mc, Q = div_q
-resample    rodivo_tspc_dff_1     CLK = clk_n, D = div_q, Q = div_out
-==========  ====================  ==============================================
+==========  ====================  ==================================================
+clk_in_inv  rodivo_inv_1          A = clk_in, Y = clk_b
+clk_buf     rodivo_inv_4          A = clk_b, Y = clk
+div23       rodivo_tspc_div23_1   CLK = clk, MC = mc, Q = div_q
+resample    rodivo_tspc_dff_1     CLK = clk, D = div_q, Q = sample
+tie_high    rodivo_tiehi          H = one
+tie_low     rodivo_tielo          L = zero
+invert      rodivo_nandor_1       A = sample, B = one, C = zero, Y = sample_n
+retime      rodivo_tspc_dff_2     CLK = clk, D = sample_n, Q = retimed
+out_buf     rodivo_buf_4          A = retimed, Y = div_out
+==========  ====================  ==================================================
 
 ========  =========  ===================================================
 port      direction  function
 ========  =========  ===================================================
 clk_in    input      divider input clock, 3.2 GHz in the constraints
 mc        input      mode of the ÷2/3 cell, static while it counts
-div_out   output     divider output, resampled, for test
+div_out   output     divider output, resampled twice and inverted, for test
 VDD, VSS  supply     Metal4 straps, 1.2 V
 ========  =========  ===================================================
 
@@ -53,11 +60,13 @@ site                   rodivo_site, 0.48 x 5.04 um
 tracks                 Metal1 y = 0.42 k, Metal2 x = 0.24 + 0.48 k, Metal3 to Metal5 on the same grid
 power                  Metal1 rails 0.80 um wide on every row edge, Metal4 straps 1.2 um wide, 12 um pitch
 tap and end cap        rodivo_tap_1 at both row ends and at most 40 um apart
-fill                   rodivo_fill_1 (every LEF CLASS CORE SPACER of the library)
-tie cells              none yet, so tie repair is off and the netlist holds no constant
+fill                   rodivo_fill_1 and rodivo_fill_2 (every LEF CLASS CORE SPACER of the library)
+tie cells              rodivo_tiehi and rodivo_tielo (LEF classes TIEHIGH and TIELOW), for synthesis
 =====================  ============================================================================
 
 The tap, fill and tie cells are found by their LEF classes, so a new fill or tie cell is picked up when it is added to the cell list.
+The overlay is built from the LEF and GDS that ``make cells`` has just written, and from the committed Liberty views.
+The flow's tie repair is turned off, because the block's netlist places its own tie cells, one a held input, and the repair would replace them.
 
 The block is its structural netlist as written, so synthesis only copies it.
 The library has no buffer, and the TSPC paths are sized by hand, so ``platform/keep_netlist.tcl`` replaces the commands that would add, remove or resize cells (repair_design, repair_timing, clock_tree_synthesis, repair_clock_inverters, buffer_ports and remove_buffers) with a printed note before each flow stage.
@@ -76,20 +85,21 @@ Timing
 
 The constraints give clk_in a 312.5 ps period (3.2 GHz) with 10 ps of uncertainty.
 mc has no timing to clk_in, because it is set from outside the die and held while the divider counts.
-div_out has no external register, so its output delay is zero against the next falling edge.
+div_out goes to a test pad, where its frequency is measured and no register captures it, so it has no timing either.
 
 ``make block`` prints the worst slack with the flow's extracted parasitics at both corners (``block/core/corner_slack.tcl`` in OpenSTA).
-The figures below are from ``make block`` on 2026-12-20.
+The figures below are from ``make block`` on 2026-12-20, with the twelve cells in the path.
 
 ======  ==================  =================  ==========================================================
 corner  worst setup (ps)    worst hold (ps)    critical path
 ======  ==================  =================  ==========================================================
-tt      +4                  +97                resample to div_out, and div23 Q to resample D at +9 ps
-ss      -182                +169               div23 Q to resample D
+tt      +30                 +106               resample through invert to retime D
+ss      -139                +182               resample through invert to retime D, and div23 Q to resample D at -112 ps
 ======  ==================  =================  ==========================================================
 
-At ss the resampling path misses 3.2 GHz.
-The divider's CLK to Q is 341 ps there, with the 0.17 ns clock edge that rodivo_inv_1 gives on 25.2 fF of clk_n, and the flip-flop's setup is 143 ps, against a 312.5 ps period.
+At ss both register paths of the test path miss 3.2 GHz.
+rodivo_tspc_dff_1's CLK to Q is 220 ps, the NAND/OR adds 103 ps and rodivo_tspc_dff_2's setup is 118 ps, against a 312.5 ps period.
+The divider's CLK to Q is 302 ps and rodivo_tspc_dff_1's setup 113 ps.
 This stands in the pending list.
 The prescaler's own paths do not resample a ÷2/3 output at the input rate.
 
@@ -103,24 +113,26 @@ The converter names the library cells that the netlist does not use, and lists t
 
 rodivo_core is a ``[[cell]]`` with ``row = false``, so signoff runs drc, lvs, pex, lef and logic on it, and it is the ``[routed]`` block.
 The abstract LEF is written by the flow's generate_abstract step.
-The logic check starts the extracted block with the divider at state 0 and the flip-flop's Q low, and keeps each vector at 2 ns, as for rodivo_tspc_div23_1.
+The logic check starts the extracted block with the divider at state 0 and both flip-flops' Q low, and keeps each vector at 2 ns, as for rodivo_tspc_div23_1.
 
-``signoff run signoff/rodivo.toml`` on 2026-12-20 (build/dev/full) gave these results for the block.
+``signoff run signoff/rodivo.toml`` on 2026-12-20 gave these results for the block with the twelve cells.
 
 ==========  ===========================================================
 check       result
 ==========  ===========================================================
-routed      every row cell used as drawn, DRC clean, 57 devices match
+routed      all twelve row cells used as drawn, DRC clean, 90 devices match
 drc         no violation
-lvs         57 devices and 5 ports match
-pex         46.98 fF of wiring
+lvs         90 devices and 5 ports match
+pex         72.96 fF of wiring
 lef         5 pins, 34.56 x 35.28 um, every piece of metal under a PIN or OBS
 original    differs from all 168 kit cells
 logic       48 steps agree with the register model at tt and at ss
 ==========  ===========================================================
 
+The routed block holds 92 instances, of which 10 are taps and 73 fills.
+
 Flow time
 ---------
 
-On two cores (``taskset -c 6,7 make block``) the flow took 54 s from the netlist to the abstract LEF, against the 5 minutes that CI allows it.
+On two cores (``taskset -c 6,7 make block``) the flow took 54 s from the netlist to the abstract LEF with the five central cells, and 59 s in the CI run of that version, against the 5 minutes that CI allows it.
 CI prints the figure on the line ``step block flow``.

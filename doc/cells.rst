@@ -1,7 +1,7 @@
 Cells
 =====
 
-The central cells are drawn on the 5.04 um template and signed off by ``signoff run signoff/rodivo.toml``.
+The twelve cells of the first release are drawn on the 5.04 um template and signed off by ``signoff run signoff/rodivo.toml``.
 Each cell has a schematic in ``cells/``, written from its circuit, a LEF view in ``lef/``, Liberty views at tt and ss in ``lib/``
 and a Verilog model in ``verilog/`` whose specify block is written from the typical Liberty view.
 The layout generator takes every device width and length from the schematic, so the two cannot drift apart.
@@ -11,18 +11,26 @@ The characterisation is described in its own chapter.
 cell                     function                                    width (um)  area (um2)   devices
 =======================  ==========================================  ==========  ===========  =======
 rodivo_inv_1             Y = !A                                      1.44        7.2576       2
+rodivo_inv_4             Y = !A, four fingers                        2.88        14.515       2
+rodivo_buf_4             Y = A, inv_1 driving a four-finger stage    3.84        19.354       4
+rodivo_nandor_1          Y = !(A & (B | C)), C the slow input        2.40        12.096       6
+rodivo_tiehi             H = 1                                       1.92        9.6768       2
+rodivo_tielo             L = 0                                       1.92        9.6768       2
 rodivo_tspc_dff_1        Q, QN = D at the rising CLK, semi-static     7.20        36.288       17
+rodivo_tspc_dff_2        as rodivo_tspc_dff_1, double output drive    7.68        38.707       17
 rodivo_tspc_div23_1      divides CLK by 3 while MC is high, by 2      16.32       82.253       38
 rodivo_tap_1             substrate and well tap, row end cap         0.96        4.8384       0
 rodivo_fill_1            filler                                      0.48        2.4192       0
+rodivo_fill_2            filler                                      0.96        4.8384       0
 =======================  ==========================================  ==========  ===========  =======
 
-The areas are the figures of the CI run of ``signoff run signoff/rodivo.toml`` (``CELL.area_um2``).
+The areas are the figures of ``signoff run signoff/rodivo.toml`` on 2026-12-20 (``CELL.area_um2``), and the device counts those of its lvs check,
+which counts a multi-finger device once.
 
 Data sheet
 ----------
 
-The figures below are read from the Liberty views that ``make lib`` writes in CI.
+The figures below are read from the Liberty views that ``make lib`` writes, here from its run of 2026-12-20 with the twelve cells.
 Delays are given at an input slew of 0.03 ns with 2 fF on every output, as the rise and fall of the output.
 The hold is the time a state survives with the clock stopped, from the hold bench of the CI signoff run.
 
@@ -31,10 +39,19 @@ cell                     pin          capacitance   delay, tt (ps)      delay, s
                                       tt / ss (fF)
 =======================  ===========  ============  ==================  ==================  =======================
 rodivo_inv_1             A            3.24 / 3.12   A to Y: 27.2, 25.4  A to Y: 36.3, 33.7  static
+rodivo_inv_4             A            12.7 / 12.3   A to Y: 21.0, 19.8  A to Y: 27.5, 26.2  static
+rodivo_buf_4             A            3.26 / 3.14   A to Y: 65.2, 74.6  A to Y: 98.9, 110.7 static
+rodivo_nandor_1          A            3.66 / 3.52   A to Y: 28.9, 44.3  A to Y: 39.0, 69.5  static
+rodivo_nandor_1          B            3.22 / 3.07   B to Y: 85.4, 38.4  B to Y: 131.6, 56.3
+rodivo_nandor_1          C            1.59 / 1.54   C to Y: 79.5, 53.8  C to Y: 120.1, 82.6
 rodivo_tspc_dff_1        CLK          4.97 / 4.84   CLK to Q:           CLK to Q:           kept for 100 us at either
                                                     122.9, 172.3        191.4, 264.3        clock level, tt and ss
 rodivo_tspc_dff_1        D            2.00 / 1.93   CLK to QN:          CLK to QN:
                                                     205.5, 158.8        318.6, 250.8
+rodivo_tspc_dff_2        CLK          4.97 / 4.85   CLK to Q:           CLK to Q:           as rodivo_tspc_dff_1
+                                                    133.2, 180.3        208.1, 275.3        (not run on the bench)
+rodivo_tspc_dff_2        D            2.00 / 1.93   CLK to QN:          CLK to QN:
+                                                    206.5, 162.2        318.1, 256.1
 rodivo_tspc_div23_1      CLK          19.1 / 18.5   CLK to Q:           CLK to Q:           2.28 us at ss, 17.5 us at
                                                     150.6, 163.0        235.6, 258.1        tt (clock stopped high)
 rodivo_tspc_div23_1      MC           3.38 / 3.24   CLK to QD:          CLK to QD:
@@ -50,6 +67,9 @@ cell                     constraint              tt (ps)          ss (ps)
 rodivo_tspc_dff_1        setup, D rise / fall    -3.4 / 91.6      -3.1 / 121.7
 rodivo_tspc_dff_1        hold, D rise / fall     58.3 / -82.7     80.9 / -112.8
 rodivo_tspc_dff_1        CLK high / low          134.8 / 122.7    191.5 / 142.9
+rodivo_tspc_dff_2        setup, D rise / fall    -3.6 / 88.9      -3.1 / 119.0
+rodivo_tspc_dff_2        hold, D rise / fall     60.2 / -82.7     82.9 / -111.0
+rodivo_tspc_dff_2        CLK high / low          143.2 / 122.7    207.6 / 144.9
 rodivo_tspc_div23_1      setup, MC rise / fall   -3.4 / 91.6      -7.3 / 122.5
 rodivo_tspc_div23_1      hold, MC rise / fall    13.2 / -80.7     21.8 / -109.6
 rodivo_tspc_div23_1      CLK high / low          122.7 / 122.7    127.2 / 135.1
@@ -58,7 +78,7 @@ rodivo_tspc_div23_1      CLK high / low          122.7 / 122.7    127.2 / 135.1
 At a clock slew of 0.3 ns every pulse width is that of the clock's own two edges (0.506 ns), because a pulse as short as its edges still stores.
 
 The TSPC cells draw a static current in some states, which the leakage tables carry state by state.
-The flip-flop draws 17 uW at tt when D rises while CLK is high after it has stored a 0, because the first-stage keeper then fights the D NMOS until CLK falls.
+The flip-flops draw 17 uW at tt when D rises while CLK is high after they have stored a 0, because the first-stage keeper then fights the D NMOS until CLK falls.
 Its other states leak 0.2 to 0.35 nW, so the mean in ``cell_leakage_power`` (2.1 uW) is set by that one state.
 The divider's figures are discussed with the characterisation.
 
@@ -229,26 +249,65 @@ rodivo_tspc_dff_1        36.29        219.4 / 259.4                  331.3 / 392
 sg13g2_dfrbpq_1          48.99        259.6 / 246.8                  387.9 / 374.9
 =======================  ===========  =============================  =============================
 
-Inverter, tap and fill
-----------------------
+``rodivo_tspc_dff_2`` is the same flip-flop with its Q and QN buffers drawn as two fingers each (NMOS 1.48 um, PMOS 2.24 um), for twice the output drive.
+Its first two stages and keepers are those of rodivo_tspc_dff_1, so its setup and hold differ by less than 3 ps.
+Its QN pin lies on channel track 7, because the rail column of the second finger closes track 10.
+The hold bench runs rodivo_tspc_dff_1 only.
+
+Inverters and buffer
+--------------------
 
 ``rodivo_inv_1`` has a 0.74 um NMOS and a 1.12 um PMOS.
+``rodivo_inv_4`` is four such fingers (NMOS 2.96 um, PMOS 4.48 um), the input clock buffer of the core.
+Its output contacts are joined by Metal2 jumpers, which leaves the channel free for A.
+``rodivo_buf_4`` is an inverter of rodivo_inv_1's size driving the four-finger stage, for the core_out clock net.
+Its input capacitance is that of rodivo_inv_1, and the first stage runs at a fan-out of 4.
+
+NAND/OR cell
+------------
+
+``rodivo_nandor_1`` gives Y = !(A & (B | C)).
+A and B lie on the modulus-control path and are sized for speed (NMOS 0.98 um, PMOS 1.3 um).
+C is the slow input (NMOS 0.42 um, PMOS 0.5 um), and its PMOS lies in series with B's.
+
+=====  ========  ==========================  ==========================
+input  cap (fF)  tt rise / fall (ps)         ss rise / fall (ps)
+=====  ========  ==========================  ==========================
+A      3.66      28.9 / 44.3                 39.0 / 69.5
+B      3.22      85.4 / 38.4                 131.6 / 56.3
+C      1.59      79.5 / 53.8                 120.1 / 82.6
+=====  ========  ==========================  ==========================
+
+The delays are those of Y from each input at an input slew of 0.03 ns and 2 fF, from the Liberty views of the run named above.
+Y falls fastest from B (38 ps at tt), through B's NMOS in series with A's.
+Y rises slowly from B and C (79 to 85 ps at tt), because that pull-up is the B and C PMOS in series and C's PMOS is the narrow one.
+A rising Y from A alone takes 29 ps.
+
+Tie cells
+---------
+
+``rodivo_tiehi`` and ``rodivo_tielo`` are the same pair of devices, with the output taken from the other node.
+The output drives the gate of the device that holds the internal node, and the internal node drives the gate of the output device, so no gate is tied to a rail.
+Both devices are on in the held state, so the cell leaks only through its gates, 19.7 pW at tt and 4.4 pW at ss.
+signoff's arcs check has no arc to simulate in a tie cell.
+``tests/test_tie_cells.py`` therefore ramps VDD from 0 V in an ngspice DC sweep of the extracted cell and requires the output within 1% of its rail and the leakage within 10% of the Liberty views.
+
+Tap and fill
+------------
+
 ``rodivo_tap_1`` carries the guard bands and their contacts, and its NWell and pSD reach past its left edge to close the row (see the template).
-``rodivo_fill_1`` is one site of rails and guard bands.
+``rodivo_fill_1`` and ``rodivo_fill_2`` are one and two sites of rails and guard bands.
+signoff notes that these cells have no output and runs no logic on them.
 
 Pin access
 ----------
 
-Every signal pin holds at least one Via1 landing centred on a Metal2 track that a router can reach.
-A landing counts when a Metal2 landing of 0.20 x 0.29 um on it keeps the kit's 0.21 um Metal2 spacing from the cell's own Metal2 jumpers, which the LEF covers with OBS.
-``make cells`` prints the count for every pin.
+Every signal pin holds at least one Via1 landing centred on a Metal2 track that a router can reach, and two are the goal.
+The pin access report, generated from the LEF views by ``rodivo.access`` (``make access``), lists each pin with its Metal2 tracks and is checked in CI against the committed copy.
+All 26 signal pins of the twelve cells have an access point, and 21 have only one, which the report lists as weak and ``signoff/pending`` carries against the goal.
+The cells' own Metal2 jumpers sit between the routing tracks, so each one closes two tracks, which is why most pins are weak.
 
-=======================  ========================================
-cell                     landings per pin
-=======================  ========================================
-rodivo_inv_1             A 1, Y 1
-rodivo_tspc_dff_1        CLK 1, D 1, Q 2, QN 1
-rodivo_tspc_div23_1      CLK 13, MC 2, Q 1, QN 1, QD 1, QDN 1
-=======================  ========================================
-
-QN of the flip-flop and QD of the divider are drawn on track 10, over the PMOS band, where no jumper of the cell reaches.
+OpenROAD's own pin access on the flip-flop of the first routed block (instance ``resample``) was read from its database by ``rodivo/access_points.py``
+and is compared with the report in ``tests/test_access.py``.
+Every access point that OpenROAD placed on a Metal2 track of CLK, D and Q lies on a track that the report lists for that pin.
+QN had no net in that block, so OpenROAD gave it no access point, and it is not compared.

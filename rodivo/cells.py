@@ -5,12 +5,22 @@ DIRECTIONS = {
     "rodivo_tap_1": {},
     "rodivo_fill_1": {},
     "rodivo_tspc_dff_1": {"CLK": "INPUT", "D": "INPUT", "Q": "OUTPUT", "QN": "OUTPUT"},
+    "rodivo_tspc_dff_2": {"CLK": "INPUT", "D": "INPUT", "Q": "OUTPUT", "QN": "OUTPUT"},
     "rodivo_tspc_div23_1": {"CLK": "INPUT", "MC": "INPUT", "Q": "OUTPUT", "QN": "OUTPUT", "QD": "OUTPUT", "QDN": "OUTPUT"},
+    "rodivo_inv_4": {"A": "INPUT", "Y": "OUTPUT"},
+    "rodivo_buf_4": {"A": "INPUT", "Y": "OUTPUT"},
+    "rodivo_nandor_1": {"A": "INPUT", "B": "INPUT", "C": "INPUT", "Y": "OUTPUT"},
+    "rodivo_tiehi": {"H": "OUTPUT"},
+    "rodivo_tielo": {"L": "OUTPUT"},
+    "rodivo_fill_2": {},
 }
 
 CLASSES = {
     "rodivo_tap_1": "CORE WELLTAP",
     "rodivo_fill_1": "CORE SPACER",
+    "rodivo_fill_2": "CORE SPACER",
+    "rodivo_tiehi": "CORE TIEHIGH",
+    "rodivo_tielo": "CORE TIELOW",
 }
 
 
@@ -22,6 +32,86 @@ def inv_1():
         wires=[
             Wire("A", 5, 0, 0, pin=True),
             Wire("Y", 6, 2, 2, pin=True),
+        ],
+    )
+
+
+def inv_4():
+    """Four fingers; Y joins its n and p contacts on Metal2, which leaves the channel to A."""
+    n = ["VSS", Gate("A"), "Y", Gate("A"), "VSS", Gate("A"), "Y", Gate("A"), "VSS"]
+    p = ["VDD", Gate("A"), "Y", Gate("A"), "VDD", Gate("A"), "Y", Gate("A"), "VDD"]
+    return CellSpec(
+        name="rodivo_inv_4",
+        nmos=n,
+        pmos=p,
+        wires=[
+            Wire("A", 5, 1, 7, pin=True),
+            Wire("Y", 7, 2, 6, pin=True),
+        ],
+        jumpers=[
+            Jumper("Y", 2, ("n", 7, "p")),
+            Jumper("Y", 6, ("n", 7, "p")),
+        ],
+    )
+
+
+def buf_4():
+    """Columns: the input inverter, a gap, and the four-finger output stage of rodivo_inv_4."""
+    n = ["VSS", Gate("A", at=0), "middle", None,
+         "VSS", Gate("middle"), "Y", Gate("middle"), "VSS", Gate("middle"), "Y", Gate("middle"), "VSS"]
+    p = ["VDD", Gate("A", at=0), "middle", None,
+         "VDD", Gate("middle"), "Y", Gate("middle"), "VDD", Gate("middle"), "Y", Gate("middle"), "VDD"]
+    return CellSpec(
+        name="rodivo_buf_4",
+        nmos=n,
+        pmos=p,
+        wires=[
+            Wire("A", 5, 0, 0, pin=True),
+            Wire("middle", 6, 2, 11),
+            Wire("Y", 4, 6, 10, pin=True),
+        ],
+        jumpers=[
+            Jumper("Y", 6, ("n", 4, "p")),
+            Jumper("Y", 10, ("n", 4, "p")),
+        ],
+    )
+
+
+def nandor_1():
+    """The B and C stack on the left, A beside the output on the right; pd is joined on Metal2."""
+    n = ["pd", Gate("C"), "VSS", Gate("B"), "pd", Gate("A"), "Y"]
+    p = ["Y", Gate("C"), Bare("pu"), Gate("B"), "VDD", Gate("A"), "Y"]
+    return CellSpec(
+        name="rodivo_nandor_1",
+        nmos=n,
+        pmos=p,
+        wires=[
+            Wire("C", 4, 0, 1, pin=True),
+            Wire("B", 6, 3, 3, pin=True),
+            Wire("A", 4, 5, 5, pin=True),
+            Wire("Y", 7, 0, 6, pin=True),
+        ],
+        jumpers=[
+            Jumper("Y", 6, ("n", 7)),
+        ],
+        straps=[
+            Strap("pd", "n", (0, 4)),
+        ],
+    )
+
+
+def tie(name, output, internal, high):
+    """The output drives the gate of the device that holds the internal node, which drives the other gate."""
+    hi, lo = (output, internal) if high else (internal, output)
+    n = ["VSS", Gate(hi), lo]
+    p = [None, None, "VDD", Gate(lo), hi]
+    return CellSpec(
+        name=name,
+        nmos=n,
+        pmos=p,
+        wires=[
+            Wire(lo, 5, 2, 3, pin=not high),
+            Wire(hi, 7, 1, 4, pin=high),
         ],
     )
 
@@ -91,20 +181,24 @@ def div23_1():
     )
 
 
-def dff_1():
-    """Columns: input latch, precharge stage, output latch with its keepers, Q and QN buffers."""
+def dff(name, fingers):
+    """Columns: input latch, precharge stage, output latch with its keepers, Q and QN buffers of one or two fingers."""
     n = [
         "latch", Gate("D"), "VSS", Gate("CLK"), Bare("pd2"), Gate("latch"), "eval", None,
-        "VSS", Gate("Q"), "store", Gate("eval"), Bare("pd3"), Gate("CLK"), "VSS", Gate("store"), "Q", None,
-        "VSS", Gate("Q"), "QN",
+        "VSS", Gate("Q"), "store", Gate("eval"), Bare("pd3"), Gate("CLK"), "VSS", Gate("store"), "Q",
     ]
     p = [
         "VDD", Gate("D"), Bare("pu1"), Gate("CLK"), "latch", Gate("eval"), "VDD", Gate("CLK"),
-        "eval", Gate("store"), "VDD", Gate("eval"), "store", Gate("Q"), "VDD", Gate("store"), "Q", None,
-        "VDD", Gate("Q"), "QN",
+        "eval", Gate("store"), "VDD", Gate("eval"), "store", Gate("Q"), "VDD", Gate("store"), "Q",
     ]
+    if fingers == 1:
+        n += [None, "VSS", Gate("Q"), "QN"]
+        p += [None, "VDD", Gate("Q"), "QN"]
+    else:
+        n += [Gate("store"), "VSS", Gate("Q"), "QN", Gate("Q"), "VSS"]
+        p += [Gate("store"), "VDD", Gate("Q"), "QN", Gate("Q"), "VDD"]
     return CellSpec(
-        name="rodivo_tspc_dff_1",
+        name=name,
         nmos=n,
         pmos=p,
         wires=[
@@ -112,10 +206,11 @@ def dff_1():
             Wire("CLK", 5, 3, 13, pin=True),
             Wire("latch", 4, 0, 5),
             Wire("eval", 7, 5, 11),
-            Wire("store", 6, 9, 15),
-            Wire("Q", 4, 9, 19, pin=True),
+            Wire("store", 6, 9, 15 if fingers == 1 else 17),
+            Wire("Q", 4, 9, 19 if fingers == 1 else 21, pin=True),
             Wire("Q", 7, 13, 16),
-            Wire("QN", 10, 20, 20, pin=True),
+            # the second finger's rail column closes track 10, so that QN pin lies in the channel
+            Wire("QN", 10 if fingers == 1 else 7, 20, 20, pin=True),
         ],
         jumpers=[
             Jumper("latch", 4, ("p", 4)),
@@ -123,7 +218,7 @@ def dff_1():
             Jumper("store", 10, ("n", 6)),
             Jumper("store", 12, ("p", 6)),
             Jumper("Q", 16, (4, 7)),
-            Jumper("QN", 20, ("n", "p")),
+            Jumper("QN", 20, ("n", "p") if fingers == 1 else ("n", 7, "p")),
         ],
     )
 
@@ -136,4 +231,10 @@ def fill_1():
     return CellSpec(name="rodivo_fill_1", sites=1)
 
 
-CELLS = {spec.name: spec for spec in (inv_1(), tap_1(), fill_1(), dff_1(), div23_1())}
+def fill_2():
+    return CellSpec(name="rodivo_fill_2", sites=2)
+
+
+CELLS = {spec.name: spec for spec in (
+    inv_1(), tap_1(), fill_1(), dff("rodivo_tspc_dff_1", 1), div23_1(), inv_4(), buf_4(), nandor_1(),
+    tie("rodivo_tiehi", "H", "lo", high=True), tie("rodivo_tielo", "L", "hi", high=False), fill_2(), dff("rodivo_tspc_dff_2", 2))}

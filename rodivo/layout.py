@@ -316,14 +316,18 @@ class CellLayout:
     def _covering(self, net, slot):
         return [wire.track for wire in self.spec.wires if wire.net == net and wire.start <= slot <= wire.end]
 
+    def _wire_span(self, wire):
+        """x extent of a track wire, stretched to the Metal1 minimum area where it is short."""
+        x0, x1 = self.x[wire.start] - WIRE_END, self.x[wire.end] + WIRE_END
+        short = t.M1_AREA / t.TRACK_WIRE - (x1 - x0)
+        if short > 0:
+            x0, x1 = x0 - short / 2 - 0.005, x1 + short / 2 + 0.005
+        return x0, x1
+
     def _wires(self):
-        end = WIRE_END
         for wire in self.spec.wires:
             y = t.track_y(wire.track)
-            x0, x1 = self.x[wire.start] - end, self.x[wire.end] + end
-            short = t.M1_AREA / t.TRACK_WIRE - (x1 - x0)
-            if short > 0:
-                x0, x1 = x0 - short / 2 - 0.005, x1 + short / 2 + 0.005
+            x0, x1 = self._wire_span(wire)
             if wire.pin:
                 x0, x1 = self._landing_span(wire, x0, x1)
             x0, x1 = round(x0, 3), round(x1, 3)
@@ -370,8 +374,7 @@ class CellLayout:
         tracks = [x for x in (t.m2_track_x(k) for k in range(round(self.width / t.M2_PITCH))) if self._reachable(x, y)]
         if any(x0 + half - 1e-6 <= x <= x1 - half + 1e-6 for x in tracks):
             return x0, x1
-        others = [(self.x[w.start] - WIRE_END, self.x[w.end] + WIRE_END) for w in self.spec.wires
-                  if w.track == wire.track and w.net != wire.net]
+        others = [self._wire_span(w) for w in self.spec.wires if w.track == wire.track and w.net != wire.net]
         middle = (x0 + x1) / 2
         for x in sorted(tracks, key=lambda x: abs(x - middle)):
             low, high = min(x0, x - half), max(x1, x + half)

@@ -131,12 +131,12 @@ def rodivo_mk(lib, libs):
         (hi, hi_pins), (lo, lo_pins) = lib["tiehi"][0], lib["tielo"][0]
         lines.append(f"export TIEHI_CELL_AND_PORT = {hi} {hi_pins[0]}")
         lines.append(f"export TIELO_CELL_AND_PORT = {lo} {lo_pins[0]}")
-        lines.append("export SKIP_REPAIR_TIE_FANOUT = 0")
     else:
         lines.append("# the library has no tie cells yet: the flow may not add any")
         lines.append("export TIEHI_CELL_AND_PORT =")
         lines.append("export TIELO_CELL_AND_PORT =")
-        lines.append("export SKIP_REPAIR_TIE_FANOUT = 1")
+    # the block's netlist places its own tie cells, which the flow would otherwise replace
+    lines.append("export SKIP_REPAIR_TIE_FANOUT = 1")
     return "\n".join(lines) + "\n"
 
 

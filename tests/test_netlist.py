@@ -11,7 +11,8 @@ from rodivo import netlist
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
-CELLS = ["rodivo_inv_1", "rodivo_tap_1", "rodivo_fill_1", "rodivo_tspc_dff_1", "rodivo_tspc_div23_1"]
+CELLS = ["rodivo_inv_1", "rodivo_inv_4", "rodivo_buf_4", "rodivo_nandor_1", "rodivo_tiehi", "rodivo_tielo",
+         "rodivo_tap_1", "rodivo_fill_1", "rodivo_fill_2", "rodivo_tspc_dff_1", "rodivo_tspc_dff_2", "rodivo_tspc_div23_1"]
 SCHEMATIC = str(ROOT / "cells" / "{cell}.spice")
 LEF = str(ROOT / "lef" / "{cell}.lef")
 
@@ -26,21 +27,27 @@ def run(path, out):
 
 
 def test_routed_netlist():
-    # the flow's 6_final.v of the first routed block: every pin in its cell's schematic order,
-    # the rails added, open outputs on nets of their own
+    # the flow's 6_final.v of the routed block: every pin in its cell's schematic order, the rails
+    # added, open outputs on nets of their own
     text, module, ports, unused, physical = convert(FIXTURES / "rodivo_core_final.v")
     assert module == "rodivo_core"
     assert ports == ["clk_in", "div_out", "mc"]
     lines = [line for line in text.splitlines() if line and not line.startswith("*")]
     assert lines == [
         ".subckt rodivo_core clk_in div_out mc VDD VSS",
-        "Xclk_in_inv clk_in clk_n VDD VSS rodivo_inv_1",
-        "Xdiv23 clk_n mc div_q div23_QN_open div23_QD_open div23_QDN_open VDD VSS rodivo_tspc_div23_1",
-        "Xresample clk_n div_q div_out resample_QN_open VDD VSS rodivo_tspc_dff_1",
+        "Xclk_buf clk_b clk VDD VSS rodivo_inv_4",
+        "Xclk_in_inv clk_in clk_b VDD VSS rodivo_inv_1",
+        "Xdiv23 clk mc div_q div23_QN_open div23_QD_open div23_QDN_open VDD VSS rodivo_tspc_div23_1",
+        "Xinvert sample one zero sample_n VDD VSS rodivo_nandor_1",
+        "Xout_buf retimed div_out VDD VSS rodivo_buf_4",
+        "Xresample clk div_q sample resample_QN_open VDD VSS rodivo_tspc_dff_1",
+        "Xretime clk sample_n retimed retime_QN_open VDD VSS rodivo_tspc_dff_2",
+        "Xtie_high one VDD VSS rodivo_tiehi",
+        "Xtie_low zero VDD VSS rodivo_tielo",
         ".ends",
     ]
     assert unused == []
-    assert physical == ["rodivo_tap_1", "rodivo_fill_1"]
+    assert physical == ["rodivo_tap_1", "rodivo_fill_1", "rodivo_fill_2"]
 
 
 def test_structural_netlist_kept():
@@ -55,8 +62,9 @@ def test_structural_netlist_kept():
 def test_unused_cell_reported_by_name(tmp_path):
     done = run(CASES / "core_no_dff.v", tmp_path / "core.spice")
     assert done.returncode == 0, done.stderr
-    assert "library cells the block does not use: rodivo_tspc_dff_1\n" in done.stdout
-    assert "physical only, not in the Verilog netlist: rodivo_tap_1 rodivo_fill_1" in done.stdout
+    assert "library cells the block does not use: rodivo_inv_4 rodivo_buf_4 rodivo_nandor_1 rodivo_tiehi " \
+           "rodivo_tielo rodivo_tspc_dff_1 rodivo_tspc_dff_2\n" in done.stdout
+    assert "physical only, not in the Verilog netlist: rodivo_tap_1 rodivo_fill_1 rodivo_fill_2" in done.stdout
 
 
 def test_bus_and_escaped_names():
@@ -64,7 +72,7 @@ def test_bus_and_escaped_names():
     assert ports == ["clk_in", "div_out[1]", "div_out[0]", "mc"]
     assert "Xclk_in_inv clk_in clk_n VDD VSS rodivo_inv_1" in text
     assert "Xresample clk_n div_out[1] div_out[0] resample_QN_open VDD VSS rodivo_tspc_dff_1" in text
-    assert unused == []
+    assert "rodivo_nandor_1" in unused
 
 
 @pytest.mark.parametrize("case, words", [

@@ -13,7 +13,9 @@ from rodivo import overlay
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "overlay"
 KIT = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
-CELLS = ["rodivo_inv_1", "rodivo_tap_1", "rodivo_fill_1", "rodivo_tspc_dff_1", "rodivo_tspc_div23_1"]
+CELLS = ["rodivo_inv_1", "rodivo_inv_4", "rodivo_buf_4", "rodivo_nandor_1", "rodivo_tiehi", "rodivo_tielo",
+         "rodivo_tap_1", "rodivo_fill_1", "rodivo_fill_2", "rodivo_tspc_dff_1", "rodivo_tspc_dff_2", "rodivo_tspc_div23_1"]
+CENTRAL = ["rodivo_inv_1", "rodivo_tap_1", "rodivo_fill_1", "rodivo_tspc_dff_1", "rodivo_tspc_div23_1"]
 SITE = ROOT / "lef" / "rodivo_site.lef"
 
 
@@ -24,7 +26,7 @@ def build(out, cells=CELLS, kit=KIT, lef=ROOT / "lef", site=SITE, gds=ROOT / "bu
 def test_overlay(tmp_path):
     out = tmp_path / "platform"
     lib = build(out)
-    assert (lib["tap"], lib["fills"]) == ("rodivo_tap_1", ["rodivo_fill_1"])
+    assert (lib["tap"], lib["fills"]) == ("rodivo_tap_1", ["rodivo_fill_1", "rodivo_fill_2"])
     # the kit's cell views are gone from the copy, its technology files are there unchanged
     assert not list(out.glob("lef/sg13g2_stdcell.lef")) and not list(out.glob("lib/sg13g2_stdcell_*.lib"))
     assert not (out / "gds" / "sg13g2_stdcell.gds").exists()
@@ -40,8 +42,17 @@ def test_overlay(tmp_path):
     assert sorted(c.name for c in layout.top_cells()) == sorted(CELLS)
     mk = (out / "rodivo.mk").read_text()
     assert "export RODIVO_TAP_CELL = rodivo_tap_1\n" in mk
-    assert "export RODIVO_FILL_CELLS = rodivo_fill_1\n" in mk
+    assert "export RODIVO_FILL_CELLS = rodivo_fill_1 rodivo_fill_2\n" in mk
+    assert "export TIEHI_CELL_AND_PORT = rodivo_tiehi H\n" in mk
+    assert "export TIELO_CELL_AND_PORT = rodivo_tielo L\n" in mk
     assert "export SKIP_REPAIR_TIE_FANOUT = 1\n" in mk
+
+
+def test_overlay_without_tie_cells(tmp_path):
+    build(tmp_path / "platform", cells=CENTRAL)
+    mk = (tmp_path / "platform" / "rodivo.mk").read_text()
+    assert "export TIEHI_CELL_AND_PORT =\n" in mk and "export TIELO_CELL_AND_PORT =\n" in mk
+    assert "export RODIVO_FILL_CELLS = rodivo_fill_1\n" in mk
 
 
 @pytest.mark.parametrize("change, words", [

@@ -13,7 +13,9 @@ from rodivo.liberty import LibertyError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 TYPICAL = ROOT / "lib" / "rodivo_typ_1p20V_25C.lib"
-CELLS = ["rodivo_inv_1", "rodivo_tspc_dff_1", "rodivo_tspc_div23_1"]
+CELLS = ["rodivo_inv_1", "rodivo_inv_4", "rodivo_buf_4", "rodivo_nandor_1", "rodivo_tspc_dff_1", "rodivo_tspc_dff_2",
+         "rodivo_tspc_div23_1"]
+TIES = ["rodivo_tiehi", "rodivo_tielo"]
 
 NUMBER = r"(-?\d+\.\d{3})"
 DELAY = re.compile(rf"^\((?:posedge (\w+) => \((\w+) : [\w, ]+\)|(\w+) [-+]?=> (\w+))\) = \({NUMBER}, {NUMBER}\);$")
@@ -85,6 +87,17 @@ def test_generator_rewrites_the_committed_models(tmp_path):
     assert done.returncode == 0, done.stderr
     for name in CELLS:
         assert (tmp_path / f"{name}.v").read_text() == (ROOT / "verilog" / f"{name}.v").read_text()
+
+
+def test_tie_cells_get_no_specify_block(tmp_path):
+    command = [sys.executable, "-m", "rodivo.characterize.specify", "--lib", str(TYPICAL), "--models", "verilog",
+               "--out", str(tmp_path), *TIES]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    for name in TIES:
+        text = (tmp_path / f"{name}.v").read_text()
+        assert "specify" not in text
+        assert text == (ROOT / "verilog" / f"{name}.v").read_text()
 
 
 # cells lacking an arc

@@ -11,8 +11,7 @@ set_input_transition 0.030 [get_ports clk_in]
 set_input_transition 0.070 [get_ports mc]
 set_false_path -from [get_ports mc]
 
-# the cells are clocked through rodivo_inv_1, on the falling edge of clk_in; div_out is the
-# divided clock brought out for test, which no register outside the block captures, so it only
-# has to settle before the next falling edge
-set_output_delay 0 -clock clk_in -clock_fall [get_ports div_out]
+# div_out is the divided clock brought out to a test pad, where its frequency is measured and no
+# register captures it, so it has no timing to clk_in
 set_load 0.005 [get_ports div_out]
+set_false_path -to [get_ports div_out]

@@ -4,7 +4,14 @@ MODELS = {
     model.name: model
     for model in (
         Model("rodivo_inv_1", ["A"], ["Y"], {"Y": "!A"}),
+        Model("rodivo_inv_4", ["A"], ["Y"], {"Y": "!A"}),
+        Model("rodivo_buf_4", ["A"], ["Y"], {"Y": "A"}),
+        Model("rodivo_nandor_1", ["A", "B", "C"], ["Y"], {"Y": "!(A & (B | C))"}),
+        Model("rodivo_tiehi", [], ["H"], {"H": "1"}),
+        Model("rodivo_tielo", [], ["L"], {"L": "0"}),
         Model("rodivo_tspc_dff_1", ["CLK", "D"], ["Q", "QN"], {"Q": "IQ", "QN": "IQN"},
+              [Flop("IQ", "IQN", "CLK", "D")]),
+        Model("rodivo_tspc_dff_2", ["CLK", "D"], ["Q", "QN"], {"Q": "IQ", "QN": "IQN"},
               [Flop("IQ", "IQN", "CLK", "D")]),
         Model("rodivo_tspc_div23_1", ["CLK", "MC"], ["Q", "QN", "QD", "QDN"],
               {"Q": "IQ", "QN": "IQN", "QD": "IQD", "QDN": "IQDN"},
@@ -14,4 +21,4 @@ MODELS = {
 }
 
 # cells with no signal pin: area and supplies only
-PHYSICAL = ["rodivo_tap_1", "rodivo_fill_1"]
+PHYSICAL = ["rodivo_tap_1", "rodivo_fill_1", "rodivo_fill_2"]

@@ -38,6 +38,8 @@ def paths(cell, library):
     """[(related, pin, timing_type, rise ns, fall ns)] of every delay arc, at the stated point."""
     found = []
     for pin in cell.all("pin"):
+        if pin.get("function", "").strip('"') in ("0", "1"):
+            continue
         if pin.get("direction") == "output" and not any(group.get("timing_type", "combinational") in ("combinational", "rising_edge")
                                                         for group in pin.all("timing")):
             raise LibertyError(f"{cell.name}: the output {pin.name} has no delay arc")
@@ -124,7 +126,8 @@ def main():
                 raise LibertyError(f"{model} is missing")
             cell = library.find("cell", name)
             text = model.read_text()
-            if cell.all("pin"):
+            # a tie or fill cell has no input, so no path or check to write
+            if any(pin.get("direction") == "input" for pin in cell.all("pin")):
                 text = rewrite(text, cell, library, Path(args.lib).name)
             (out / f"{name}.v").write_text(text)
     except LibertyError as error:

@@ -1,0 +1,2 @@
+.subckt rodivo_fill_2 VDD VSS
+.ends

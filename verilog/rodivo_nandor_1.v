@@ -1,0 +1,18 @@
+`timescale 1ns / 1ps
+
+module rodivo_nandor_1 (A, B, C, Y);
+  input A;
+  input B;
+  input C;
+  output Y;
+
+  assign Y = ~(A & (B | C));
+
+  // specify block written by rodivo.characterize.specify from rodivo_typ_1p20V_25C.lib
+  // delays at 0.03 ns input slew and 2 fF load
+  specify
+    (B -=> Y) = (0.085, 0.038);
+    (C -=> Y) = (0.080, 0.054);
+    (A -=> Y) = (0.029, 0.044);
+  endspecify
+endmodule

@@ -25,7 +25,8 @@ and `.ci/run` prints that list at its end.
 | `make lib` | characterises the cells in ngspice at tt and ss and writes their Liberty views into `build/lib/` |
 | `make verilog` | writes the specify blocks of the Verilog models from the typical Liberty into `build/verilog/` |
 | `make block` | builds the flow platform with the library's cells, places and routes rodivo_core with OpenROAD-flow-scripts into `build/block/`, converts its post-route netlist into its schematic, and prints the flow time and the block's worst slack at tt and ss |
-| `make views` | copies the LEF, Liberty and Verilog views just built into `lef/`, `lib/` and `verilog/`, where signoff compares them with the next build |
+| `make access` | writes the pin access report of the LEF views just built into `build/access/`, which signoff compares with `doc/pin_access.rst` |
+| `make views` | copies the LEF, Liberty and Verilog views and the pin access report just built into `lef/`, `lib/`, `verilog/` and `doc/`, where signoff compares them with the next build |
 | `make doc` | redraws the template and core block pictures in `doc/` |
 | `make div23-fmax` | runs the divider bench at a list of frequencies outside CI, for the cell's highest frequency |
 
@@ -33,7 +34,7 @@ and `.ci/run` prints that list at its end.
 
 | folder | content |
 | --- | --- |
-| rodivo/ | template, layout generator, cell descriptions, LEF writer, characteriser (`rodivo/characterize`), flow platform overlay, block schematic converter |
+| rodivo/ | template, layout generator, cell descriptions, LEF writer, characteriser (`rodivo/characterize`), flow platform overlay, block schematic converter, pin access report |
 | block/core/ | structural and register-level Verilog of rodivo_core, its constraints and flow configuration |
 | platform/ | the files that the overlay puts over the kit's flow platform |
 | cells/ | schematic netlists, written from each cell's circuit |
