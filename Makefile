@@ -1,12 +1,12 @@
 PYTHON_SYSTEM ?= /usr/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := rodivo_inv_1 rodivo_inv_4 rodivo_buf_4 rodivo_nandor_1 rodivo_tiehi rodivo_tielo rodivo_tap_1 rodivo_fill_1 rodivo_fill_2 rodivo_tspc_dff_1 rodivo_tspc_dff_2 rodivo_tspc_div23_1
+CELLS := rodivo_inv_1 rodivo_inv_4 rodivo_buf_4 rodivo_nandor_1 rodivo_nand2_1 rodivo_tiehi rodivo_tielo rodivo_tap_1 rodivo_fill_1 rodivo_fill_2 rodivo_tspc_dff_1 rodivo_tspc_dff_2 rodivo_tspc_div23_1 rodivo_tspc_div23_4
 
 # a recipe line that prints its own wall time
 timed = @begin=$$(date +%s); $(2) && echo "step $(1): $$(($$(date +%s) - begin)) s"
 
-.PHONY: all cells extracted lib verilog access views block signoff test unit pending doc div23-fmax clean
+.PHONY: all cells extracted lib verilog access views block signoff test unit pending doc div23-fmax div23_4-fmax clean
 
 all: signoff
 
@@ -85,6 +85,11 @@ DIV23_TT := 6.000e9 6.025e9 6.050e9 6.075e9 6.100e9 6.125e9 6.150e9 6.175e9 6.20
 div23-fmax: cells
 	for f in $(DIV23_SS); do signoff sim signoff/rodivo.toml div23 --corner ss --at fin=$$f --out build/signoff/div23-fmax -j 1 | grep '^div23' || exit 1; done
 	for f in $(DIV23_TT); do signoff sim signoff/rodivo.toml div23 --corner tt --at fin=$$f --out build/signoff/div23-fmax -j 1 | grep '^div23' || exit 1; done
+
+# the same for the divider with CKO, whose taper loads its QD flip-flop
+DIV23_4_SS := 3.550e9 3.575e9 3.600e9 3.625e9 3.650e9 3.675e9 3.700e9
+div23_4-fmax: cells
+	for f in $(DIV23_4_SS); do signoff sim signoff/rodivo.toml div23_4 --corner ss --at fin=$$f --out build/signoff/div23_4-fmax -j 1 | grep '^div23_4' || exit 1; done
 
 clean:
 	rm -rf build

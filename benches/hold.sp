@@ -36,6 +36,12 @@ XDFF_1_LOW ck2l d1 q_1_low qn_1_low vdd vss rodivo_tspc_dff_1
 XDFF_0_HIGH ck2h d0 q_0_high qn_0_high vdd vss rodivo_tspc_dff_1
 XDFF_1_HIGH ck2h d1 q_1_high qn_1_high vdd vss rodivo_tspc_dff_1
 
+* MC flip-flop cases, whose first-node keeper is clocked
+XDFF2_0_LOW ck2l d0 q2_0_low qn2_0_low vdd vss rodivo_tspc_dff_2
+XDFF2_1_LOW ck2l d1 q2_1_low qn2_1_low vdd vss rodivo_tspc_dff_2
+XDFF2_0_HIGH ck2h d0 q2_0_high qn2_0_high vdd vss rodivo_tspc_dff_2
+XDFF2_1_HIGH ck2h d1 q2_1_high qn2_1_high vdd vss rodivo_tspc_dff_2
+
 * divider cases
 * every divider starts in state (Q, QD) = 00. With MC high rising edges 1, 2 and 3 give 10, 01
 * and 00, and with MC low edges 1 and 2 give 10 and 01.
@@ -70,6 +76,7 @@ XDIV_MC0_01_HIGH ck2h vss dq10 dqn10 dqd10 dqdn10 vdd vss rodivo_tspc_div23_1
 set wr_singlescale
 run
 wrdata hold_dff.txt v(ck2l) v(q_0_low) v(ck2l) v(q_1_low) v(ck2h) v(q_0_high) v(ck2h) v(q_1_high)
+wrdata hold_dff_2.txt v(ck2l) v(q2_0_low) v(ck2l) v(q2_1_low) v(ck2h) v(q2_0_high) v(ck2h) v(q2_1_high)
 wrdata hold_div23.txt
 + v(ck1l) v(xdiv_mc1_10_low.q_raw) v(xdiv_mc1_10_low.qdn_raw) v(xdiv_mc1_10_low.q_latch) v(xdiv_mc1_10_low.q_eval) v(xdiv_mc1_10_low.d_latch) v(xdiv_mc1_10_low.d_eval)
 + v(ck2l) v(xdiv_mc1_01_low.q_raw) v(xdiv_mc1_01_low.qdn_raw) v(xdiv_mc1_01_low.q_latch) v(xdiv_mc1_01_low.q_eval) v(xdiv_mc1_01_low.d_latch) v(xdiv_mc1_01_low.d_eval)

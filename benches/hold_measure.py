@@ -6,6 +6,7 @@ from pathlib import Path
 from rodivo.waves import BenchError, read_columns
 
 DFF_FILE = "hold_dff.txt"
+DFF_2_FILE = "hold_dff_2.txt"
 DIV23_FILE = "hold_div23.txt"
 HOLD = 100e-6
 SETTLE = 1e-9
@@ -173,8 +174,8 @@ def judge_div23(path):
     return holds
 
 
-def report(dff_lost, div23_holds):
-    lines = [f"dff_lost = {len(dff_lost)}"]
+def report(dff_lost, div23_holds, dff_2_lost=()):
+    lines = [f"dff_lost = {len(dff_lost)}", f"dff_2_lost = {len(dff_2_lost)}"]
 
     # a case in which no node crosses is entered as the whole hold, which is a lower bound
     def held(case):
@@ -185,7 +186,8 @@ def report(dff_lost, div23_holds):
         cases = [case for case in div23_holds if case[1] == level]
         lines.append(f"div23_hold_{level}_ns = {min(held(case) for case in cases) * 1e9:.6g}")
 
-    notes = [f"{name} lost its state {time * 1e9:.6g} ns after the last clock edge" for name, time in dff_lost]
+    notes = [f"{cell} {name} lost its state {time * 1e9:.6g} ns after the last clock edge"
+             for cell, lost in (("rodivo_tspc_dff_1", dff_lost), ("rodivo_tspc_dff_2", dff_2_lost)) for name, time in lost]
     for name, _, first in div23_holds:
         if first:
             notes.append(f"{name}: {first[1]} crosses VDD/2 {first[0] * 1e9:.6g} ns after the last clock edge")
@@ -200,12 +202,13 @@ def main():
         if not folder:
             raise BenchError("SIGNOFF_DIR is not set")
         dff_lost = judge_dff(Path(folder) / DFF_FILE)
+        dff_2_lost = judge_dff(Path(folder) / DFF_2_FILE)
         div23_holds = judge_div23(Path(folder) / DIV23_FILE)
     except BenchError as error:
         print(f"hold_measure: {error}", file=sys.stderr)
         return 1
 
-    lines, notes = report(dff_lost, div23_holds)
+    lines, notes = report(dff_lost, div23_holds, dff_2_lost)
     for note in notes:
         print(f"hold_measure: {note}", file=sys.stderr)
     print("\n".join(lines))

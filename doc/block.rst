@@ -13,36 +13,41 @@ The picture is drawn by ``make doc`` from the routed GDS with ``klayout -zz`` an
 Test path
 ---------
 
-clk_in is buffered by rodivo_inv_1 and rodivo_inv_4, and the buffered clock (clk) drives a standalone ÷2/3 cell and two flip-flops that resample its Q.
-Every cell is therefore clocked on the rising edge of clk_in.
-The divider divides by 3 while mc is high and by 2 while it is low.
-The NAND/OR cell between the flip-flops has B held high by rodivo_tiehi and C held low by rodivo_tielo, so it inverts, and rodivo_buf_4 drives div_out.
+clk_in is buffered by rodivo_inv_1 and rodivo_inv_4, and the buffered clock (clk) drives stage 1, a ÷2/3 cell with CKO, and two flip-flops that resample its Q.
+Every cell on clk is therefore clocked on the rising edge of clk_in.
+Stage 1 divides by 3 while mc is high and by 2 while it is low.
+The NAND/OR cell between the flip-flops has B held high by rodivo_tiehi and C held low by rodivo_tielo, so it inverts.
+CKO clocks stage 2, a ÷2/3 cell held in ÷3 by rodivo_tiehi, as stage 1 and stage 2 of the 7/8 core are joined, and stage 2's QD reaches core_out through the NAND2 (B held high) and rodivo_buf_4.
 
 ==========  ====================  ==================================================
 instance    cell                  connections
 ==========  ====================  ==================================================
 clk_in_inv  rodivo_inv_1          A = clk_in, Y = clk_b
 clk_buf     rodivo_inv_4          A = clk_b, Y = clk
-div23       rodivo_tspc_div23_1   CLK = clk, MC = mc, Q = div_q
+stage1      rodivo_tspc_div23_4   CLK = clk, MC = mc, Q = div_q, CKO = cko
+stage2      rodivo_tspc_div23_1   CLK = cko, MC = one, QD = stage2_qd
 resample    rodivo_tspc_dff_1     CLK = clk, D = div_q, Q = sample
+invert      rodivo_nandor_1       A = sample, B = one, C = zero, Y = sample_n
+retime      rodivo_tspc_dff_2     CLK = clk, D = sample_n, Q = div_out
+gate        rodivo_nand2_1        A = stage2_qd, B = one, Y = stage2_qdn
+core_buf    rodivo_buf_4          A = stage2_qdn, Y = core_out
 tie_high    rodivo_tiehi          H = one
 tie_low     rodivo_tielo          L = zero
-invert      rodivo_nandor_1       A = sample, B = one, C = zero, Y = sample_n
-retime      rodivo_tspc_dff_2     CLK = clk, D = sample_n, Q = retimed
-out_buf     rodivo_buf_4          A = retimed, Y = div_out
 ==========  ====================  ==================================================
 
 ========  =========  ===================================================
 port      direction  function
 ========  =========  ===================================================
 clk_in    input      divider input clock, 3.2 GHz in the constraints
-mc        input      mode of the ÷2/3 cell, static while it counts
-div_out   output     divider output, resampled twice and inverted, for test
+mc        input      mode of stage 1, static while it counts
+div_out   output     stage 1's Q, resampled twice and inverted, for test
+core_out  output     stage 2's QD inverted, for test
 VDD, VSS  supply     Metal4 straps, 1.2 V
 ========  =========  ===================================================
 
 The structural netlist is ``block/core/rodivo_core.v``, and ``block/core/rodivo_core_rtl.v`` is the same function written as registers.
 The register model is the block's Verilog view in the sign-off configuration, so the logic check simulates the extracted block against it.
+Stage 2 is written there as stepping at the clk_in edge where stage 1's qd falls, because a register on CKO would see the wire's first value at time zero as an edge.
 Each later cell joins the path when it is drawn.
 
 Platform overlay
@@ -85,21 +90,22 @@ Timing
 
 The constraints give clk_in a 312.5 ps period (3.2 GHz) with 10 ps of uncertainty.
 mc has no timing to clk_in, because it is set from outside the die and held while the divider counts.
-div_out goes to a test pad, where its frequency is measured and no register captures it, so it has no timing either.
+div_out and core_out go to test pads, where their frequency is measured and no register captures them, so they have no timing either.
+CKO is not declared as a clock, so stage 2 is not timed by OpenSTA; the div23_4 bench loads CKO with the same two CLK pins at speed.
 
 ``make block`` prints the worst slack with the flow's extracted parasitics at both corners (``block/core/corner_slack.tcl`` in OpenSTA).
-The figures below are from ``make block`` on 2026-12-20, with the twelve cells in the path.
+The figures below are from ``make block`` on 2026-12-20, with the fourteen cells in the path.
 
 ======  ==================  =================  ==========================================================
 corner  worst setup (ps)    worst hold (ps)    critical path
 ======  ==================  =================  ==========================================================
-tt      +30                 +106               resample through invert to retime D
-ss      -139                +182               resample through invert to retime D, and div23 Q to resample D at -112 ps
+tt      +35                 +106               resample through invert to retime D
+ss      -132                +182               resample through invert to retime D, and stage 1's Q to resample D at -121 ps
 ======  ==================  =================  ==========================================================
 
 At ss both register paths of the test path miss 3.2 GHz.
-rodivo_tspc_dff_1's CLK to Q is 220 ps, the NAND/OR adds 103 ps and rodivo_tspc_dff_2's setup is 118 ps, against a 312.5 ps period.
-The divider's CLK to Q is 302 ps and rodivo_tspc_dff_1's setup 113 ps.
+rodivo_tspc_dff_1's CLK to Q is 236 ps, the NAND/OR adds 104 ps and rodivo_tspc_dff_2's setup is 94 ps, against a 312.5 ps period.
+Stage 1's CLK to Q is 307 ps and rodivo_tspc_dff_1's setup 115 ps.
 This stands in the pending list.
 The prescaler's own paths do not resample a ÷2/3 output at the input rate.
 
@@ -113,23 +119,25 @@ The converter names the library cells that the netlist does not use, and lists t
 
 rodivo_core is a ``[[cell]]`` with ``row = false``, so signoff runs drc, lvs, pex, lef and logic on it, and it is the ``[routed]`` block.
 The abstract LEF is written by the flow's generate_abstract step.
-The logic check starts the extracted block with the divider at state 0 and both flip-flops' Q low, and keeps each vector at 2 ns, as for rodivo_tspc_div23_1.
+The logic check starts the extracted block with both dividers at state 0 and both flip-flops' Q low, and keeps each vector at 2 ns, as for rodivo_tspc_div23_1.
+Stage 2's clock, CKO, starts high, so its precharge and first-stage nodes are also given the levels that hold state 0 through that phase (``start`` in the configuration).
+Without them stage 2 powered up in state 10, one step ahead of the register model, and the check caught the difference on core_out.
 
-``signoff run signoff/rodivo.toml`` on 2026-12-20 gave these results for the block with the twelve cells.
+``signoff run signoff/rodivo.toml`` on 2026-12-20 gave these results for the block with the fourteen cells, at tt, ss and ff.
 
 ==========  ===========================================================
 check       result
 ==========  ===========================================================
-routed      all twelve row cells used as drawn, DRC clean, 90 devices match
+routed      all fourteen row cells used as drawn, DRC clean, 139 devices match
 drc         no violation
-lvs         90 devices and 5 ports match
-pex         72.96 fF of wiring
-lef         5 pins, 34.56 x 35.28 um, every piece of metal under a PIN or OBS
+lvs         139 devices and 6 ports match
+pex         108.3 fF of wiring
+lef         6 pins, 34.56 x 35.28 um, every piece of metal under a PIN or OBS
 original    differs from all 168 kit cells
-logic       48 steps agree with the register model at tt and at ss
+logic       48 steps agree with the register model on div_out and on core_out, at every corner
 ==========  ===========================================================
 
-The routed block holds 92 instances, of which 10 are taps and 73 fills.
+The routed block holds 72 instances, of which 10 are taps and 51 fills.
 
 Flow time
 ---------

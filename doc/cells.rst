@@ -1,8 +1,10 @@
 Cells
 =====
 
-The twelve cells of the first release are drawn on the 5.04 um template and signed off by ``signoff run signoff/rodivo.toml``.
-Each cell has a schematic in ``cells/``, written from its circuit, a LEF view in ``lef/``, Liberty views at tt and ss in ``lib/``
+The twelve cells of the first release and the two that the 7/8 core adds (rodivo_nand2_1 and rodivo_tspc_div23_4) are drawn on the 5.04 um template
+and signed off by ``signoff run signoff/rodivo.toml``.
+The core also changes rodivo_tspc_dff_2 into its MC flip-flop.
+Each cell has a schematic in ``cells/``, written from its circuit, a LEF view in ``lef/``, Liberty views at tt, ss and ff in ``lib/``
 and a Verilog model in ``verilog/`` whose specify block is written from the typical Liberty view.
 The layout generator takes every device width and length from the schematic, so the two cannot drift apart.
 The characterisation is described in its own chapter.
@@ -14,11 +16,14 @@ rodivo_inv_1             Y = !A                                      1.44       
 rodivo_inv_4             Y = !A, four fingers                        2.88        14.515       2
 rodivo_buf_4             Y = A, inv_1 driving a four-finger stage    3.84        19.354       4
 rodivo_nandor_1          Y = !(A & (B | C)), C the slow input        2.40        12.096       6
+rodivo_nand2_1           Y = !(A & B)                                2.40        12.096       4
 rodivo_tiehi             H = 1                                       1.92        9.6768       2
 rodivo_tielo             L = 0                                       1.92        9.6768       2
 rodivo_tspc_dff_1        Q, QN = D at the rising CLK, semi-static     7.20        36.288       17
-rodivo_tspc_dff_2        as rodivo_tspc_dff_1, double output drive    7.68        38.707       17
+rodivo_tspc_dff_2        MC flip-flop: double output drive, wider     9.12        45.965       20
+                         input stack, clocked first-node keeper
 rodivo_tspc_div23_1      divides CLK by 3 while MC is high, by 2      16.32       82.253       38
+rodivo_tspc_div23_4      rodivo_tspc_div23_1 with CKO = !QD           19.68       99.187       40
 rodivo_tap_1             substrate and well tap, row end cap         0.96        4.8384       0
 rodivo_fill_1            filler                                      0.48        2.4192       0
 rodivo_fill_2            filler                                      0.96        4.8384       0
@@ -30,56 +35,70 @@ which counts a multi-finger device once.
 Data sheet
 ----------
 
-The figures below are read from the Liberty views that ``make lib`` writes, here from its run of 2026-12-20 with the twelve cells.
+The figures below are read from the Liberty views that ``make lib`` wrote in its run of 2026-12-20 with the fourteen cells at three corners
+(``python -m rodivo.characterize`` on 8 workers, 131 s).
 Delays are given at an input slew of 0.03 ns with 2 fF on every output, as the rise and fall of the output.
-The hold is the time a state survives with the clock stopped, from the hold bench of the CI signoff run.
 
-=======================  ===========  ============  ==================  ==================  =======================
-cell                     pin          capacitance   delay, tt (ps)      delay, ss (ps)      hold with clock stopped
-                                      tt / ss (fF)
-=======================  ===========  ============  ==================  ==================  =======================
-rodivo_inv_1             A            3.24 / 3.12   A to Y: 27.2, 25.4  A to Y: 36.3, 33.7  static
-rodivo_inv_4             A            12.7 / 12.3   A to Y: 21.0, 19.8  A to Y: 27.5, 26.2  static
-rodivo_buf_4             A            3.26 / 3.14   A to Y: 65.2, 74.6  A to Y: 98.9, 110.7 static
-rodivo_nandor_1          A            3.66 / 3.52   A to Y: 28.9, 44.3  A to Y: 39.0, 69.5  static
-rodivo_nandor_1          B            3.22 / 3.07   B to Y: 85.4, 38.4  B to Y: 131.6, 56.3
-rodivo_nandor_1          C            1.59 / 1.54   C to Y: 79.5, 53.8  C to Y: 120.1, 82.6
-rodivo_tspc_dff_1        CLK          4.97 / 4.84   CLK to Q:           CLK to Q:           kept for 100 us at either
-                                                    122.9, 172.3        191.4, 264.3        clock level, tt and ss
-rodivo_tspc_dff_1        D            2.00 / 1.93   CLK to QN:          CLK to QN:
-                                                    205.5, 158.8        318.6, 250.8
-rodivo_tspc_dff_2        CLK          4.97 / 4.85   CLK to Q:           CLK to Q:           as rodivo_tspc_dff_1
-                                                    133.2, 180.3        208.1, 275.3        (not run on the bench)
-rodivo_tspc_dff_2        D            2.00 / 1.93   CLK to QN:          CLK to QN:
-                                                    206.5, 162.2        318.1, 256.1
-rodivo_tspc_div23_1      CLK          19.1 / 18.5   CLK to Q:           CLK to Q:           2.28 us at ss, 17.5 us at
-                                                    150.6, 163.0        235.6, 258.1        tt (clock stopped high)
-rodivo_tspc_div23_1      MC           3.38 / 3.24   CLK to QD:          CLK to QD:
-                                                    221.8, 191.4        351.7, 304.0
-=======================  ===========  ============  ==================  ==================  =======================
+=======================  ===  ==================  ====================  ====================  ====================
+cell                     pin  capacitance (fF)    delay, tt (ps)        delay, ss (ps)        delay, ff (ps)
+                              tt / ss / ff
+=======================  ===  ==================  ====================  ====================  ====================
+rodivo_inv_1             A    3.24 / 3.12 / 3.37  A to Y: 27.2, 25.4    A to Y: 36.3, 33.7    A to Y: 20.4, 19.7
+rodivo_inv_4             A    12.2 / 11.8 / 12.7  A to Y: 20.5, 19.4    A to Y: 26.9, 25.7    A to Y: 14.7, 14.6
+rodivo_buf_4             A    3.25 / 3.13 / 3.38  A to Y: 65.2, 74.6    A to Y: 98.9, 110.7   A to Y: 47.0, 51.5
+rodivo_nandor_1          A    3.67 / 3.54 / 3.81  A to Y: 28.9, 44.4    A to Y: 39.0, 69.6    A to Y: 21.8, 32.2
+rodivo_nandor_1          B    3.17 / 3.03 / 3.33  B to Y: 85.8, 38.5    B to Y: 132.2, 56.4   B to Y: 55.3, 28.9
+rodivo_nandor_1          C    1.66 / 1.60 / 1.72  C to Y: 80.2, 54.2    C to Y: 121.3, 83.1   C to Y: 53.8, 39.6
+rodivo_nand2_1           A    3.29 / 3.18 / 3.41  A to Y: 30.6, 33.1    A to Y: 42.1, 47.8    A to Y: 23.1, 25.7
+rodivo_nand2_1           B    3.24 / 3.10 / 3.39  B to Y: 33.9, 36.0    B to Y: 46.8, 52.7    B to Y: 25.4, 26.9
+rodivo_tspc_dff_1        CLK  4.97 / 4.84 / 5.12  CLK to Q: 122.9,      CLK to Q: 191.4,      CLK to Q: 85.7,
+                                                  172.3                 264.3                 118.8
+rodivo_tspc_dff_1        D    2.00 / 1.93 / 2.08  CLK to QN: 205.5,     CLK to QN: 318.6,     CLK to QN: 139.8,
+                                                  158.8                 250.8                 108.5
+rodivo_tspc_dff_2        CLK  7.30 / 7.13 / 7.49  CLK to Q: 141.5,      CLK to Q: 221.2,      CLK to Q: 98.4,
+                                                  175.4                 266.8                 120.7
+rodivo_tspc_dff_2        D    2.55 / 2.44 / 2.67  CLK to QN: 201.6,     CLK to QN: 309.6,     CLK to QN: 137.1,
+                                                  171.2                 270.8                 117.1
+rodivo_tspc_div23_1      CLK  19.1 / 18.5 / 19.8  CLK to Q: 150.6,      CLK to Q: 235.6,      CLK to Q: 102.1,
+                                                  163.0                 258.1                 109.0
+rodivo_tspc_div23_1      MC   3.38 / 3.24 / 3.53  CLK to QD: 221.8,     CLK to QD: 351.7,     CLK to QD: 146.7,
+                                                  191.4                 304.0                 127.6
+rodivo_tspc_div23_4      CLK  19.2 / 18.6 / 19.8  CLK to Q: 150.9,      CLK to Q: 236.2,      CLK to Q: 102.3,
+                                                  163.8                 260.0                 109.4
+rodivo_tspc_div23_4      MC   3.38 / 3.24 / 3.53  CLK to QD: 251.2,     CLK to QD: 399.6,     CLK to QD: 167.1,
+                                                  206.6                 327.7                 137.4
+rodivo_tspc_div23_4      CKO                      CLK to CKO: 155.6,    CLK to CKO: 245.4,    CLK to CKO: 105.4,
+                                                  155.2                 241.8                 106.2
+=======================  ===  ==================  ====================  ====================  ====================
 
 Setup, hold and the minimum pulse widths are given where the cell still stores right (see the characterisation chapter),
 here at 0.07 ns on both the clock and the data pin.
 
-=======================  ======================  ===============  ===============
-cell                     constraint              tt (ps)          ss (ps)
-=======================  ======================  ===============  ===============
-rodivo_tspc_dff_1        setup, D rise / fall    -3.4 / 91.6      -3.1 / 121.7
-rodivo_tspc_dff_1        hold, D rise / fall     58.3 / -82.7     80.9 / -112.8
-rodivo_tspc_dff_1        CLK high / low          134.8 / 122.7    191.5 / 142.9
-rodivo_tspc_dff_2        setup, D rise / fall    -3.6 / 88.9      -3.1 / 119.0
-rodivo_tspc_dff_2        hold, D rise / fall     60.2 / -82.7     82.9 / -111.0
-rodivo_tspc_dff_2        CLK high / low          143.2 / 122.7    207.6 / 144.9
-rodivo_tspc_div23_1      setup, MC rise / fall   -3.4 / 91.6      -7.3 / 122.5
-rodivo_tspc_div23_1      hold, MC rise / fall    13.2 / -80.7     21.8 / -109.6
-rodivo_tspc_div23_1      CLK high / low          122.7 / 122.7    127.2 / 135.1
-=======================  ======================  ===============  ===============
+=======================  ======================  ===============  ===============  ===============
+cell                     constraint              tt (ps)          ss (ps)          ff (ps)
+=======================  ======================  ===============  ===============  ===============
+rodivo_tspc_dff_1        setup, D rise / fall    -3.4 / 91.6      -3.1 / 121.7     -3.4 / 65.6
+rodivo_tspc_dff_1        hold, D rise / fall     58.3 / -82.7     80.9 / -112.8    49.6 / -52.8
+rodivo_tspc_dff_1        CLK high / low          134.8 / 122.7    191.5 / 142.9    122.7 / 122.7
+rodivo_tspc_dff_2        setup, D rise / fall    3.0 / 71.3       4.7 / 94.4       3.8 / 47.5
+rodivo_tspc_dff_2        hold, D rise / fall     54.6 / -63.5     76.1 / -85.4     45.7 / -39.7
+rodivo_tspc_dff_2        CLK high / low          138.8 / 122.7    196.8 / 146.3    122.7 / 122.7
+rodivo_tspc_div23_1      setup, MC rise / fall   -3.4 / 91.6      -7.3 / 122.5     1.1 / 65.0
+rodivo_tspc_div23_1      hold, MC rise / fall    13.2 / -80.7     21.8 / -109.6    6.5 / -53.5
+rodivo_tspc_div23_1      CLK high / low          122.7 / 122.7    127.2 / 135.1    122.7 / 122.7
+rodivo_tspc_div23_4      setup, MC rise / fall   -3.4 / 91.6      -7.3 / 122.5     1.1 / 65.0
+rodivo_tspc_div23_4      hold, MC rise / fall    13.2 / -80.7     19.6 / -109.6    6.5 / -53.5
+rodivo_tspc_div23_4      CLK high / low          122.7 / 122.7    151.6 / 137.9    122.7 / 122.7
+=======================  ======================  ===============  ===============  ===============
 
 At a clock slew of 0.3 ns every pulse width is that of the clock's own two edges (0.506 ns), because a pulse as short as its edges still stores.
+At ff every pulse width at 0.07 ns is 122.7 ps, within one 3 ps search step of the clock's own two edges (116.7 ps), so the edges rather than the cell set it.
 
 The TSPC cells draw a static current in some states, which the leakage tables carry state by state.
-The flip-flops draw 17 uW at tt when D rises while CLK is high after they have stored a 0, because the first-stage keeper then fights the D NMOS until CLK falls.
-Its other states leak 0.2 to 0.35 nW, so the mean in ``cell_leakage_power`` (2.1 uW) is set by that one state.
+The flip-flops draw 17 uW (rodivo_tspc_dff_1) and 14 uW (rodivo_tspc_dff_2) at tt when D rises while CLK is high after they have stored a 0,
+because the first-stage keeper then fights the D NMOS until CLK falls.
+Their other states leak 0.2 to 0.55 nW, so the means in ``cell_leakage_power`` (2.1 and 1.8 uW) are set by that one state.
+At ff the same state draws 30.3 and 26.0 uW.
 The divider's figures are discussed with the characterisation.
 
 Divide-by-2/3 cell
@@ -126,12 +145,17 @@ div23_speed            3.52 GHz    tt           0           met        CI, ``sig
 div23_speed            3.52 GHz    ss           0           met        CI, ``signoff run signoff/rodivo.toml``
 div23_speed_margin     3.84 GHz    tt           0           met        CI, ``signoff run signoff/rodivo.toml``
 div23_speed_margin     3.84 GHz    ss           0           met        CI, ``signoff run signoff/rodivo.toml``
+div23_speed            3.52 GHz    ff           0           met        ``signoff run`` into ``build/dev/ff``
+div23_speed_margin     3.84 GHz    ff           0           met        ``signoff run`` into ``build/dev/ff``
 =====================  ==========  ===========  ==========  =========  ======================================
+
+The ff rows come from the signoff run of 2026-12-20 into ``build/dev/ff``, which CI has not repeated yet.
 
 The highest frequency with no miscount on the extracted cell is 3.875 GHz at ss (3.880 GHz gives 9) and 6.175 GHz at tt (6.200 GHz gives 9).
 These figures come from two runs of ``make div23-fmax`` on one machine, one after the other, which run ``signoff sim`` on the bench at fixed frequencies in 5 MHz steps at ss and 25 MHz steps at tt.
 The two runs gave the same miscount at every frequency, and the edge did not move between them.
 The margin at ss is therefore 10% over the binding 3.52 GHz and 0.9% over the 3.84 GHz aim.
+The highest frequency at ff has not been searched.
 
 From 3.88 GHz at ss the delay from a rising CLK edge to the rising Q edge nears one period.
 In a 3.90 GHz run of the same deck at ss, whose wave file was read record by record, it lay between 218 and 256 ps against a period of 256 ps.
@@ -162,35 +186,49 @@ div23_mc_rise       ss      -4.3 ps    setup       1       met
 div23_mc_rise_late  ss      -4.3 ps    30% later   1       missed
 div23_mc_fall       ss      75.8 ps    setup       1       met
 div23_mc_fall_late  ss      75.8 ps    30% later   0       met
+div23_mc_rise       ff      1.6 ps     setup       1       met
+div23_mc_rise_late  ff      1.6 ps     30% later   1       missed
+div23_mc_fall       ff      34.8 ps    setup       1       met
+div23_mc_fall_late  ff      34.8 ps    30% later   1       missed
 ==================  ======  =========  ==========  ======  ======
 
-The figures come from the CI signoff run.
-For a rising MC the setup is set by QN, which must stand at VDD and first dips through VDD/2 when MC crosses 0.4 ps (tt) and 4.3 ps (ss) before the edge.
-The mode itself still changes with MC 3 ps (tt) and 8 ps (ss) after the edge, in runs of the same deck with MC moved in 1 ps steps.
+The tt and ss figures come from the CI signoff run, and the ff figures from the signoff run of 2026-12-20 into ``build/dev/ff``.
+For a rising MC the setup is set by QN, which must stand at VDD and first dips through VDD/2 when MC crosses 0.4 ps (tt) and 4.3 ps (ss) after the edge.
+At ff the view gives MC 1.6 ps before the edge, and QN dips with MC between 0 and 1 ps after it.
+The mode itself still changes with MC 3 ps (tt), 8 ps (ss) and 1 ps (ff) after the edge, in runs of the same deck with MC moved in 1 ps steps.
 Because signoff's arcs check allows a standing output to move by half its swing at most, the setup cannot be placed where only the mode counts,
 and div23_mc_rise_late stands in ``signoff/pending``.
+
+For a falling MC the setup is where QN's fall first comes later than twice its own delay, which at ff is 68 ps.
+The fast view gives 34.8 ps, the upper end of the characteriser's last 3 ps bracket, and the same search run to 0.25 ps places that point at 33.1 ps.
+With MC 30% later (24.3 ps before the edge) Q still rises, 465 ps after the edge against 112 ps at the setup, so the bench counts a mode change.
+The change is lost between 24.0 and 24.3 ps, in runs of the same deck with MC moved in 2 ps steps and at the bench's own offset.
+div23_mc_fall_late therefore misses at ff only, by less than 0.4 ps, and stands in ``signoff/pending``.
 
 Hold with the clock stopped
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The hold bench ``benches/hold.sp`` clocks each TSPC cell into a known state, stops its clock high or low and leaves it for 100 us.
-The flip-flop is tried storing 0 and storing 1 at each clock level.
+Each flip-flop (rodivo_tspc_dff_1 and the MC flip-flop rodivo_tspc_dff_2) is tried storing 0 and storing 1 at each clock level.
 The divider starts in state 00 from its start nets and is stopped in states 10, 01 and 00 with MC high and in 10 and 01 with MC low.
-The post script ``benches/hold_measure.py`` counts the flip-flop cases whose Q crosses VDD/2, and gives the divider's hold as the time from the last clock edge
+The post script ``benches/hold_measure.py`` counts each flip-flop's cases whose Q crosses VDD/2, and gives the divider's hold as the time from the last clock edge
 until the first of ``q_raw``, ``qdn_raw``, ``q_latch``, ``q_eval``, ``d_latch`` and ``d_eval`` crosses VDD/2.
 A case in which no node crosses is entered as 100 us, which is a lower bound.
 The run fails when a wave is missing, garbled or shorter than the hold, or when a node is not at its expected level 1 ns after the last edge.
 
-===================  =============  =========================  =========================
-cell                 clock stopped  tt                         ss
-===================  =============  =========================  =========================
-rodivo_tspc_dff_1    low            kept for 100 us, 0 and 1   kept for 100 us, 0 and 1
-rodivo_tspc_dff_1    high           kept for 100 us, 0 and 1   kept for 100 us, 0 and 1
-rodivo_tspc_div23_1  low            68.4 us (q_latch, 01)      7.19 us (q_latch, 01)
-rodivo_tspc_div23_1  high           17.5 us (d_latch, 00)      2.28 us (d_latch, 00)
-===================  =============  =========================  =========================
+===================  =============  =========================  =========================  =========================
+cell                 clock stopped  tt                         ss                         ff
+===================  =============  =========================  =========================  =========================
+rodivo_tspc_dff_1    low            kept for 100 us, 0 and 1   kept for 100 us, 0 and 1   kept for 100 us, 0 and 1
+rodivo_tspc_dff_1    high           kept for 100 us, 0 and 1   kept for 100 us, 0 and 1   kept for 100 us, 0 and 1
+rodivo_tspc_dff_2    low            kept for 100 us, 0 and 1   kept for 100 us, 0 and 1   kept for 100 us, 0 and 1
+rodivo_tspc_dff_2    high           kept for 100 us, 0 and 1   kept for 100 us, 0 and 1   kept for 100 us, 0 and 1
+rodivo_tspc_div23_1  low            68.4 us (q_latch, 01)      7.19 us (q_latch, 01)      89.8 us (q_latch, 01)
+rodivo_tspc_div23_1  high           17.5 us (d_latch, 00)      2.28 us (d_latch, 00)      22.6 us (d_latch, 00)
+===================  =============  =========================  =========================  =========================
 
-The figures come from ``signoff sim`` on the bench at tt and at ss, on the extracted cells.
+The divider's tt and ss figures come from ``signoff sim`` on the bench at tt and at ss, on the extracted cells, and its ff figures from a signoff run of 2026-12-20.
+The flip-flop rows and the divider's least hold at each corner (17.5 us, 2.28 us and 22.6 us) were repeated by ``signoff run signoff/rodivo.toml`` on 2026-12-20 with the fourteen cells.
 With CLK stopped high, a first-stage node that floats at 0 (``q_latch`` in state 00 with MC high, ``d_latch`` in state 01) leaks up through the off CLK PMOS above it.
 At about 0.15 V it turns the evaluate NMOS on far enough to discharge the precharged node, so the state is lost well before any node leaks to VDD/2 by itself.
 With CLK stopped low, ``qdn_raw`` floats at 0 in state 01 and leaks up through the off PMOS of its output stage, and ``q_latch`` follows it through ``qd_int``.
@@ -219,6 +257,41 @@ The cell divides correctly at speed and in the logic check, but this coupling is
 The Metal2 jumpers that join the NMOS and PMOS drains are covered by OBS in the LEF.
 The Q and QN pins are stretched past the jumpers of their own nets to a Metal2 track that those jumpers leave free.
 
+Divide-by-2/3 cell with CKO
+---------------------------
+
+``rodivo_tspc_div23_4`` is rodivo_tspc_div23_1 with the output CKO, the complement of QD, which clocks stage 2 and the MC flip-flop of the 7/8 core.
+CKO is driven from the QD flip-flop's output node ``qdn_raw`` through a two-inverter taper:
+the first inverter has an NMOS of 0.5 um and a PMOS of 0.8 um, and the second is four fingers, 2.0 um of NMOS and 3.2 um of PMOS in all.
+The taper is drawn in fourteen columns at the cell's left end, and ``qdn_raw`` reaches it from the QD flip-flop on a Metal2 strap at the height of track 10,
+which passes above the flip-flop's own jumpers.
+The cell's other ports, its functions and its start nets are those of rodivo_tspc_div23_1, and its Liberty view gives CKO the function of QDN.
+
+The taper and the strap load ``qdn_raw``, which lies in the ÷3 loop through the feedback inverter.
+In the extracted netlist ``qdn_raw`` carries about 1.2 fF more wiring capacitance than in rodivo_tspc_div23_1, 0.37 fF of it to the taper's own first output.
+CLK to QD is 251 ps against 222 ps at tt, and CLK to CKO is 155 ps at tt and 245 ps at ss.
+
+The bench ``benches/div23_4.sp`` is the div23 bench with the CLK pins of an extracted rodivo_tspc_div23_1 (MC high) and rodivo_tspc_dff_2 on CKO,
+and the same post script counts its miscounts.
+
+======================  ==========  ======  ==========  ==========
+row                     frequency   corner  miscount    status
+======================  ==========  ======  ==========  ==========
+div23_4_speed           3.52 GHz    tt      0           met
+div23_4_speed           3.52 GHz    ss      0           met
+div23_4_speed           3.52 GHz    ff      0           met
+div23_4_speed_margin    3.84 GHz    tt      0           met
+div23_4_speed_margin    3.84 GHz    ss      5           missed
+div23_4_speed_margin    3.84 GHz    ff      0           met
+======================  ==========  ======  ==========  ==========
+
+The figures come from ``signoff run signoff/rodivo.toml`` on 2026-12-20.
+The stretch row misses at ss and stands in ``signoff/pending``.
+The highest frequency with no miscount at ss is 3.625 GHz (3.650 GHz gives 7), against 3.875 GHz for rodivo_tspc_div23_1,
+from ``signoff sim`` runs of the bench on the same extracted cells at 25 MHz steps from 3.55 to 3.90 GHz.
+The study that sized the taper lost 50 MHz with it, so most of the 250 MHz lost here is the wiring of the strap and the taper's input.
+The hold with the clock stopped has not been run on the hold bench for this cell, and it stands in ``signoff/pending``.
+
 Flip-flop
 ---------
 
@@ -239,20 +312,36 @@ VDD, VSS  supply     1.2 V core supply
 Its hold with the clock stopped is given with the divider's hold bench above.
 
 The table compares it with the kit's sg13g2_dfrbpq_1, a static flip-flop with reset, at one point of the kit's own table
-(CLK slew 0.0966 ns, load 23.4 fF, read from the kit's typical and slow Liberty files).
-The rodivo figures at that point are interpolated in its own Liberty views.
+(CLK slew 0.0966 ns, load 23.4 fF, read from the kit's typical, slow and fast Liberty files, the last ``sg13g2_stdcell_fast_1p32V_m40C.lib``).
+The rodivo figures at that point are interpolated bilinearly in its own Liberty views.
 
-=======================  ===========  =============================  =============================
-cell                     area (um2)   CLK to Q rise / fall, tt (ps)  CLK to Q rise / fall, ss (ps)
-=======================  ===========  =============================  =============================
-rodivo_tspc_dff_1        36.29        219.4 / 259.4                  331.3 / 392.8
-sg13g2_dfrbpq_1          48.99        259.6 / 246.8                  387.9 / 374.9
-=======================  ===========  =============================  =============================
+=======================  ===========  =============================  =============================  =============================
+cell                     area (um2)   CLK to Q rise / fall, tt (ps)  CLK to Q rise / fall, ss (ps)  CLK to Q rise / fall, ff (ps)
+=======================  ===========  =============================  =============================  =============================
+rodivo_tspc_dff_1        36.29        219.4 / 259.4                  331.3 / 392.8                  151.5 / 179.5
+sg13g2_dfrbpq_1          48.99        259.7 / 246.9                  387.9 / 375.0                  177.5 / 172.0
+=======================  ===========  =============================  =============================  =============================
 
-``rodivo_tspc_dff_2`` is the same flip-flop with its Q and QN buffers drawn as two fingers each (NMOS 1.48 um, PMOS 2.24 um), for twice the output drive.
-Its first two stages and keepers are those of rodivo_tspc_dff_1, so its setup and hold differ by less than 3 ps.
-Its QN pin lies on channel track 7, because the rail column of the second finger closes track 10.
-The hold bench runs rodivo_tspc_dff_1 only.
+MC flip-flop
+------------
+
+``rodivo_tspc_dff_2`` is the 7/8 core's MC flip-flop, which registers h on CKO.
+It is rodivo_tspc_dff_1 with three changes.
+Its Q and QN buffers are two fingers each (NMOS 1.48 um, PMOS 2.24 um), for twice the output drive.
+Both PMOS of the input stack are 1.2 um wide instead of 0.6 um, because a falling D charges the first-stage node through that stack while CLK is low.
+The first-stage keeper has a series PMOS on clk_b, the complement of CLK from a local inverter (NMOS 0.2 um, PMOS 0.3 um),
+so the keeper is off while CLK is low, when the input stage drives the node itself.
+Its other keepers are those of rodivo_tspc_dff_1.
+
+The falling-D setup at ss, which the core's h margin needs below 100 ps, is 94.4 ps at 0.07 ns on clock and data in the slow view (121.7 ps for rodivo_tspc_dff_1).
+The table of that constraint in the slow view runs from 50.4 ps (0.01 ns on both pins) to 185.0 ps (0.3 ns on both),
+so the h path must reach D with an edge of about 0.07 ns or faster for the setup to stay below 100 ps.
+The wider stack and the clock inverter raise the CLK capacitance from 4.97 to 7.30 fF and the D capacitance from 2.00 to 2.55 fF at tt.
+
+The QN pin lies on channel track 7, because the rail column of the second finger closes track 10.
+The columns of the keeper's series device and the clock inverter sit between the input latch and the precharge stage, six columns in all.
+The hold bench runs this flip-flop beside rodivo_tspc_dff_1 (row ``hold_dff_2``), and its keeperless copy,
+made by the patch ``tests/faults/dff_2_no_keepers.patch`` and simulated from its schematic, must lose a state in ``tests/test_hold_bench.py``.
 
 Inverters and buffer
 --------------------
@@ -270,25 +359,33 @@ NAND/OR cell
 A and B lie on the modulus-control path and are sized for speed (NMOS 0.98 um, PMOS 1.3 um).
 C is the slow input (NMOS 0.42 um, PMOS 0.5 um), and its PMOS lies in series with B's.
 
-=====  ========  ==========================  ==========================
-input  cap (fF)  tt rise / fall (ps)         ss rise / fall (ps)
-=====  ========  ==========================  ==========================
-A      3.66      28.9 / 44.3                 39.0 / 69.5
-B      3.22      85.4 / 38.4                 131.6 / 56.3
-C      1.59      79.5 / 53.8                 120.1 / 82.6
-=====  ========  ==========================  ==========================
+=====  ========  ==========================  ==========================  ==========================
+input  cap (fF)  tt rise / fall (ps)         ss rise / fall (ps)         ff rise / fall (ps)
+=====  ========  ==========================  ==========================  ==========================
+A      3.67      28.9 / 44.4                 39.0 / 69.6                 21.8 / 32.2
+B      3.17      85.8 / 38.5                 132.2 / 56.4                55.3 / 28.9
+C      1.66      80.2 / 54.2                 121.3 / 83.1                53.8 / 39.6
+=====  ========  ==========================  ==========================  ==========================
 
-The delays are those of Y from each input at an input slew of 0.03 ns and 2 fF, from the Liberty views of the run named above.
+The delays are those of Y from each input at an input slew of 0.03 ns and 2 fF, from the Liberty views of the runs named above, and the capacitance is that of the typical view.
 Y falls fastest from B (38 ps at tt), through B's NMOS in series with A's.
-Y rises slowly from B and C (79 to 85 ps at tt), because that pull-up is the B and C PMOS in series and C's PMOS is the narrow one.
+Y rises slowly from B and C (80 to 86 ps at tt), because that pull-up is the B and C PMOS in series and C's PMOS is the narrow one.
 A rising Y from A alone takes 29 ps.
+
+NAND2
+-----
+
+``rodivo_nand2_1`` gives Y = !(A & B), for the core's h logic (A and B from QN2 and QDN2).
+Its NMOS are 0.98 um each in series, A next to Y, and its PMOS 1.2 um each in parallel.
+Y's NMOS contact is joined to the output wire by a Metal2 jumper at the cell's left end, and the cell is five sites wide,
+so that Y keeps a Metal2 track of its own beside the one A needs.
 
 Tie cells
 ---------
 
 ``rodivo_tiehi`` and ``rodivo_tielo`` are the same pair of devices, with the output taken from the other node.
 The output drives the gate of the device that holds the internal node, and the internal node drives the gate of the output device, so no gate is tied to a rail.
-Both devices are on in the held state, so the cell leaks only through its gates, 19.7 pW at tt and 4.4 pW at ss.
+Both devices are on in the held state, so the cell leaks only through its gates, 19.7 pW at tt, 4.4 pW at ss and 80.6 pW at ff.
 signoff's arcs check has no arc to simulate in a tie cell.
 ``tests/test_tie_cells.py`` therefore ramps VDD from 0 V in an ngspice DC sweep of the extracted cell and requires the output within 1% of its rail and the leakage within 10% of the Liberty views.
 
@@ -304,7 +401,7 @@ Pin access
 
 Every signal pin holds at least one Via1 landing centred on a Metal2 track that a router can reach, and two are the goal.
 The pin access report, generated from the LEF views by ``rodivo.access`` (``make access``), lists each pin with its Metal2 tracks and is checked in CI against the committed copy.
-All 26 signal pins of the twelve cells have an access point, and 21 have only one, which the report lists as weak and ``signoff/pending`` carries against the goal.
+All 36 signal pins of the fourteen cells have an access point, and 29 have only one, which the report lists as weak and ``signoff/pending`` carries against the goal.
 The cells' own Metal2 jumpers sit between the routing tracks, so each one closes two tracks, which is why most pins are weak.
 
 OpenROAD's own pin access on the flip-flop of the first routed block (instance ``resample``) was read from its database by ``rodivo/access_points.py``

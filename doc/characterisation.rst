@@ -1,11 +1,11 @@
 Characterisation
 ================
 
-The Liberty views ``lib/rodivo_typ_1p20V_25C.lib`` and ``lib/rodivo_slow_1p08V_125C.lib`` are written by ``make lib``,
+The Liberty views ``lib/rodivo_typ_1p20V_25C.lib``, ``lib/rodivo_slow_1p08V_125C.lib`` and ``lib/rodivo_fast_1p32V_m40C.lib`` are written by ``make lib``,
 which runs the Python package ``rodivo.characterize``.
 It drives ngspice on the netlists that ``signoff extract`` writes into ``build/extracted``, with the kit's models at each corner,
 so the views describe the same extracted cells that signoff simulates.
-``make verilog`` then writes the specify blocks of the Verilog models from the typical view, and ``make views`` copies both into the repository.
+``make verilog`` then writes the specify blocks of the Verilog models from the typical view, and ``make views`` copies the views and models into the repository.
 Signoff's rebuilt check compares the committed views with the ones that CI has just built.
 
 ========  ======  ========  ===========  ======================================
@@ -13,9 +13,16 @@ corner    models  VDD       temperature  Liberty view
 ========  ======  ========  ===========  ======================================
 tt        mos_tt  1.20 V    25 C         ``lib/rodivo_typ_1p20V_25C.lib``
 ss        mos_ss  1.08 V    125 C        ``lib/rodivo_slow_1p08V_125C.lib``
+ff        mos_ff  1.32 V    -40 C        ``lib/rodivo_fast_1p32V_m40C.lib``
 ========  ======  ========  ===========  ======================================
 
-A further corner is one more entry in ``rodivo/characterize/corners.py``.
+The fast corner is the one at which the MC hold of the 7/8 core is judged.
+Signoff sets the kit's resistor and capacitor corners as well (wcs at ss, bcs at ff), while the characteriser loads only the MOS section.
+The extracted netlists hold transistors and plain capacitors and no resistor or capacitor device of the kit, so the two sets of decks simulate the same circuit.
+
+A further corner is one more entry in ``rodivo/characterize/corners.py`` and one more ``[[corner]]`` in the signoff configuration
+(tt and ss are declared in ``signoff/rodivo.limits.toml``, ff in ``signoff/rodivo.toml``).
+``tests/test_corners.py`` holds the two in step and checks that the kit has the models of every corner.
 
 Conventions
 -----------
@@ -63,7 +70,8 @@ internal energy               supply energy of the input edge, less the energy t
 input pin energy              supply energy of an input edge that moves no output, at 0.5 fF
 pin capacitance               charge that the input's source delivers over its edge, divided by VDD, at 0.5 fF;
                               mean over every edge of the pin, rising and falling apart
-leakage by state              operating point of the state, set up from its node voltages; where the operating point
+leakage by state              operating point of the state, set up from its node voltages; a state that the shared
+                              operating point of all states loses is solved again in a deck of its own; where that too
                               loses the state's outputs, the supply current averaged over the last nanosecond of the run
                               that reached it
 setup, hold, pulse width      least offset at which the cell still stores right, by bisection to 3 ps
@@ -87,11 +95,22 @@ The operating point of a dynamic cell settles every floating node.
 In some clock-high states of the divider a node then sits near mid-rail, and the states' leakage in the typical view reaches 33 uW and 53 uW.
 This is the current of a divider that has been stopped for some microseconds, which the hold bench shows, and not the current of a running one.
 
+All states of a cell are solved in one operating point, one copy of the cell for each state.
+The copies share one Newton iteration, whose steps can pull a bistable copy into its other state, so a state lost there is solved again in a deck of its own.
+At ff this keeps the flip-flops' two states with CLK low and Q low, which the shared operating point loses.
+Note that the current that stands in for a state lost in both is not settled.
+In the flip-flops' CLK-low states it still includes the charging of the floating stack nodes (``pd2`` and ``pd3``), which decays over microseconds.
+For the flip-flop at ff with CLK, D and Q low, which the deck of its own keeps, it would be 32.3 nW against 339 pW from the operating point.
+Eight of the divider's twelve states are lost in both at every corner, and their current still falls by up to 35% from one half of the last nanosecond to the next.
+
 Run time
 --------
 
 CI prints the step ``lib``, and the characteriser prints its own wall time and worker count.
-In a run of ``.ci/run`` on a clean clone pinned to two cores (``taskset -c 6,7``), both corners of the five cells took 156 s on two workers.
+The three corners of the twelve cells took 284 s on two workers, in a run of the characteriser alone on two otherwise idle cores on 2026-12-20
+(``taskset -c 6,7 .venv/bin/python -m rodivo.characterize --workers 2`` with the twelve cells named).
+In runs of the same day on six workers (``taskset -c 0-5``) the three corners took 108 s and ff alone 35 s.
+A whole run of ``.ci/run`` has not been timed with the third corner.
 
 Checks of the characteriser
 ---------------------------
@@ -106,8 +125,11 @@ inverter delay, A rising, 0.07 ns, 5 fF, tt        a deck written by hand in ``t
 input capacitance of the inverter's A, tt          a charge estimate from the extracted netlist and the kit's oxide and overlap
                                                    parameters, within 25% (3.94 fF against 3.24 fF)
 capacitance method                                 a plain 3 fF capacitor in place of the cell, within 1%
-divider and flip-flop energy of each clock edge    a running clock in a deck of its own, within a factor of 1.35 at tt and ss
-                                                   (``tests/test_energy_events.py``, worst 1.09)
+divider and flip-flop energy of each clock edge    a running clock in a deck of its own, within a factor of 1.35 at tt, ss and ff
+                                                   (``tests/test_energy_events.py``, worst 1.09 at ss and 1.07 at ff)
+flip-flop leakage with CLK, D and Q low, ff        the supply after the state is held for 1 us, within a factor of 1.35
+                                                   (``tests/test_leakage.py``, 339.2 pW against 374.4 pW)
+corners                                            the signoff configuration and the kit's model sections (``tests/test_corners.py``)
 specify blocks                                     the Liberty entries that they are taken from (``tests/test_specify.py``)
 =================================================  ==================================================================================
 

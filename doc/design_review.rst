@@ -153,7 +153,7 @@ These cases come from a reading of the revised 7/8 core, in which stage 2 is clo
      - medium
      - rodivo_tspc_div23_4 is held to the ÷2/3 speed rows itself, with CKO loaded by the CLK pins it drives.
      - div23 rows on rodivo_tspc_div23_4 at tt and ss
-     - no (cell not drawn)
+     - yes (bench ``div23_4``); the 3.52 GHz row is met at every corner, and the cell's highest clean frequency at ss is 3.625 GHz, so the 3.84 GHz stretch row misses at ss
    * - 18
      - MC margins taken from clk_in include the input buffer, about 100 ps at ss, and read the margin low at ss and the hold high at ff.
      - medium
@@ -230,4 +230,4 @@ Cases 21 to 23 come from that study, and cases 24 to 27 from a reading of the pl
      - medium
      - Both PMOS of the input stack are widened and the first-node keeper is clocked, off while CLK is low.
      - dff_2 setup in its Liberty view at ss; core bench h row
-     - no (cell not drawn)
+     - the setup is 94.4 ps at ss at 0.07 ns slews in the slow view (``make lib``); the core bench is not built

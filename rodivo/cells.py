@@ -7,9 +7,12 @@ DIRECTIONS = {
     "rodivo_tspc_dff_1": {"CLK": "INPUT", "D": "INPUT", "Q": "OUTPUT", "QN": "OUTPUT"},
     "rodivo_tspc_dff_2": {"CLK": "INPUT", "D": "INPUT", "Q": "OUTPUT", "QN": "OUTPUT"},
     "rodivo_tspc_div23_1": {"CLK": "INPUT", "MC": "INPUT", "Q": "OUTPUT", "QN": "OUTPUT", "QD": "OUTPUT", "QDN": "OUTPUT"},
+    "rodivo_tspc_div23_4": {"CLK": "INPUT", "MC": "INPUT", "Q": "OUTPUT", "QN": "OUTPUT", "QD": "OUTPUT", "QDN": "OUTPUT",
+                            "CKO": "OUTPUT"},
     "rodivo_inv_4": {"A": "INPUT", "Y": "OUTPUT"},
     "rodivo_buf_4": {"A": "INPUT", "Y": "OUTPUT"},
     "rodivo_nandor_1": {"A": "INPUT", "B": "INPUT", "C": "INPUT", "Y": "OUTPUT"},
+    "rodivo_nand2_1": {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"},
     "rodivo_tiehi": {"H": "OUTPUT"},
     "rodivo_tielo": {"L": "OUTPUT"},
     "rodivo_fill_2": {},
@@ -100,6 +103,27 @@ def nandor_1():
     )
 
 
+def nand2_1():
+    """The NMOS stack of A over B; Y's NMOS contact reaches track 7 on Metal2, beside A's gate."""
+    n = ["Y", Gate("A"), Bare("pd"), Gate("B"), "VSS"]
+    p = ["Y", Gate("A"), "VDD", Gate("B"), "Y"]
+    return CellSpec(
+        name="rodivo_nand2_1",
+        nmos=n,
+        pmos=p,
+        wires=[
+            Wire("A", 6, 1, 1, pin=True),
+            Wire("B", 4, 3, 3, pin=True),
+            Wire("Y", 7, 0, 4, pin=True),
+        ],
+        jumpers=[
+            Jumper("Y", 0, ("n", 7)),
+        ],
+        # a fifth site gives Y a Metal2 track of its own beside the one A needs
+        sites=5,
+    )
+
+
 def tie(name, output, internal, high):
     """The output drives the gate of the device that holds the internal node, which drives the other gate."""
     hi, lo = (output, internal) if high else (internal, output)
@@ -181,46 +205,88 @@ def div23_1():
     )
 
 
-def dff(name, fingers):
-    """Columns: input latch, precharge stage, output latch with its keepers, Q and QN buffers of one or two fingers."""
-    n = [
-        "latch", Gate("D"), "VSS", Gate("CLK"), Bare("pd2"), Gate("latch"), "eval", None,
-        "VSS", Gate("Q"), "store", Gate("eval"), Bare("pd3"), Gate("CLK"), "VSS", Gate("store"), "Q",
-    ]
-    p = [
-        "VDD", Gate("D"), Bare("pu1"), Gate("CLK"), "latch", Gate("eval"), "VDD", Gate("CLK"),
-        "eval", Gate("store"), "VDD", Gate("eval"), "store", Gate("Q"), "VDD", Gate("store"), "Q",
-    ]
+def div23_4():
+    """rodivo_tspc_div23_1 with the CKO taper in fourteen columns on its left.
+
+    The taper's first inverter takes qdn_raw, which reaches it on a Metal2 strap at the height of
+    track 10, above every jumper of the QD flip-flop. Its second inverter is four fingers.
+    """
+    base = div23_1()
+    shift = 14
+    n = ["VSS", Gate("cko_b"), "CKO", Gate("cko_b"), "VSS", Gate("cko_b"), "CKO", Gate("cko_b"),
+         "VSS", Gate("qdn_raw"), "cko_b", None, None, None]
+    p = ["VDD", Gate("cko_b"), "CKO", Gate("cko_b"), "VDD", Gate("cko_b"), "CKO", Gate("cko_b"),
+         "VDD", Gate("qdn_raw"), "cko_b", None, None, None]
+    moved = lambda items: [Gate(i.net, at=i.at + shift) if isinstance(i, Gate) and i.at is not None else i for i in items]
+    return CellSpec(
+        name="rodivo_tspc_div23_4",
+        nmos=n + moved(base.nmos),
+        pmos=p + moved(base.pmos),
+        wires=[
+            Wire("cko_b", 4, 1, 10),
+            Wire("CKO", 7, 2, 6, pin=True),
+            Wire("qdn_raw", 7, 9, 12),
+            Wire("qdn_raw", 10, 12, 12),
+            Wire("qdn_raw", 10, 12 + shift, 12 + shift),
+        ] + [Wire(w.net, w.track, w.start + shift, w.end + shift, w.pin) for w in base.wires],
+        jumpers=[
+            Jumper("CKO", 2, ("n", 7)),
+            Jumper("CKO", 6, ("n", 7)),
+            Jumper("cko_b", 10, ("n", 4, "p")),
+            Jumper("qdn_raw", 12, (7, 10)),
+        ] + [Jumper(j.net, j.slot + shift, j.stops) for j in base.jumpers],
+        straps=[
+            Strap("qdn_raw", 10, (12, 12 + shift)),
+        ] + [Strap(st.net, st.level, tuple(v + shift for v in st.vias)) for st in base.straps],
+    )
+
+
+def dff(name, fingers, clocked_keeper=False):
+    """Columns: input latch, precharge stage, output latch with its keepers, Q and QN buffers of one or two fingers.
+
+    With a clocked keeper, the first-node keeper gets a series PMOS on clk_b, the complement of CLK
+    from a local inverter, and six columns between the input latch and the precharge stage hold
+    both; every later column moves right by six.
+    """
+    n = ["latch", Gate("D"), "VSS", Gate("CLK"), Bare("pd2"), Gate("latch"), "eval", None]
+    p = ["VDD", Gate("D"), Bare("pu1"), Gate("CLK"), "latch", Gate("eval")]
+    if clocked_keeper:
+        n += ["VSS", Gate("CLK"), "clk_b", None, None, None]
+        p += [Bare("keep"), Gate("clk_b"), "VDD", Gate("CLK"), "clk_b", None, "VDD", Gate("CLK")]
+    else:
+        p += ["VDD", Gate("CLK")]
+    shift = 6 if clocked_keeper else 0
+    n += ["VSS", Gate("Q"), "store", Gate("eval"), Bare("pd3"), Gate("CLK"), "VSS", Gate("store"), "Q"]
+    p += ["eval", Gate("store"), "VDD", Gate("eval"), "store", Gate("Q"), "VDD", Gate("store"), "Q"]
     if fingers == 1:
         n += [None, "VSS", Gate("Q"), "QN"]
         p += [None, "VDD", Gate("Q"), "QN"]
     else:
         n += [Gate("store"), "VSS", Gate("Q"), "QN", Gate("Q"), "VSS"]
         p += [Gate("store"), "VDD", Gate("Q"), "QN", Gate("Q"), "VDD"]
-    return CellSpec(
-        name=name,
-        nmos=n,
-        pmos=p,
-        wires=[
-            Wire("D", 5, 0, 1, pin=True),
-            Wire("CLK", 5, 3, 13, pin=True),
-            Wire("latch", 4, 0, 5),
-            Wire("eval", 7, 5, 11),
-            Wire("store", 6, 9, 15 if fingers == 1 else 17),
-            Wire("Q", 4, 9, 19 if fingers == 1 else 21, pin=True),
-            Wire("Q", 7, 13, 16),
-            # the second finger's rail column closes track 10, so that QN pin lies in the channel
-            Wire("QN", 10 if fingers == 1 else 7, 20, 20, pin=True),
-        ],
-        jumpers=[
-            Jumper("latch", 4, ("p", 4)),
-            Jumper("eval", 6, ("n", 7)),
-            Jumper("store", 10, ("n", 6)),
-            Jumper("store", 12, ("p", 6)),
-            Jumper("Q", 16, (4, 7)),
-            Jumper("QN", 20, ("n", "p") if fingers == 1 else ("n", 7, "p")),
-        ],
-    )
+    wires = [
+        Wire("D", 5, 0, 1, pin=True),
+        Wire("CLK", 5, 3, 13 + shift, pin=True),
+        Wire("latch", 4, 0, 5),
+        Wire("eval", 7, 5, 11 + shift),
+        Wire("store", 6, 9 + shift, (15 if fingers == 1 else 17) + shift),
+        Wire("Q", 4, 9 + shift, (19 if fingers == 1 else 21) + shift, pin=True),
+        Wire("Q", 7, 13 + shift, 16 + shift),
+        # the second finger's rail column closes track 10, so that QN pin lies in the channel
+        Wire("QN", 10 if fingers == 1 else 7, 20 + shift, 20 + shift, pin=True),
+    ]
+    jumpers = [
+        Jumper("latch", 4, ("p", 4)),
+        Jumper("eval", 6, ("n", 7)),
+        Jumper("store", 10 + shift, ("n", 6)),
+        Jumper("store", 12 + shift, ("p", 6)),
+        Jumper("Q", 16 + shift, (4, 7)),
+        Jumper("QN", 20 + shift, ("n", "p") if fingers == 1 else ("n", 7, "p")),
+    ]
+    if clocked_keeper:
+        wires.append(Wire("clk_b", 4, 7, 10))
+        jumpers.append(Jumper("clk_b", 10, ("n", 4, "p")))
+    return CellSpec(name=name, nmos=n, pmos=p, wires=wires, jumpers=jumpers)
 
 
 def tap_1():
@@ -237,4 +303,4 @@ def fill_2():
 
 CELLS = {spec.name: spec for spec in (
     inv_1(), tap_1(), fill_1(), dff("rodivo_tspc_dff_1", 1), div23_1(), inv_4(), buf_4(), nandor_1(),
-    tie("rodivo_tiehi", "H", "lo", high=True), tie("rodivo_tielo", "L", "hi", high=False), fill_2(), dff("rodivo_tspc_dff_2", 2))}
+    tie("rodivo_tiehi", "H", "lo", high=True), tie("rodivo_tielo", "L", "hi", high=False), fill_2(), dff("rodivo_tspc_dff_2", 2, clocked_keeper=True), nand2_1(), div23_4())}

@@ -203,10 +203,19 @@ def test_missing_liberty_fails_the_command(tmp_path):
     assert done.stdout == ""
 
 
-def test_unknown_corner_fails_the_command(tmp_path):
-    done = run(tmp_path, corner="ff", liberty_dir=CASES)
+def test_fast_corner_reads_the_fast_liberty(tmp_path):
+    ss_header(tmp_path)
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    done = run(tmp_path, corner="ff", liberty_dir=tmp_path)
     assert done.returncode != 0
-    assert "no corner 'ff'" in done.stderr
+    assert "rodivo_fast_1p32V_m40C.lib is missing" in done.stderr
+    assert done.stdout == ""
+
+
+def test_unknown_corner_fails_the_command(tmp_path):
+    done = run(tmp_path, corner="fs", liberty_dir=CASES)
+    assert done.returncode != 0
+    assert "no corner 'fs'" in done.stderr
 
 
 def test_missing_environment_fails_the_command():

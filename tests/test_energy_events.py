@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from rodivo import liberty
+from rodivo.characterize.corners import CORNERS
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -26,16 +27,6 @@ FACTOR = 1.35
 
 
 @dataclass(frozen=True)
-class Conditions:
-    vdd: float
-    temp: float
-    library: str
-
-
-CORNERS = {"tt": Conditions(1.20, 25, "rodivo_typ_1p20V_25C"), "ss": Conditions(1.08, 125, "rodivo_slow_1p08V_125C")}
-
-
-@dataclass(frozen=True)
 class Cell:
     name: str
     inputs: list
@@ -47,10 +38,10 @@ class Cell:
     start: dict
 
 
-def start_nets():
+def start_nets(name="rodivo_tspc_div23_1"):
     with open(ROOT / "signoff" / "rodivo.toml", "rb") as stream:
         cells = tomllib.load(stream).get("cell", [])
-    return next(cell["start"] for cell in cells if cell.get("name") == "rodivo_tspc_div23_1")
+    return next(cell["start"] for cell in cells if cell.get("name") == name)
 
 
 def low_phase(edge):
@@ -61,6 +52,11 @@ def low_phase(edge):
 DIVIDER = Cell("rodivo_tspc_div23_1", ["CLK", "MC"], ["Q", "QN", "QD", "QDN"],
                [(1, "1001", "0110"), (2, "0110", "0101"), (3, "0101", "1001"), (4, "1001", "0110"), (5, "0110", "1001")],
                [(0.0, "MC", 1), (low_phase(3), "MC", 0)], start_nets())
+# with CKO, the complement of QD, last: 10 shows as 10011, 01 as 01100 and 00 as 01011
+DIVIDER_CKO = Cell("rodivo_tspc_div23_4", ["CLK", "MC"], ["Q", "QN", "QD", "QDN", "CKO"],
+                   [(1, "10011", "01100"), (2, "01100", "01011"), (3, "01011", "10011"), (4, "10011", "01100"),
+                    (5, "01100", "10011")],
+                   [(0.0, "MC", 1), (low_phase(3), "MC", 0)], start_nets("rodivo_tspc_div23_4"))
 FLIP_FLOP = Cell("rodivo_tspc_dff_1", ["CLK", "D"], ["Q", "QN"], [(1, "01", "10"), (2, "10", "01")],
                  [(0.0, "D", 0), (low_phase(0), "D", 1), (low_phase(1), "D", 0)], {})
 
@@ -73,16 +69,16 @@ def wave(points):
     return " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
 
 
-def deck(cell, conditions, process):
-    vdd = conditions.vdd
+def deck(cell, corner):
+    vdd = corner.vdd
     last = max(edge for edge, _, _ in cell.events)
     clock = [(0.0, 0.0)]
     for edge in range(last + 1):
         rise = edge_time(edge)
         clock += [(rise - RAMP / 2, 0), (rise + RAMP / 2, vdd), (rise + PERIOD / 2 - RAMP / 2, vdd), (rise + PERIOD / 2 + RAMP / 2, 0)]
     lines = [f"* {cell.name}: supply energy of each rising clock edge",
-             f".lib {KIT / 'models' / 'cornerMOSlv.lib'} mos_{process}",
-             f".temp {conditions.temp:g}",
+             f".lib {KIT / 'models' / 'cornerMOSlv.lib'} mos_{corner.process}",
+             f".temp {corner.temp:g}",
              f".include {EXTRACTED / (cell.name + '.spice')}",
              f"v_vdd vdd 0 {vdd:g}", "v_vss vss 0 0", f"v_clk clk 0 pwl({wave(clock)})"]
     data = [pin for pin in cell.inputs if pin != "CLK"][0]
@@ -133,13 +129,13 @@ def internal_energy(library, cell, pin, kind):
     return liberty.table(found[0].find(kind), library).at(SLEW_NS, LOAD_FF)
 
 
-@pytest.mark.parametrize("process", ["tt", "ss"])
-@pytest.mark.parametrize("cell", [DIVIDER, FLIP_FLOP], ids=lambda cell: cell.name)
-def test_each_clock_edge_energy_matches_the_liberty_sum(tmp_path, cell, process):
-    conditions = CORNERS[process]
-    vdd = conditions.vdd
-    log = simulate(deck(cell, conditions, process), tmp_path)
-    library = liberty.read(ROOT / "lib" / f"{conditions.library}.lib")
+@pytest.mark.parametrize("corner_name", list(CORNERS))
+@pytest.mark.parametrize("cell", [DIVIDER, DIVIDER_CKO, FLIP_FLOP], ids=lambda cell: cell.name)
+def test_each_clock_edge_energy_matches_the_liberty_sum(tmp_path, cell, corner_name):
+    corner = CORNERS[corner_name]
+    vdd = corner.vdd
+    log = simulate(deck(cell, corner), tmp_path)
+    library = liberty.read(ROOT / "lib" / f"{corner.library}.lib")
     entry = library.find("cell", cell.name)
 
     ratios = {}
@@ -157,7 +153,7 @@ def test_each_clock_edge_energy_matches_the_liberty_sum(tmp_path, cell, process)
             if now == "1":
                 predicted += LOAD_FF * vdd ** 2
         ratios[f"{before}->{after} at edge {edge}"] = predicted / supply
-        print(f"{cell.name} {process} edge {edge} {before}->{after}: Liberty {predicted:.3f} fJ, "
+        print(f"{cell.name} {corner_name} edge {edge} {before}->{after}: Liberty {predicted:.3f} fJ, "
               f"ngspice {supply:.3f} fJ, ratio {predicted / supply:.3f}")
 
     outside = {event: ratio for event, ratio in ratios.items() if not 1 / FACTOR <= ratio <= FACTOR}

@@ -16,6 +16,8 @@ SCRIPT = ROOT / "benches" / "hold_measure.py"
 EXTRACTED = ROOT / "build" / "extracted"
 NO_KEEPERS = Path(__file__).resolve().parent / "faults" / "dff_1_no_keepers.patch"
 FLIP_FLOP = ROOT / "cells" / "rodivo_tspc_dff_1.spice"
+MC_FLIP_FLOP = ROOT / "cells" / "rodivo_tspc_dff_2.spice"
+MC_NO_KEEPERS = Path(__file__).resolve().parent / "faults" / "dff_2_no_keepers.patch"
 
 spec = importlib.util.spec_from_file_location("hold_measure", SCRIPT)
 measure = importlib.util.module_from_spec(spec)
@@ -98,31 +100,45 @@ def extracted(cell):
 
 @pytest.fixture(scope="module")
 def bench_run(tmp_path_factory):
-    # the flip-flop runs from its schematic here, so that the keeperless copy has its own original beside it
+    # the flip-flops run from their schematics here, so that the keeperless copies have their own originals beside them
     folder = tmp_path_factory.mktemp("hold")
-    prepare(folder, [FLIP_FLOP, extracted("rodivo_tspc_div23_1")])
+    prepare(folder, [FLIP_FLOP, MC_FLIP_FLOP, extracted("rodivo_tspc_div23_1")])
     simulate(folder)
     return folder
 
 
 # keeperless flip-flop
 
-def test_flip_flop_without_keepers_loses_its_state(bench_run, tmp_path):
-    # the copy is simulated from its schematic, because the layout is drawn from the schematic
+def keeperless(tmp_path, schematic, patch, keepers):
+    """A copy of a flip-flop's schematic with the deliberate test bug applied, checked to lack its keepers."""
     copy = tmp_path / "copy"
     (copy / "cells").mkdir(parents=True)
-    shutil.copy(FLIP_FLOP, copy / "cells")
-    done = subprocess.run(["patch", "-p1", "--batch", "-i", str(NO_KEEPERS)], cwd=copy, capture_output=True, text=True)
+    shutil.copy(schematic, copy / "cells")
+    done = subprocess.run(["patch", "-p1", "--batch", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    patched = copy / "cells" / FLIP_FLOP.name
+    patched = copy / "cells" / schematic.name
     names = [line.split()[0] for line in patched.read_text().splitlines() if line.strip()]
-    assert not {"XP4", "XP5", "XP6", "XN5"} & set(names)
+    assert not set(keepers) & set(names)
+    return patched
 
-    prepare(tmp_path / "run", [patched, extracted("rodivo_tspc_div23_1")])
+
+def test_flip_flop_without_keepers_loses_its_state(bench_run, tmp_path):
+    # the copy is simulated from its schematic, because the layout is drawn from the schematic
+    patched = keeperless(tmp_path, FLIP_FLOP, NO_KEEPERS, ("XP4", "XP5", "XP6", "XN5"))
+    prepare(tmp_path / "run", [patched, MC_FLIP_FLOP, extracted("rodivo_tspc_div23_1")])
     simulate(tmp_path / "run")
 
     assert figures(tmp_path / "run")["dff_lost"] >= 1
     assert figures(bench_run)["dff_lost"] == 0
+
+
+def test_mc_flip_flop_without_keepers_loses_its_state(bench_run, tmp_path):
+    patched = keeperless(tmp_path, MC_FLIP_FLOP, MC_NO_KEEPERS, ("XP4", "XP9", "XP5", "XP6", "XN5"))
+    prepare(tmp_path / "run", [FLIP_FLOP, patched, extracted("rodivo_tspc_div23_1")])
+    simulate(tmp_path / "run")
+
+    assert figures(tmp_path / "run")["dff_2_lost"] >= 1
+    assert figures(bench_run)["dff_2_lost"] == 0
 
 
 # hand estimate of the divider's hold

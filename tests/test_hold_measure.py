@@ -19,9 +19,11 @@ spec.loader.exec_module(measure)
 LEAST_HOLD_NS = 3
 
 
-def place(folder, dff="hold_dff_kept.txt", div23="hold_div23_quiet.txt"):
+def place(folder, dff="hold_dff_kept.txt", div23="hold_div23_quiet.txt", dff_2="hold_dff_kept.txt"):
     if dff:
         shutil.copy(CASES / dff, folder / measure.DFF_FILE)
+    if dff_2:
+        shutil.copy(CASES / dff_2, folder / measure.DFF_2_FILE)
     if div23:
         shutil.copy(CASES / div23, folder / measure.DIV23_FILE)
     return folder
@@ -46,7 +48,21 @@ def test_flip_flop_that_keeps_every_state(tmp_path):
 def test_flip_flop_that_flips_late_in_the_hold(tmp_path):
     done = run(place(tmp_path, dff="hold_dff_lost_late.txt"))
     assert figures(done)["dff_lost"] == 1
-    assert "dff_1_low lost its state 99500 ns" in done.stderr
+    assert "rodivo_tspc_dff_1 dff_1_low lost its state 99500 ns" in done.stderr
+
+
+def test_mc_flip_flop_counted_apart(tmp_path):
+    done = run(place(tmp_path, dff_2="hold_dff_lost_late.txt"))
+    values = figures(done)
+    assert (values["dff_lost"], values["dff_2_lost"]) == (0, 1)
+    assert "rodivo_tspc_dff_2 dff_1_low lost its state 99500 ns" in done.stderr
+
+
+def test_mc_flip_flop_wave_missing_fails(tmp_path):
+    done = run(place(tmp_path, dff_2=None))
+    assert done.returncode != 0
+    assert "hold_dff_2.txt is missing" in done.stderr
+    assert "=" not in done.stdout
 
 
 def test_flip_flop_that_never_reached_its_state_fails(tmp_path):

@@ -13,8 +13,9 @@ from rodivo import overlay
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "overlay"
 KIT = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
-CELLS = ["rodivo_inv_1", "rodivo_inv_4", "rodivo_buf_4", "rodivo_nandor_1", "rodivo_tiehi", "rodivo_tielo",
-         "rodivo_tap_1", "rodivo_fill_1", "rodivo_fill_2", "rodivo_tspc_dff_1", "rodivo_tspc_dff_2", "rodivo_tspc_div23_1"]
+CELLS = ["rodivo_inv_1", "rodivo_inv_4", "rodivo_buf_4", "rodivo_nandor_1", "rodivo_nand2_1", "rodivo_tiehi", "rodivo_tielo",
+         "rodivo_tap_1", "rodivo_fill_1", "rodivo_fill_2", "rodivo_tspc_dff_1", "rodivo_tspc_dff_2", "rodivo_tspc_div23_1",
+         "rodivo_tspc_div23_4"]
 CENTRAL = ["rodivo_inv_1", "rodivo_tap_1", "rodivo_fill_1", "rodivo_tspc_dff_1", "rodivo_tspc_div23_1"]
 SITE = ROOT / "lef" / "rodivo_site.lef"
 

@@ -41,7 +41,7 @@ def ramp(cell, pin, corner, folder):
     return levels[0], supplies[0] * corner.vdd
 
 
-@pytest.mark.parametrize("corner_name", ["tt", "ss"])
+@pytest.mark.parametrize("corner_name", list(CORNERS))
 @pytest.mark.parametrize("cell", sorted(TIES))
 def test_tie_cell_level_and_leakage(tmp_path, cell, corner_name):
     corner = CORNERS[corner_name]

@@ -9,6 +9,6 @@ module rodivo_inv_4 (A, Y);
   // specify block written by rodivo.characterize.specify from rodivo_typ_1p20V_25C.lib
   // delays at 0.03 ns input slew and 2 fF load
   specify
-    (A -=> Y) = (0.021, 0.020);
+    (A -=> Y) = (0.020, 0.019);
   endspecify
 endmodule

@@ -11,7 +11,7 @@ set_input_transition 0.030 [get_ports clk_in]
 set_input_transition 0.070 [get_ports mc]
 set_false_path -from [get_ports mc]
 
-# div_out is the divided clock brought out to a test pad, where its frequency is measured and no
-# register captures it, so it has no timing to clk_in
-set_load 0.005 [get_ports div_out]
-set_false_path -to [get_ports div_out]
+# div_out and core_out are divided clocks brought out to test pads, where their frequency is
+# measured and no register captures them, so they have no timing to clk_in
+set_load 0.005 [get_ports {div_out core_out}]
+set_false_path -to [get_ports {div_out core_out}]

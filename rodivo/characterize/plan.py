@@ -160,8 +160,7 @@ def schedule(scheduler, model, corner, netlist):
 
     def leakage(results, folder):
         states = [(node, results[captured][node][0]) for node in nodes]
-        log = spice.run(trials.leakage_deck(fixture, states), folder, "leakage")
-        return trials.read_leakage(log, fixture, states)
+        return trials.leakage(fixture, states, folder)
 
     leaked = ("leakage", *tag)
     scheduler.add(leaked, leakage, [captured])

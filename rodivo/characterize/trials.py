@@ -149,3 +149,18 @@ def read_leakage(log, fixture, states):
         held = all(abs(values[0] - level * fixture.vdd) < 0.1 * fixture.vdd for values, level in zip(outputs, model.shown(*node)))
         found[node] = (current[0] * fixture.vdd, held)
     return found
+
+
+def leakage(fixture, states, folder):
+    """{state: (supply watts, whether the operating point keeps the state's outputs)}.
+
+    The states share one operating point, whose Newton steps can pull a bistable copy into its other state
+    (the flip-flops at ff with CLK and Q low), so a state lost there is solved again in a deck of its own.
+    """
+    log = spice.run(leakage_deck(fixture, states), folder, "leakage")
+    found = read_leakage(log, fixture, states)
+    for state in states:
+        if not found[state[0]][1]:
+            alone = spice.run(leakage_deck(fixture, [state]), folder, "leakage_alone")
+            found[state[0]] = read_leakage(alone, fixture, [state])[state[0]]
+    return found

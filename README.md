@@ -22,13 +22,14 @@ and `.ci/run` prints that list at its end.
 
 | target | what it does |
 | --- | --- |
-| `make lib` | characterises the cells in ngspice at tt and ss and writes their Liberty views into `build/lib/` |
+| `make lib` | characterises the cells in ngspice at tt, ss and ff and writes their Liberty views into `build/lib/` |
 | `make verilog` | writes the specify blocks of the Verilog models from the typical Liberty into `build/verilog/` |
 | `make block` | builds the flow platform with the library's cells, places and routes rodivo_core with OpenROAD-flow-scripts into `build/block/`, converts its post-route netlist into its schematic, and prints the flow time and the block's worst slack at tt and ss |
 | `make access` | writes the pin access report of the LEF views just built into `build/access/`, which signoff compares with `doc/pin_access.rst` |
 | `make views` | copies the LEF, Liberty and Verilog views and the pin access report just built into `lef/`, `lib/`, `verilog/` and `doc/`, where signoff compares them with the next build |
 | `make doc` | redraws the template and core block pictures in `doc/` |
 | `make div23-fmax` | runs the divider bench at a list of frequencies outside CI, for the cell's highest frequency |
+| `make div23_4-fmax` | the same for the divider with CKO at ss |
 
 ## Layout of the repository
 
