@@ -44,13 +44,13 @@ views: cells lib verilog access
 # the core block: the kit's flow platform with the library's cells (build/platform), then
 # OpenROAD-flow-scripts from the structural netlist to a routed database, a merged GDS and an
 # abstract LEF, and the block's schematic converted from the post-route Verilog netlist
-FLOW_HOME ?= /opt/orfs/flow
 PLATFORM_DIR := $(CURDIR)/build/platform/ihp-sg13g2-rodivo
 FLOW_WORK := $(CURDIR)/build/block/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/rodivo_core/base
 FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/core/config.mk \
 	PLATFORM_DIR=$(PLATFORM_DIR) WORK_HOME=$(FLOW_WORK) NUM_CORES=$$(nproc)
 block: cells
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set: it must name OpenROAD-flow-scripts' flow folder"; exit 1; }
 	$(PYTHON) -m rodivo.overlay --lef build/lef --site build/lef/rodivo_site.lef --out $(PLATFORM_DIR) $(CELLS)
 	rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
 	$(call timed,block flow,$(FLOW) generate_abstract > $(FLOW_WORK)/flow.txt 2>&1 \

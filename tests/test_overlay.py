@@ -12,7 +12,7 @@ from rodivo import overlay
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "overlay"
-KIT = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
+KIT = Path(os.environ.get("FLOW_HOME", "")) / "platforms" / "ihp-sg13g2"
 CELLS = ["rodivo_inv_1", "rodivo_inv_4", "rodivo_buf_4", "rodivo_nandor_1", "rodivo_nand2_1", "rodivo_tiehi", "rodivo_tielo",
          "rodivo_tap_1", "rodivo_fill_1", "rodivo_fill_2", "rodivo_tspc_dff_1", "rodivo_tspc_dff_2", "rodivo_tspc_div23_1",
          "rodivo_tspc_div23_4"]
@@ -25,6 +25,7 @@ def build(out, cells=CELLS, kit=KIT, lef=ROOT / "lef", site=SITE, gds=ROOT / "bu
 
 
 def test_overlay(tmp_path):
+    assert (KIT / "config.mk").is_file(), "FLOW_HOME does not hold the kit's ihp-sg13g2 flow platform"
     out = tmp_path / "platform"
     lib = build(out)
     assert (lib["tap"], lib["fills"]) == ("rodivo_tap_1", ["rodivo_fill_1", "rodivo_fill_2"])
@@ -57,7 +58,7 @@ def test_overlay_without_tie_cells(tmp_path):
 
 
 @pytest.mark.parametrize("change, words", [
-    ({"kit": Path("/opt/nokit/platforms/ihp-sg13g2")}, "is not the kit's ihp-sg13g2 platform"),
+    ({"kit": CASES / "nokit"}, "is not the kit's ihp-sg13g2 platform"),
     ({"cells": CELLS + ["nokit_inv_1"]}, "missing LEF .*nokit_inv_1"),
     ({"lef": CASES, "cells": ["nokit_inv_1"]}, "no MACRO nokit_inv_1"),
     ({"lef": CASES, "cells": ["rodivo_inv_1"]}, "MACRO rodivo_inv_1 has no CLASS"),
