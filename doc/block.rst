@@ -142,5 +142,6 @@ The routed block holds 72 instances, of which 10 are taps and 51 fills.
 Flow time
 ---------
 
-On two cores (``taskset -c 6,7 make block``) the flow took 54 s from the netlist to the abstract LEF with the five central cells, and 59 s in the CI run of that version, against the 5 minutes that CI allows it.
+On two cores the flow took 54 s from the netlist to the abstract LEF with the five central cells (``taskset -c 6,7 make block``),
+and 62 s in the CI run of 2026-12-20 with the fourteen cells, against the 5 minutes that CI allows it.
 CI prints the figure on the line ``step block flow``.

@@ -107,10 +107,25 @@ Run time
 --------
 
 CI prints the step ``lib``, and the characteriser prints its own wall time and worker count.
-The three corners of the twelve cells took 284 s on two workers, in a run of the characteriser alone on two otherwise idle cores on 2026-12-20
-(``taskset -c 6,7 .venv/bin/python -m rodivo.characterize --workers 2`` with the twelve cells named).
-In runs of the same day on six workers (``taskset -c 0-5``) the three corners took 108 s and ff alone 35 s.
-A whole run of ``.ci/run`` has not been timed with the third corner.
+In the run of ``.ci/run`` on a clean clone of 2026-12-20 (commit "Core cells: divider with CKO, NAND2, MC flip-flop with clocked keeper, fast corner"),
+pinned to two cores with ``taskset -c 6,7`` and an empty HOME, the fourteen cells took 643 s at three corners on two workers.
+The same characterisation took 131 s on eight workers.
+The table sets that run's steps beside the estimates of the plan's CI table for two cores.
+
+==========================================  ===================  ====================
+step                                        plan, two cores      CI run, two cores
+==========================================  ===================  ====================
+environment (packages and Python)           2 min                4 s and 37 s
+cells and views                             1 min                3 s
+extraction                                  1 min                7 s
+characterisation, 3 corners                 10 min (16 cells)    643 s (14 cells)
+block flow                                  5 min                62 s
+own tests                                   3 min                179 s
+signoff drawn, models and cell benches      13 min               517 s
+total                                       about 57 min         1456 s
+==========================================  ===================  ====================
+
+The plan's count, core, and cut_div_sel fault rows have no step yet, because those benches are not built.
 
 Checks of the characteriser
 ---------------------------
