@@ -58,7 +58,7 @@ block: cells
 	for f in odb gds v def; do cp $(FLOW_RESULTS)/6_final.$$f build/block/rodivo_core.$$f; done
 	cp $(FLOW_RESULTS)/rodivo_core.lef build/block/rodivo_core.lef
 	$(PYTHON) -m rodivo.netlist build/block/rodivo_core.v --cells $(CELLS) --out build/block/rodivo_core.spice
-	for corner in "tt rodivo_typ_1p20V_25C" "ss rodivo_slow_1p08V_125C"; do set -- $$corner; \
+	for corner in "tt rodivo_typ_1p20V_25C" "ss rodivo_slow_1p08V_125C" "ff rodivo_fast_1p32V_m40C"; do set -- $$corner; \
 		FLOW_RESULTS=$(FLOW_RESULTS) CORNER=$$1 CORNER_LIB=lib/$$2.lib \
 		openroad -exit -no_splash block/core/corner_slack.tcl | grep "^block timing" || exit 1; done
 

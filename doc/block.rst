@@ -93,14 +93,15 @@ mc has no timing to clk_in, because it is set from outside the die and held whil
 div_out and core_out go to test pads, where their frequency is measured and no register captures them, so they have no timing either.
 CKO is not declared as a clock, so stage 2 is not timed by OpenSTA; the div23_4 bench loads CKO with the same two CLK pins at speed.
 
-``make block`` prints the worst slack with the flow's extracted parasitics at both corners (``block/core/corner_slack.tcl`` in OpenSTA).
-The figures below are from ``make block`` on 2026-12-20, with the fourteen cells in the path.
+``make block`` prints the worst slack with the flow's extracted parasitics at tt, ss and ff (``block/core/corner_slack.tcl`` in OpenSTA).
+The figures below are from ``make block`` on 2026-12-20, with the fourteen cells in the path (the ff row from its last run of that day, after the fast corner joined the report).
 
 ======  ==================  =================  ==========================================================
 corner  worst setup (ps)    worst hold (ps)    critical path
 ======  ==================  =================  ==========================================================
 tt      +35                 +106               resample through invert to retime D
 ss      -132                +182               resample through invert to retime D, and stage 1's Q to resample D at -121 ps
+ff      +129                +64
 ======  ==================  =================  ==========================================================
 
 At ss both register paths of the test path miss 3.2 GHz.

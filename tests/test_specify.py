@@ -80,22 +80,21 @@ def test_flip_flop_specify_block_is_not_empty():
     assert sum(bool(WIDTH.match(line)) for line in lines) == 2
 
 
-def test_generator_rewrites_the_committed_models(tmp_path):
+def generate(folder, cells):
     command = [sys.executable, "-m", "rodivo.characterize.specify", "--lib", str(TYPICAL), "--models", "verilog",
-               "--out", str(tmp_path), *CELLS]
+               "--out", str(folder), *cells]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
-    for name in CELLS:
-        assert (tmp_path / f"{name}.v").read_text() == (ROOT / "verilog" / f"{name}.v").read_text()
+    return {name: (folder / f"{name}.v").read_text() for name in cells}
+
+
+def test_generator_rewrites_the_committed_models(tmp_path):
+    for name, text in generate(tmp_path, CELLS).items():
+        assert text == (ROOT / "verilog" / f"{name}.v").read_text()
 
 
 def test_tie_cells_get_no_specify_block(tmp_path):
-    command = [sys.executable, "-m", "rodivo.characterize.specify", "--lib", str(TYPICAL), "--models", "verilog",
-               "--out", str(tmp_path), *TIES]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0, done.stderr
-    for name in TIES:
-        text = (tmp_path / f"{name}.v").read_text()
+    for name, text in generate(tmp_path, TIES).items():
         assert "specify" not in text
         assert text == (ROOT / "verilog" / f"{name}.v").read_text()
 

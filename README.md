@@ -24,7 +24,7 @@ and `.ci/run` prints that list at its end.
 | --- | --- |
 | `make lib` | characterises the cells in ngspice at tt, ss and ff and writes their Liberty views into `build/lib/` |
 | `make verilog` | writes the specify blocks of the Verilog models from the typical Liberty into `build/verilog/` |
-| `make block` | builds the flow platform with the library's cells, places and routes rodivo_core with OpenROAD-flow-scripts into `build/block/`, converts its post-route netlist into its schematic, and prints the flow time and the block's worst slack at tt and ss |
+| `make block` | builds the flow platform with the library's cells, places and routes rodivo_core with OpenROAD-flow-scripts into `build/block/`, converts its post-route netlist into its schematic, and prints the flow time and the block's worst slack at tt, ss and ff |
 | `make access` | writes the pin access report of the LEF views just built into `build/access/`, which signoff compares with `doc/pin_access.rst` |
 | `make views` | copies the LEF, Liberty and Verilog views and the pin access report just built into `lef/`, `lib/`, `verilog/` and `doc/`, where signoff compares them with the next build |
 | `make doc` | redraws the template and core block pictures in `doc/` |
