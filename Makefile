@@ -1,12 +1,12 @@
 PYTHON_SYSTEM ?= /usr/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := rodivo_inv_1 rodivo_inv_4 rodivo_buf_4 rodivo_nandor_1 rodivo_nand2_1 rodivo_tiehi rodivo_tielo rodivo_tap_1 rodivo_fill_1 rodivo_fill_2 rodivo_tspc_dff_1 rodivo_tspc_dff_2 rodivo_tspc_div23_1 rodivo_tspc_div23_4
+CELLS := rodivo_inv_1 rodivo_inv_4 rodivo_inv_8 rodivo_buf_4 rodivo_nandor_1 rodivo_nand2_1 rodivo_tiehi rodivo_tielo rodivo_tap_1 rodivo_fill_1 rodivo_fill_2 rodivo_tspc_dff_1 rodivo_tspc_dff_2 rodivo_tspc_div23_1 rodivo_tspc_div23_4
 
 # a recipe line that prints its own wall time
 timed = @begin=$$(date +%s); $(2) && echo "step $(1): $$(($$(date +%s) - begin)) s"
 
-.PHONY: all cells extracted lib verilog access views block signoff test unit pending doc div23-fmax div23_4-fmax clean
+.PHONY: all cells extracted lib verilog access views block signoff test unit pending doc div23-fmax div23_4-fmax core-sim clean
 
 all: signoff
 
@@ -65,7 +65,7 @@ block: cells
 signoff: cells lib verilog block access
 	$(call timed,signoff,signoff run signoff/rodivo.toml)
 
-unit: extracted
+unit: extracted block
 	$(call timed,unit,$(PYTHON) -m pytest -q tests)
 
 pending:
@@ -90,6 +90,11 @@ div23-fmax: cells
 DIV23_4_SS := 3.550e9 3.575e9 3.600e9 3.625e9 3.650e9 3.675e9 3.700e9
 div23_4-fmax: cells
 	for f in $(DIV23_4_SS); do signoff sim signoff/rodivo.toml div23_4 --corner ss --at fin=$$f --out build/signoff/div23_4-fmax -j 1 | grep '^div23_4' || exit 1; done
+
+# the core bench on the routed block, outside CI
+core-sim: block
+	for corner in tt ss ff; do signoff sim signoff/rodivo.toml core --corner $$corner --at fin=2.95e9,3.2e9,3.52e9 \
+		--out build/signoff/core-sim-$$corner -j 2 | grep '^core' || exit 1; done
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from rodivo.waves import BenchError, read_columns
+from rodivo.waves import BenchError, level_at, read_columns, rising_edges
 
 WAVE_FILE = "div23_wave.txt"
 COLUMNS = 4
@@ -19,34 +19,6 @@ LAGS = (0, 1)
 def read_waves(path):
     columns = read_columns(path, COLUMNS, names="time, clk, q, mc")
     return columns
-
-
-def rising_edges(times, values, low, high):
-    # an edge counts only once it passes high after being below low, so a glitch or a stuck mid level is no edge
-    middle = (low + high) / 2
-    edges = []
-    armed = values[0] < low
-    candidate = None
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        if armed and before < middle <= after:
-            share = (middle - before) / (after - before)
-            candidate = times[index - 1] + share * (times[index] - times[index - 1])
-        if armed and after < middle:
-            candidate = None
-        if armed and candidate is not None and after >= high:
-            edges.append(candidate)
-            armed, candidate = False, None
-        elif not armed and after < low:
-            armed = True
-    return edges
-
-
-def level_at(times, values, time):
-    index = min(max(bisect.bisect_left(times, time), 1), len(times) - 1)
-    start, end = times[index - 1], times[index]
-    share = (time - start) / (end - start) if end > start else 1
-    return values[index - 1] + share * (values[index] - values[index - 1])
 
 
 def launching_edges(clock_edges, output_edges):

@@ -1,9 +1,9 @@
 Cells
 =====
 
-The twelve cells of the first release and the two that the 7/8 core adds (rodivo_nand2_1 and rodivo_tspc_div23_4) are drawn on the 5.04 um template
+The twelve cells of the first release and the three that the 7/8 core adds (rodivo_nand2_1, rodivo_tspc_div23_4 and rodivo_inv_8) are drawn on the 5.04 um template
 and signed off by ``signoff run signoff/rodivo.toml``.
-The core also changes rodivo_tspc_dff_2 into its MC flip-flop.
+The core also changes rodivo_tspc_dff_2 into its MC flip-flop and widens the NAND/OR's C input.
 Each cell has a schematic in ``cells/``, written from its circuit, a LEF view in ``lef/``, Liberty views at tt, ss and ff in ``lib/``
 and a Verilog model in ``verilog/`` whose specify block is written from the typical Liberty view.
 The layout generator takes every device width and length from the schematic, so the two cannot drift apart.
@@ -14,8 +14,9 @@ cell                     function                                    width (um) 
 =======================  ==========================================  ==========  ===========  =======
 rodivo_inv_1             Y = !A                                      1.44        7.2576       2
 rodivo_inv_4             Y = !A, four fingers                        2.88        14.515       2
+rodivo_inv_8             Y = !A, eight fingers, the core's clock     4.80        24.192       2
 rodivo_buf_4             Y = A, inv_1 driving a four-finger stage    3.84        19.354       4
-rodivo_nandor_1          Y = !(A & (B | C)), C the slow input        2.40        12.096       6
+rodivo_nandor_1          Y = !(A & (B | C)), every NMOS 0.98 um      2.88        14.515       6
 rodivo_nand2_1           Y = !(A & B)                                2.40        12.096       4
 rodivo_tiehi             H = 1                                       1.92        9.6768       2
 rodivo_tielo             L = 0                                       1.92        9.6768       2
@@ -36,7 +37,7 @@ Data sheet
 ----------
 
 The figures below are read from the Liberty views that ``make lib`` wrote in its run of 2026-12-20 with the fourteen cells at three corners
-(``python -m rodivo.characterize`` on 8 workers, 131 s).
+(``python -m rodivo.characterize`` on 8 workers, 131 s), and for rodivo_inv_8 and the widened rodivo_nandor_1 from its run with the fifteen cells (4 workers, 322 s).
 Delays are given at an input slew of 0.03 ns with 2 fF on every output, as the rise and fall of the output.
 
 =======================  ===  ==================  ====================  ====================  ====================
@@ -45,10 +46,11 @@ cell                     pin  capacitance (fF)    delay, tt (ps)        delay, s
 =======================  ===  ==================  ====================  ====================  ====================
 rodivo_inv_1             A    3.24 / 3.12 / 3.37  A to Y: 27.2, 25.4    A to Y: 36.3, 33.7    A to Y: 20.4, 19.7
 rodivo_inv_4             A    12.2 / 11.8 / 12.7  A to Y: 20.5, 19.4    A to Y: 26.9, 25.7    A to Y: 14.7, 14.6
+rodivo_inv_8             A    24.3 / 23.4 / 25.3  A to Y: 19.3, 18.3    A to Y: 25.7, 24.6    A to Y: 13.7, 13.7
 rodivo_buf_4             A    3.25 / 3.13 / 3.38  A to Y: 65.2, 74.6    A to Y: 98.9, 110.7   A to Y: 47.0, 51.5
-rodivo_nandor_1          A    3.67 / 3.54 / 3.81  A to Y: 28.9, 44.4    A to Y: 39.0, 69.6    A to Y: 21.8, 32.2
-rodivo_nandor_1          B    3.17 / 3.03 / 3.33  B to Y: 85.8, 38.5    B to Y: 132.2, 56.4   B to Y: 55.3, 28.9
-rodivo_nandor_1          C    1.66 / 1.60 / 1.72  C to Y: 80.2, 54.2    C to Y: 121.3, 83.1   C to Y: 53.8, 39.6
+rodivo_nandor_1          A    3.61 / 3.47 / 3.75  A to Y: 28.7, 33.7    A to Y: 38.7, 48.7    A to Y: 21.7, 26.3
+rodivo_nandor_1          B    3.21 / 3.07 / 3.37  B to Y: 90.0, 39.7    B to Y: 139.0, 58.3   B to Y: 57.8, 29.8
+rodivo_nandor_1          C    2.36 / 2.26 / 2.47  C to Y: 86.7, 36.5    C to Y: 132.1, 52.9   C to Y: 57.8, 27.6
 rodivo_nand2_1           A    3.29 / 3.18 / 3.41  A to Y: 30.6, 33.1    A to Y: 42.1, 47.8    A to Y: 23.1, 25.7
 rodivo_nand2_1           B    3.24 / 3.10 / 3.39  B to Y: 33.9, 36.0    B to Y: 46.8, 52.7    B to Y: 25.4, 26.9
 rodivo_tspc_dff_1        CLK  4.97 / 4.84 / 5.12  CLK to Q: 122.9,      CLK to Q: 191.4,      CLK to Q: 85.7,
@@ -347,8 +349,9 @@ Inverters and buffer
 --------------------
 
 ``rodivo_inv_1`` has a 0.74 um NMOS and a 1.12 um PMOS.
-``rodivo_inv_4`` is four such fingers (NMOS 2.96 um, PMOS 4.48 um), the input clock buffer of the core.
-Its output contacts are joined by Metal2 jumpers, which leaves the channel free for A.
+``rodivo_inv_4`` is four such fingers (NMOS 2.96 um, PMOS 4.48 um), and ``rodivo_inv_8`` eight (NMOS 5.92 um, PMOS 8.96 um).
+Their output contacts are joined by Metal2 jumpers, which leaves the channel free for A.
+The two in series are the 7/8 core's input buffer, because stage 1 needs a sharper clock than rodivo_inv_1 and rodivo_inv_4 give it (see the prescaler page).
 ``rodivo_buf_4`` is an inverter of rodivo_inv_1's size driving the four-finger stage, for the core_out clock net.
 Its input capacitance is that of rodivo_inv_1, and the first stage runs at a fan-out of 4.
 
@@ -356,20 +359,23 @@ NAND/OR cell
 ------------
 
 ``rodivo_nandor_1`` gives Y = !(A & (B | C)).
-A and B lie on the modulus-control path and are sized for speed (NMOS 0.98 um, PMOS 1.3 um).
-C is the slow input (NMOS 0.42 um, PMOS 0.5 um), and its PMOS lies in series with B's.
+It forms h in the 7/8 core, whose hardest edge is a fall through A and C in series as stage 2 enters 10 with div_sel low.
+Every NMOS is therefore 0.98 um, the widest single device that the NMOS band holds, and A and B have 1.3 um PMOS.
+C changes only with div_sel, so its PMOS, in series with B's, stays at 0.5 um.
+The cell is six sites wide, so that A and B reach Metal2 on tracks of their own.
+In an earlier build of the core with the five-site cell, the router left two Metal2 spacing errors beside the h gates.
 
 =====  ========  ==========================  ==========================  ==========================
 input  cap (fF)  tt rise / fall (ps)         ss rise / fall (ps)         ff rise / fall (ps)
 =====  ========  ==========================  ==========================  ==========================
-A      3.67      28.9 / 44.4                 39.0 / 69.6                 21.8 / 32.2
-B      3.17      85.8 / 38.5                 132.2 / 56.4                55.3 / 28.9
-C      1.66      80.2 / 54.2                 121.3 / 83.1                53.8 / 39.6
+A      3.61      28.7 / 33.7                 38.7 / 48.7                 21.7 / 26.3
+B      3.21      90.0 / 39.7                 139.0 / 58.3                57.8 / 29.8
+C      2.36      86.7 / 36.5                 132.1 / 52.9                57.8 / 27.6
 =====  ========  ==========================  ==========================  ==========================
 
-The delays are those of Y from each input at an input slew of 0.03 ns and 2 fF, from the Liberty views of the runs named above, and the capacitance is that of the typical view.
-Y falls fastest from B (38 ps at tt), through B's NMOS in series with A's.
-Y rises slowly from B and C (80 to 86 ps at tt), because that pull-up is the B and C PMOS in series and C's PMOS is the narrow one.
+The delays are those of Y from each input at an input slew of 0.03 ns and 2 fF, from the Liberty views of the run with the fifteen cells, and the capacitance is that of the typical view.
+Y falls from C (36.5 ps at tt) as fast as from B, now that their NMOS are equal, through A's NMOS in series.
+Y rises slowly from B and C (87 to 90 ps at tt), because that pull-up is the B and C PMOS in series and C's PMOS is the narrow one.
 A rising Y from A alone takes 29 ps.
 
 NAND2
@@ -401,7 +407,7 @@ Pin access
 
 Every signal pin holds at least one Via1 landing centred on a Metal2 track that a router can reach, and two are the goal.
 The pin access report, generated from the LEF views by ``rodivo.access`` (``make access``), lists each pin with its Metal2 tracks and is checked in CI against the committed copy.
-All 36 signal pins of the fourteen cells have an access point, and 29 have only one, which the report lists as weak and ``signoff/pending`` carries against the goal.
+All 38 signal pins of the fifteen cells have an access point, and 30 have only one, which the report lists as weak and ``signoff/pending`` carries against the goal.
 The cells' own Metal2 jumpers sit between the routing tracks, so each one closes two tracks, which is why most pins are weak.
 
 OpenROAD's own pin access on the flip-flop of the first routed block (instance ``resample``) was read from its database by ``rodivo/access_points.py``

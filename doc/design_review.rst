@@ -112,8 +112,8 @@ Case 13 was then simulated, and the prescaler page holds the run and the rules t
      - At 3.52 GHz and ss, 2T is 568 ps. Less the 140 ps gate pull-up, MC has 428 ps against an estimate of 376 to 496 ps, so the margin rows may miscount through the MC loop, which the ÷2/3 cell's own row does not contain.
      - high
      - Confirmed by a study run of two extracted ÷2/3 cells and a NAND/OR stand-in: with stage 2 clocked from stage-1 Q the core reads 9 for ÷8 and 8 for ÷7 at ss from 2.8 to 3.1 GHz, yet counts right at 3.52 GHz, because MC arrives 616 to 676 ps after launch against a 568 ps window and both edges are taken a cycle late. Clocking from QN fails ÷8 at 3.52 GHz because the cell's QN inverter cannot drive a second CLK pin. Stage 2 must be clocked by a driver sized for a ÷2/3 CLK load and the MC path budgeted with it, for both edges (prescaler rules).
-     - every count row at ss, each at its own channel frequency as well as at 3.52 GHz; bench div23_mc
-     - no (core not built)
+     - core bench (``core``) rows of both ratios at 2.95, 3.20 and 3.52 GHz at tt, ss and ff, and its MC margin rows; every count row at its own channel frequency (count bench)
+     - core bench yes: both ratios exact at 2.95 and 3.20 GHz at every corner and at 3.52 GHz at tt and ff; at ss at 3.52 GHz stage 1 fails (case 29); count bench not built
    * - 14
      - A bench that doubled the clock period by mistake would pass every speed row, and the Icarus comparison cannot see it because m is the same at any working frequency. idd_ma has no comparison at all.
      - high
@@ -158,8 +158,8 @@ These cases come from a reading of the revised 7/8 core, in which stage 2 is clo
      - MC margins taken from clk_in include the input buffer, about 100 ps at ss, and read the margin low at ss and the hold high at ff.
      - medium
      - Every MC time is taken at stage 1's CLK pin.
-     - core bench, with a test that compares both references
-     - no (core not built)
+     - core bench; ``tests/test_core_measure.py`` moves the input buffer's delay by 100 ps and requires every margin to stay
+     - yes
    * - 19
      - 190 pA moves a 4 fF node by a tenth of the rail in 2.3 us, so a 1 us hold bench passes a flip-flop without keepers.
      - medium
@@ -170,8 +170,8 @@ These cases come from a reading of the revised 7/8 core, in which stage 2 is clo
      - The rising-MC margin row (50 ps) was looser than its own window (66 ps).
      - low
      - The rising row asks for 66 ps and the falling one for 200 ps.
-     - core bench rows
-     - no (core not built)
+     - core bench rows core_mc_rise and core_mc_fall at ss at 3.52 GHz
+     - yes; both miss at ss at 3.52 GHz with the rest of that point (case 29)
 
 MC flip-flop
 ------------
@@ -194,7 +194,7 @@ Cases 21 to 23 come from that study, and cases 24 to 27 from a reading of the pl
      - high
      - MC comes from a flip-flop on CKO that registers h, the MC of the state after next.
      - core bench rows; div23 rows on rodivo_tspc_div23_4
-     - no (core not built)
+     - yes; the rising margin is 217 ps at tt and 59.8 ps at ss at 3.20 GHz, and the ss row at 3.52 GHz misses (case 29)
    * - 22
      - Counters clocked on stage-2 Q move div_sel after the MC flip-flop's sampling edge at ss and before it at ff.
      - high
@@ -204,9 +204,9 @@ Cases 21 to 23 come from that study, and cases 24 to 27 from a reading of the pl
    * - 23
      - h falls as stage 2 enters 10 with div_sel low and arrived 105 ps before the CKO edge with the first sizes, too late for the flip-flop's first stage.
      - high
-     - The NAND2 and NAND/OR are sized for h's falling edge and the flip-flop's input stack is widened.
-     - core bench h margin row
-     - no (core not built)
+     - The NAND2 and NAND/OR are sized for h's falling edge (the NAND/OR's C NMOS is 0.98 um, like A and B) and the flip-flop's input stack is widened.
+     - core bench h margin row core_h
+     - yes; the least h margin is a falling h, 116.9 ps at ss at 3.20 GHz and 256.6 ps at tt at 3.52 GHz; the ss row at 3.52 GHz misses (case 29)
    * - 24
      - 5 x 5 setup and hold tables for four sequential cells at three corners need about 1,200 bisections, 15 minutes on two cores.
      - high
@@ -230,4 +230,75 @@ Cases 21 to 23 come from that study, and cases 24 to 27 from a reading of the pl
      - medium
      - Both PMOS of the input stack are widened and the first-node keeper is clocked, off while CLK is low.
      - dff_2 setup in its Liberty view at ss; core bench h row
-     - the setup is 94.4 ps at ss at 0.07 ns slews in the slow view (``make lib``); the core bench is not built
+     - yes; the setup is 94.4 ps at ss at 0.07 ns slews in the slow view (``make lib``), and the core bench reads the setup from that view at the measured transitions
+
+Core in the block
+-----------------
+
+Case 28 was found by the core bench on the first build of the core, and cases 29 to 36 by a review of that build and of the input buffer that replaced the planned one, given the plan, the requirement and the bench's figures.
+Case 29 was then studied on the extracted ÷2/3 cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 25 25 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - exists
+   * - 28
+     - With the planned input buffer (rodivo_inv_1, rodivo_inv_4), stage 1's CLK has 53 to 57 ps edges (20 to 80%) at ss. qdn_raw then falls only to about 0.25 V after the 10 to 01 edge, CKO gives runt low pulses of 119 to 174 ps that reach 0.13 to 0.29 V, the MC flip-flop misses h, and ÷8 reads 7 and 10 at ss at 2.95 GHz.
+     - high
+     - The core's input buffer is rodivo_inv_4 and the new rodivo_inv_8, which give 30.2 ps edges at ss.
+     - core bench ratio rows at 2.95 and 3.20 GHz at ss
+     - yes; both ratios are exact at 2.95 and 3.20 GHz at every corner
+   * - 29
+     - Stage 1 sets the core's limit through its clock edge. The extracted rodivo_tspc_div23_4 on its own bench divides right at ss at 3.52 GHz only with 20 ps clock edges (0 to 100%), miscounts 4 cycles with 40 ps and 13 to 19 with 55 to 90 ps, and the block cannot give it a 20 ps edge. At ss at 3.52 GHz the core does not count, and every core row at that point fails. The cell's speed rows use ideal edges, so they pass at the same point.
+     - high
+     - Not fixed. Stronger buffers did not help: with the devices of the extracted block's buffer multiplied to drive 4 then 16, and 6 then 24, the core still failed at ss at 3.52 GHz. In the cell, the QD stage's pull-down (XN10, XN11) widened to 0.98 um raised the extracted cell's clean limit at ss from 3.52 to 3.76 GHz with 20 ps edges and from about 3.3 to 3.44 GHz with 60 ps edges, which is not enough, and was not taken. The core bench prints stage 1's CLK transition (``clock_transition_ps``).
+     - core bench rows at ss at 3.52 GHz, in ``signoff/pending``; a max_transition on the ÷2/3 CLK pins and a speed bench at the block's edge are not built
+     - no
+   * - 30
+     - The rising MC loop takes about 565 ps at ss from the decision edge (274 to 287 ps to CKO, 281 to 283 ps through the MC flip-flop), against 444 to 459 ps in the study. Even with a working stage 1 the rising margin at ss at 3.52 GHz would be about 3 ps against its 66 ps row, and at 3.20 GHz it is 59.8 ps.
+     - high
+     - Not fixed. The loop's parts are to be compared with the study's, beginning with the MC flip-flop's keepers, which the study's dynamic flip-flop did not have.
+     - core bench rising margin at ss; a keeperless copy of rodivo_tspc_dff_2 in the core bench is not built
+     - no
+   * - 31
+     - clk_in now drives rodivo_inv_4's input, about four times rodivo_inv_1's, and the benches drive it from an ideal source at 50% duty, so no row sees the source's load, edge or duty.
+     - medium
+     - The core bench takes the duty as a parameter. At ss at 3.20 GHz, with clk_in high for 45% and for 55% of the period, both ratios are exact and the rising MC margin is 64.7 and 55.4 ps (``signoff sim signoff/rodivo.toml core --corner ss --at fin=3.2e9 --at duty=0.45``, and 0.55). The on-chip source of case 12 must still be sized for rodivo_inv_4's input.
+     - core bench at other duty (run by hand); a run through the clock source's driver (second release)
+     - duty yes, source no
+   * - 32
+     - Timings taken at VDD/2 read CKO's runt pulses of case 28 as full edges, so only the ratio rows caught that failure.
+     - medium
+     - The core bench prints CKO's least low width at VDD/2 (``cko_low_ps``) and the highest level its low pulses reach (``cko_low_v``) at every point. The specification gives no limit for them, so they carry no row.
+     - core bench figures; ``tests/test_core_measure.py`` checks both against the waves
+     - printed only
+   * - 33
+     - The measure first judged only the cycles from 16 periods after the single switch, so a wrong cycle just after a change of div_sel_n passed, only one direction of change was run, and an h still on its old side at the sampling edge was timed from its earlier crossing.
+     - medium
+     - div_sel_n rises and falls again, and every settled cycle is judged by the level of div_sel_n at the CKO edge that starts it, except within one input period of a move. An h that has not reached the level the MC flip-flop took is timed from the crossing that brings it there, which gives a negative margin, or fails the run if it never comes.
+     - ``tests/test_core_measure.py``: a wrong cycle right after each move, and h past the sampling edge
+     - yes
+   * - 34
+     - The test path's ÷2/3 cell keeps rodivo_inv_1 and rodivo_inv_4, the buffer of case 28, so on the die it would show the buffer's limit rather than the cell's.
+     - medium
+     - Not fixed. Its edge at ss is to be taken from the extracted block and the path run at ss at 3.20 and 3.52 GHz.
+     - a speed run of the test path in the block
+     - no
+   * - 35
+     - Nothing checks h's hold at the MC flip-flop, which steps on the same CKO edge as stage 2, and the h margin was not measured with C's NMOS at its old 0.42 um.
+     - low
+     - The core bench prints h's hold margin against the D hold of rodivo_tspc_dff_2 in the same corner's Liberty (``h_hold_ps``). The specification gives no row for it.
+     - core bench figure; ``tests/test_core_measure.py`` against a hand calculation
+     - printed only
+   * - 36
+     - The count bench inherits case 29 in its 3.52 GHz margin rows at ss, core_out now comes later than the 850 ps estimate of case 22, and rodivo_inv_8 adds to the supply current and the characterisation time.
+     - low
+     - To be carried by the counters' issue: the count rows at ss in ``signoff/pending``, the div_sel margin rows measured on the built block, and the buffer in the C·V·f estimate.
+     - count bench (not built); step ``lib`` printed by ``.ci/run``
+     - no

@@ -1,55 +1,227 @@
 Prescaler
 =========
 
-The prescaler is not built yet.
-Its 7/8 core is a ÷2/3 stage at the input rate (rodivo_tspc_div23_1) followed by a second ÷2/3 cell held in ÷3 mode,
-with the modulus control of stage 1 formed by the NAND/OR cell from the complement outputs of stage 2.
-The counters, the ports and the frequency plan are as in the architecture.
-This page holds the rules that the prescaler must meet when it is built, and the one study run made so far.
+The 7/8 core of the prescaler is built in rodivo_core.
+The counters, the ports fout and code, and the count bench are not built yet, and the core's modulus input div_sel_n is a pin of the block until they are.
 
-Rules for the build
--------------------
+7/8 core
+--------
 
-The rules come from the second review of the plan (design review cases 12 to 15).
+Stage 1 is rodivo_tspc_div23_4 at the input rate.
+At its decision edge, the rising CLK edge that leaves state 01, its CKO output rises and clocks stage 2 and the MC flip-flop.
+Stage 2 is rodivo_tspc_div23_1 held in ÷3 by rodivo_tiehi.
+The MC flip-flop (rodivo_tspc_dff_2) registers h, the MC of the state after next, and drives stage 1's MC:
 
-* Stage 2 of the 7/8 core must be clocked by a driver sized for the CLK load of a ÷2/3 cell, and the MC path must be budgeted with that driver in it, for both MC edges, at 3.52 GHz at ss.
-* Every count row must be met at its own channel frequency as well as at 3.52 GHz. A core that counts right at the margin frequency can still count wrong in the band.
-* The prescaler's current ``idd_ma`` must be the difference of a running and a stopped run of rodivo_core, with every other clock still and the ring oscillators disabled.
-* The die must bring a rail-to-rail clock of 2.95 to 3.20 GHz to clk_in from an on-chip source, with a divided monitor output, and one 3.20 GHz count at tt and ss must run through that path.
-* The count bench must measure the simulated clk_in period and fail when it is more than 1% off 1/fin, and ``idd_ma`` must be compared with a C·V·f estimate.
+    h = !((Q2 | QD2) & (QN2 | div_sel_n))
 
-Study of the MC path
---------------------
+h is formed by rodivo_nand2_1 from QN2 and QDN2 and by rodivo_nandor_1 with A from the NAND2, B = QN2 and C = div_sel_n.
+core_out is stage-2 QD through rodivo_buf_4.
+Each core cycle spans three stage-1 cycles, of 3, 2 and 3 input periods while div_sel_n is low (÷8) and of 2, 2 and 3 while it is high (÷7).
 
-The 7/8 core was simulated with two extracted rodivo_tspc_div23_1 cells and a transistor-level NAND/OR written for the study
-(A and B: NMOS 1.0 um and PMOS 1.3 um, C: NMOS 0.4 um and PMOS 0.5 um), with 1 fF on each net between the cells and 3 fF on stage-2 Q.
-clk_in was an ideal clock with 20 ps edges, and each run counted 120 input cycles.
-The decks were kept outside the repository, so these figures are not reproduced in CI.
+.. list-table::
+   :header-rows: 1
 
-With stage 2 clocked from stage-1 Q, as planned, the core divides right at ss at 3.52 GHz but not in the channel band.
+   * - instance
+     - cell
+     - function
+   * - core_in_inv, core_clk_buf
+     - rodivo_inv_4, rodivo_inv_8
+     - input buffer, clk_in to stage 1's CLK (core_clk)
+   * - stage1
+     - rodivo_tspc_div23_4
+     - ÷2/3 at the input rate, CKO to stage 2 and the MC flip-flop
+   * - stage2, core_tie
+     - rodivo_tspc_div23_1, rodivo_tiehi
+     - ÷3 on CKO
+   * - h_nand, h_gate
+     - rodivo_nand2_1, rodivo_nandor_1
+     - h from QN2, QDN2 and div_sel_n
+   * - mc_ff
+     - rodivo_tspc_dff_2
+     - MC flip-flop on CKO, h to stage 1's MC (mc_core)
+   * - core_buf
+     - rodivo_buf_4
+     - stage-2 QD to core_out
 
-=======  =============  ===========  ===========
-corner   f_in (GHz)     ÷8 reads     ÷7 reads
-=======  =============  ===========  ===========
-ss       2.0 to 2.6     8            7
-ss       2.7            9            7
-ss       2.8 to 3.1     9            8
-ss       3.2            12           8
-ss       3.3            8            8
-ss       3.4            8            10
-ss       3.5 to 3.52    8            7
-tt       2.95, 3.20     8            7
-tt       3.52           8            7
-=======  =============  ===========  ===========
+The input buffer is rodivo_inv_4 and rodivo_inv_8, not rodivo_inv_1 and rodivo_inv_4.
+With the smaller pair, stage 1's CLK had 53 to 57 ps edges (20 to 80%) at ss, its QD flip-flop pulled qdn_raw down only to about 0.25 V after the 10 to 01 edge, and CKO's low pulses shrank to runts of 119 to 174 ps that reached only 0.13 to 0.29 V.
+The MC flip-flop then missed h, and ÷8 read 7 and 10 at ss at 2.95 GHz.
+With rodivo_inv_4 and rodivo_inv_8 the edges are 30.2 ps at ss and the core counts right across the band at every corner (design review case 28).
 
-Stage-1 Q rises about one input period (284 ps at 3.52 GHz) after clk_in, because the cell's output inverter drives the CLK pin of stage 2 with 10 to 90% edges of about 190 ps.
-MC then reaches stage 1 616 to 676 ps after the launching clk_in edge, past the sampling edge at 2T (568 ps).
-At 3.52 GHz both MC edges are taken one stage-1 cycle late, which still gives the right ratio.
-In the band MC rises in time and falls late, so stage 1 stays in ÷3 one cycle too long.
+The NAND/OR's C input has an NMOS of 0.98 um, like A and B, because h falls through A and C as stage 2 enters 10 with div_sel low, with two input periods to the sampling edge.
 
-Clocking stage 2 from stage-1 QN gave the right ratios at ss from 2.0 to 3.5 GHz, but ÷8 read 12 at 3.52 GHz,
-because the cell's QN inverter (1.0 and 0.6 um) cannot swing a second cell's CLK pin to the rail.
-At tt it left only 34 to 119 ps between MC and the sampling edge on the other side, which is a hold risk at a fast corner.
+Placement
+---------
 
-Neither choice is acceptable as drawn, which leads to the first rule above.
-The ff corner, the clk_in input buffer, placed wiring and the counters were not part of the study.
+The nine cells of the core are placed as one fixed, abutted group at the lower left of the core area, just inside the end caps, by ``block/core/place_core.tcl`` before global placement.
+Row 0 holds the input buffer and stage 1, whose CKO is at its left end.
+Row 1 holds stage 2, mirrored so that QN2 is at its left above CKO, and its tie cell.
+Row 2 holds the NAND2, the NAND/OR, the MC flip-flop (D beside h, Q above stage 1's MC) and core_out's buffer.
+The divider test path and its own input buffer are placed by the flow.
+
+Loop timing
+-----------
+
+The core bench (``benches/core.sp`` and ``benches/core_measure.py``) runs the extracted rodivo_core for 128 input periods.
+It replaces the study decks behind the plan's table of arrangements, which were kept outside the repository.
+div_sel_n rises at 43.5 periods and falls again at 86.5, half a period after a clk_in edge.
+The measure counts stage-1 CLK edges between rising core_out edges from 16 periods after the start.
+Each cycle is judged against the modulus that div_sel_n gave it at the CKO edge that starts it (÷8 while low, ÷7 while high), because the MC flip-flop takes div_sel for the whole core cycle at that edge.
+A cycle whose CKO edge lies within one input period of a move of div_sel_n is left out.
+Every MC time is taken at stage 1's CLK pin (core_clk).
+The rising and falling MC margins run from MC's VDD/2 crossing to the next decision edge, and the MC hold from the decision edge before it.
+The h margin runs from h's last VDD/2 crossing before each sampling CKO edge to that edge less the D setup of rodivo_tspc_dff_2 in the Liberty view of the same corner, interpolated at the measured CKO and h transitions.
+An h that has not reached the level the MC flip-flop took by the sampling edge is timed from the crossing that brings it there, so its margin is negative.
+A clk_in period more than 1% off 1/fin, fewer than four settled cycles in either mode, an h that never reaches that level, or a transition outside the Liberty index fails the run.
+The bench also prints stage 1's worst CLK transition (20 to 80%), CKO's least low width at VDD/2 and the highest level its low pulses reach, and h's hold margin against the D hold in the same Liberty view. The specification gives no limit for these, so they carry no row.
+
+The figures below come from the core bench in ``signoff run signoff/rodivo.toml --only spec`` on the block of this revision (run of 2026-12-20); ``make core-sim`` prints the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f_in (GHz)
+     - ÷8, ÷7 read
+     - rising MC margin (ps)
+     - falling MC margin (ps)
+     - MC hold (ps)
+     - h margin (ps)
+   * - ss
+     - 2.95
+     - 8, 7
+     - 115.5
+     - 422.1
+     - 561.6
+     - 175.4
+   * - ss
+     - 3.20
+     - 8, 7
+     - 59.8
+     - 341.7
+     - 557.4
+     - 116.9
+   * - ss
+     - 3.52
+     - no result
+     -
+     -
+     -
+     -
+   * - tt
+     - 2.95
+     - 8, 7
+     - 327.1
+     - 637.8
+     - 350.6
+     - 360.7
+   * - tt
+     - 3.20
+     - 8, 7
+     - 273.7
+     - 558.7
+     - 351.1
+     - 309.3
+   * - tt
+     - 3.52
+     - 8, 7
+     - 217.3
+     - 474.5
+     - 350.8
+     - 257.8
+   * - ff
+     - 2.95
+     - 8, 7
+     - 445.9
+     - 765.4
+     - 231.9
+     - 476.9
+   * - ff
+     - 3.20
+     - 8, 7
+     - 392.9
+     - 686.5
+     - 232.0
+     - 423.6
+   * - ff
+     - 3.52
+     - 8, 7
+     - 336.2
+     - 601.9
+     - 231.9
+     - 365.1
+
+CKO's low pulses reach within 0.03 V of VSS at every point, and the transitions are 20 to 80% of the rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f_in (GHz)
+     - core_clk after clk_in (ps)
+     - core_clk transition (ps)
+     - CKO low width (ps)
+     - h hold margin (ps)
+   * - ss
+     - 2.95
+     - 70.4
+     - 30.1
+     - 320.9
+     - 354.8
+   * - ss
+     - 3.20
+     - 70.0
+     - 30.2
+     - 265.7
+     - 354.5
+   * - tt
+     - 2.95
+     - 45.7
+     - 19.8
+     - 337.3
+     - 218.1
+   * - tt
+     - 3.20
+     - 45.7
+     - 19.8
+     - 310.9
+     - 219.0
+   * - tt
+     - 3.52
+     - 45.7
+     - 19.8
+     - 282.4
+     - 220.4
+   * - ff
+     - 2.95
+     - 32.0
+     - 14.3
+     - 337.6
+     - 140.1
+   * - ff
+     - 3.20
+     - 32.0
+     - 14.3
+     - 311.1
+     - 140.1
+   * - ff
+     - 3.52
+     - 32.0
+     - 14.3
+     - 282.6
+     - 139.5
+
+At ss at 3.20 GHz, the decision edge reaches CKO after 274 to 287 ps and CKO reaches MC after 281 to 283 ps (rising) or 308 to 311 ps (falling), so a rising MC arrives about 565 ps after the edge that launched it.
+Its window is two input periods, 678 ps at 2.95 GHz, 625 ps at 3.20 GHz and 568 ps at 3.52 GHz.
+The least h margin is always a falling h, with two periods to the edge that samples it.
+
+Misses at the slow corner
+-------------------------
+
+At 3.52 GHz at ss the core does not count: core_out gives fewer than four settled cycles before the switch, so the run gives no figure and every row at that point fails.
+The cause is stage 1 itself.
+The extracted rodivo_tspc_div23_4 on its own bench divides correctly at ss at 3.52 GHz only with ideal clock edges of 20 ps (0 to 100%).
+It miscounts 4 output cycles with 40 ps edges and 18 to 19 with 55 to 90 ps edges, while at 2.95 GHz it is right with 90 ps edges.
+With rodivo_inv_8 the block's clock has 30.2 ps edges (20 to 80%) at ss, about 50 ps from 0 to 100%, and stronger buffers tried on the extracted block did not make stage 1 count at that point.
+The rising MC margin at ss at 3.20 GHz (59.8 ps) is also below the 66 ps that the row asks at 3.52 GHz, so the loop itself is about 70 ps short at the margin frequency.
+These rows stand in ``signoff/pending`` (design review case 29).

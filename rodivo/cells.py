@@ -10,6 +10,7 @@ DIRECTIONS = {
     "rodivo_tspc_div23_4": {"CLK": "INPUT", "MC": "INPUT", "Q": "OUTPUT", "QN": "OUTPUT", "QD": "OUTPUT", "QDN": "OUTPUT",
                             "CKO": "OUTPUT"},
     "rodivo_inv_4": {"A": "INPUT", "Y": "OUTPUT"},
+    "rodivo_inv_8": {"A": "INPUT", "Y": "OUTPUT"},
     "rodivo_buf_4": {"A": "INPUT", "Y": "OUTPUT"},
     "rodivo_nandor_1": {"A": "INPUT", "B": "INPUT", "C": "INPUT", "Y": "OUTPUT"},
     "rodivo_nand2_1": {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"},
@@ -39,22 +40,19 @@ def inv_1():
     )
 
 
-def inv_4():
-    """Four fingers; Y joins its n and p contacts on Metal2, which leaves the channel to A."""
-    n = ["VSS", Gate("A"), "Y", Gate("A"), "VSS", Gate("A"), "Y", Gate("A"), "VSS"]
-    p = ["VDD", Gate("A"), "Y", Gate("A"), "VDD", Gate("A"), "Y", Gate("A"), "VDD"]
+def inv(name, fingers):
+    """An even number of fingers; Y joins its n and p contacts on Metal2, which leaves the channel to A."""
+    n = ["VSS"] + [Gate("A"), "Y", Gate("A"), "VSS"] * (fingers // 2)
+    p = ["VDD"] + [Gate("A"), "Y", Gate("A"), "VDD"] * (fingers // 2)
     return CellSpec(
-        name="rodivo_inv_4",
+        name=name,
         nmos=n,
         pmos=p,
         wires=[
-            Wire("A", 5, 1, 7, pin=True),
-            Wire("Y", 7, 2, 6, pin=True),
+            Wire("A", 5, 1, 2 * fingers - 1, pin=True),
+            Wire("Y", 7, 2, 2 * fingers - 2, pin=True),
         ],
-        jumpers=[
-            Jumper("Y", 2, ("n", 7, "p")),
-            Jumper("Y", 6, ("n", 7, "p")),
-        ],
+        jumpers=[Jumper("Y", column, ("n", 7, "p")) for column in range(2, 2 * fingers, 4)],
     )
 
 
@@ -100,6 +98,9 @@ def nandor_1():
         straps=[
             Strap("pd", "n", (0, 4)),
         ],
+        # a sixth site gives A and B Metal2 landings apart from each other, which the router
+        # needs beside the 7/8 core's h gates
+        sites=6,
     )
 
 
@@ -302,5 +303,6 @@ def fill_2():
 
 
 CELLS = {spec.name: spec for spec in (
-    inv_1(), tap_1(), fill_1(), dff("rodivo_tspc_dff_1", 1), div23_1(), inv_4(), buf_4(), nandor_1(),
-    tie("rodivo_tiehi", "H", "lo", high=True), tie("rodivo_tielo", "L", "hi", high=False), fill_2(), dff("rodivo_tspc_dff_2", 2, clocked_keeper=True), nand2_1(), div23_4())}
+    inv_1(), tap_1(), fill_1(), dff("rodivo_tspc_dff_1", 1), div23_1(), inv("rodivo_inv_4", 4), buf_4(), nandor_1(),
+    tie("rodivo_tiehi", "H", "lo", high=True), tie("rodivo_tielo", "L", "hi", high=False), fill_2(), dff("rodivo_tspc_dff_2", 2, clocked_keeper=True), nand2_1(), div23_4(),
+    inv("rodivo_inv_8", 8))}

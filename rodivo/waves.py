@@ -1,3 +1,4 @@
+import bisect
 import math
 from pathlib import Path
 
@@ -39,3 +40,35 @@ def read_columns(path, count, skip=0, increasing=False, names=""):
     if any(later < earlier for earlier, later in zip(times, times[1:])):
         raise BenchError(f"{path} has times that go backwards")
     return columns
+
+
+def rising_edges(times, values, low, high):
+    """Crossings of the middle of low and high by an edge that passes high after being below low.
+
+    A glitch or a level stuck between low and high is therefore no edge.
+    """
+    middle = (low + high) / 2
+    edges = []
+    armed = values[0] < low
+    candidate = None
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if armed and before < middle <= after:
+            share = (middle - before) / (after - before)
+            candidate = times[index - 1] + share * (times[index] - times[index - 1])
+        if armed and after < middle:
+            candidate = None
+        if armed and candidate is not None and after >= high:
+            edges.append(candidate)
+            armed, candidate = False, None
+        elif not armed and after < low:
+            armed = True
+    return edges
+
+
+def level_at(times, values, time):
+    """The level at a time, linearly interpolated; the end values stand beyond the ends."""
+    index = min(max(bisect.bisect_left(times, time), 1), len(times) - 1)
+    start, end = times[index - 1], times[index]
+    share = (time - start) / (end - start) if end > start else 1
+    return values[index - 1] + share * (values[index] - values[index - 1])

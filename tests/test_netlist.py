@@ -11,7 +11,7 @@ from rodivo import netlist
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
-CELLS = ["rodivo_inv_1", "rodivo_inv_4", "rodivo_buf_4", "rodivo_nandor_1", "rodivo_nand2_1", "rodivo_tiehi",
+CELLS = ["rodivo_inv_1", "rodivo_inv_4", "rodivo_inv_8", "rodivo_buf_4", "rodivo_nandor_1", "rodivo_nand2_1", "rodivo_tiehi",
          "rodivo_tielo", "rodivo_tap_1", "rodivo_fill_1", "rodivo_fill_2", "rodivo_tspc_dff_1", "rodivo_tspc_dff_2",
          "rodivo_tspc_div23_1", "rodivo_tspc_div23_4"]
 SCHEMATIC = str(ROOT / "cells" / "{cell}.spice")
@@ -32,20 +32,27 @@ def test_routed_netlist():
     # added, open outputs on nets of their own
     text, module, ports, unused, physical = convert(FIXTURES / "rodivo_core_final.v")
     assert module == "rodivo_core"
-    assert ports == ["clk_in", "core_out", "div_out", "mc"]
+    assert ports == ["clk_in", "core_out", "div_out", "div_sel_n", "mc"]
     lines = [line for line in text.splitlines() if line and not line.startswith("*")]
     assert lines == [
-        ".subckt rodivo_core clk_in core_out div_out mc VDD VSS",
+        ".subckt rodivo_core clk_in core_out div_out div_sel_n mc VDD VSS",
         "Xclk_buf clk_b clk VDD VSS rodivo_inv_4",
         "Xclk_in_inv clk_in clk_b VDD VSS rodivo_inv_1",
-        "Xcore_buf stage2_qdn core_out VDD VSS rodivo_buf_4",
-        "Xgate stage2_qd one stage2_qdn VDD VSS rodivo_nand2_1",
-        "Xinvert sample one zero sample_n VDD VSS rodivo_nandor_1",
+        "Xcore_buf qd2 core_out VDD VSS rodivo_buf_4",
+        "Xcore_clk_buf core_clk_b core_clk VDD VSS rodivo_inv_8",
+        "Xcore_in_inv clk_in core_clk_b VDD VSS rodivo_inv_4",
+        "Xcore_tie one VDD VSS rodivo_tiehi",
+        "Xdivider clk mc div_q divider_QN_open divider_QD_open divider_QDN_open VDD VSS rodivo_tspc_div23_1",
+        "Xh_gate h_a qn2 div_sel_n h VDD VSS rodivo_nandor_1",
+        "Xh_nand qn2 qdn2 h_a VDD VSS rodivo_nand2_1",
+        "Xinvert sample tp_one zero sample_n VDD VSS rodivo_nandor_1",
+        "Xmc_ff cko h mc_core mc_ff_QN_open VDD VSS rodivo_tspc_dff_2",
         "Xresample clk div_q sample resample_QN_open VDD VSS rodivo_tspc_dff_1",
         "Xretime clk sample_n div_out retime_QN_open VDD VSS rodivo_tspc_dff_2",
-        "Xstage1 clk mc div_q stage1_QN_open stage1_QD_open stage1_QDN_open cko VDD VSS rodivo_tspc_div23_4",
-        "Xstage2 cko one stage2_Q_open stage2_QN_open stage2_qd stage2_QDN_open VDD VSS rodivo_tspc_div23_1",
-        "Xtie_high one VDD VSS rodivo_tiehi",
+        "Xstage1 core_clk mc_core stage1_Q_open stage1_QN_open stage1_QD_open stage1_QDN_open cko VDD VSS "
+        "rodivo_tspc_div23_4",
+        "Xstage2 cko one stage2_Q_open qn2 qd2 qdn2 VDD VSS rodivo_tspc_div23_1",
+        "Xtie_high tp_one VDD VSS rodivo_tiehi",
         "Xtie_low zero VDD VSS rodivo_tielo",
         ".ends",
     ]
@@ -65,7 +72,7 @@ def test_structural_netlist_kept():
 def test_unused_cell_reported_by_name(tmp_path):
     done = run(CASES / "core_no_dff.v", tmp_path / "core.spice")
     assert done.returncode == 0, done.stderr
-    assert "library cells the block does not use: rodivo_inv_4 rodivo_buf_4 rodivo_nandor_1 rodivo_nand2_1 " \
+    assert "library cells the block does not use: rodivo_inv_4 rodivo_inv_8 rodivo_buf_4 rodivo_nandor_1 rodivo_nand2_1 " \
            "rodivo_tiehi rodivo_tielo rodivo_tspc_dff_1 rodivo_tspc_dff_2 rodivo_tspc_div23_4\n" in done.stdout
     assert "physical only, not in the Verilog netlist: rodivo_tap_1 rodivo_fill_1 rodivo_fill_2" in done.stdout
 

@@ -11,8 +11,8 @@ module rodivo_nandor_1 (A, B, C, Y);
   // specify block written by rodivo.characterize.specify from rodivo_typ_1p20V_25C.lib
   // delays at 0.03 ns input slew and 2 fF load
   specify
-    (B -=> Y) = (0.086, 0.039);
-    (C -=> Y) = (0.080, 0.054);
-    (A -=> Y) = (0.029, 0.044);
+    (B -=> Y) = (0.090, 0.040);
+    (C -=> Y) = (0.087, 0.037);
+    (A -=> Y) = (0.029, 0.034);
   endspecify
 endmodule

@@ -15,3 +15,10 @@ set_false_path -from [get_ports mc]
 # measured and no register captures them, so they have no timing to clk_in
 set_load 0.005 [get_ports {div_out core_out}]
 set_false_path -to [get_ports {div_out core_out}]
+
+# div_sel_n is the 7/8 core's modulus pin until the counters drive it: set from outside the die
+# and static while the core counts, so it has no timing to clk_in either. The core's own loop
+# (CKO, stage 2, the h gates and the MC flip-flop) is clocked at stage 1's decision edges, which
+# no periodic clock describes: the core bench judges it by its measured margins.
+set_input_transition 0.070 [get_ports div_sel_n]
+set_false_path -from [get_ports div_sel_n]

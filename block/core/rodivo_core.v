@@ -1,38 +1,52 @@
-// rodivo_core: the core block of the rodivo shuttle die, as placed and routed.
-//
-// Divider test path: clk_in through rodivo_inv_1 and rodivo_inv_4 clocks stage 1, a divide-by-2/3
-// cell with CKO whose mode input MC is the block's pin mc, and two TSPC flip-flops that resample
-// its Q into div_out. The NAND/OR cell between the flip-flops has B and C held by the tie cells,
-// so it inverts. CKO clocks stage 2, a divide-by-2/3 cell held in divide by 3, as in the 7/8 core,
-// whose QD reaches core_out through the NAND2 (B held high) and rodivo_buf_4. Every cell drawn so
-// far is in the path; the flow adds the tap (end cap) and fill cells.
+// 7/8 core: clk_in through rodivo_inv_4 and rodivo_inv_8 clocks stage 1, whose CKO clocks stage 2
+// (held in divide by 3) and the MC flip-flop at stage 1's decision edge; the MC flip-flop registers
+// h = !((Q2 | QD2) & (QN2 | div_sel_n)) and drives stage 1's MC. place_core.tcl fixes these cells.
+// divider test path: its own buffer, a divide-by-2/3 cell on mc and two flip-flops into div_out
 
-module rodivo_core (clk_in, mc, div_out, core_out);
+module rodivo_core (clk_in, mc, div_sel_n, div_out, core_out);
   input clk_in;
   input mc;
+  input div_sel_n;
   output div_out;
   output core_out;
 
+  // the 7/8 core
+  wire core_clk_b;
+  wire core_clk;
+  wire mc_core;
+  wire cko;
+  wire one;
+  wire qn2;
+  wire qd2;
+  wire qdn2;
+  wire h_a;
+  wire h;
+
+  rodivo_inv_4 core_in_inv (.A(clk_in), .Y(core_clk_b));
+  rodivo_inv_8 core_clk_buf (.A(core_clk_b), .Y(core_clk));
+  rodivo_tspc_div23_4 stage1 (.CLK(core_clk), .MC(mc_core), .Q(), .QN(), .QD(), .QDN(), .CKO(cko));
+  rodivo_tspc_div23_1 stage2 (.CLK(cko), .MC(one), .Q(), .QN(qn2), .QD(qd2), .QDN(qdn2));
+  rodivo_tspc_dff_2 mc_ff (.CLK(cko), .D(h), .Q(mc_core), .QN());
+  rodivo_nand2_1 h_nand (.A(qn2), .B(qdn2), .Y(h_a));
+  rodivo_nandor_1 h_gate (.A(h_a), .B(qn2), .C(div_sel_n), .Y(h));
+  rodivo_tiehi core_tie (.H(one));
+  rodivo_buf_4 core_buf (.A(qd2), .Y(core_out));
+
+  // the divider test path
   wire clk_b;
   wire clk;
   wire div_q;
-  wire cko;
   wire sample;
   wire sample_n;
-  wire stage2_qd;
-  wire stage2_qdn;
-  wire one;
+  wire tp_one;
   wire zero;
 
   rodivo_inv_1 clk_in_inv (.A(clk_in), .Y(clk_b));
   rodivo_inv_4 clk_buf (.A(clk_b), .Y(clk));
-  rodivo_tspc_div23_4 stage1 (.CLK(clk), .MC(mc), .Q(div_q), .QN(), .QD(), .QDN(), .CKO(cko));
-  rodivo_tspc_div23_1 stage2 (.CLK(cko), .MC(one), .Q(), .QN(), .QD(stage2_qd), .QDN());
+  rodivo_tspc_div23_1 divider (.CLK(clk), .MC(mc), .Q(div_q), .QN(), .QD(), .QDN());
   rodivo_tspc_dff_1 resample (.CLK(clk), .D(div_q), .Q(sample), .QN());
-  rodivo_tiehi tie_high (.H(one));
+  rodivo_tiehi tie_high (.H(tp_one));
   rodivo_tielo tie_low (.L(zero));
-  rodivo_nandor_1 invert (.A(sample), .B(one), .C(zero), .Y(sample_n));
+  rodivo_nandor_1 invert (.A(sample), .B(tp_one), .C(zero), .Y(sample_n));
   rodivo_tspc_dff_2 retime (.CLK(clk), .D(sample_n), .Q(div_out), .QN());
-  rodivo_nand2_1 gate (.A(stage2_qd), .B(one), .Y(stage2_qdn));
-  rodivo_buf_4 core_buf (.A(stage2_qdn), .Y(core_out));
 endmodule

@@ -5,6 +5,7 @@ MODELS = {
     for model in (
         Model("rodivo_inv_1", ["A"], ["Y"], {"Y": "!A"}),
         Model("rodivo_inv_4", ["A"], ["Y"], {"Y": "!A"}),
+        Model("rodivo_inv_8", ["A"], ["Y"], {"Y": "!A"}),
         Model("rodivo_buf_4", ["A"], ["Y"], {"Y": "A"}),
         Model("rodivo_nandor_1", ["A", "B", "C"], ["Y"], {"Y": "!(A & (B | C))"}),
         Model("rodivo_nand2_1", ["A", "B"], ["Y"], {"Y": "!(A & B)"}),

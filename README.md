@@ -30,13 +30,14 @@ and `.ci/run` prints that list at its end.
 | `make doc` | redraws the template and core block pictures in `doc/` |
 | `make div23-fmax` | runs the divider bench at a list of frequencies outside CI, for the cell's highest frequency |
 | `make div23_4-fmax` | the same for the divider with CKO at ss |
+| `make core-sim` | runs the core bench on the routed block at every corner at 2.95, 3.20 and 3.52 GHz, outside CI, and prints its figures |
 
 ## Layout of the repository
 
 | folder | content |
 | --- | --- |
 | rodivo/ | template, layout generator, cell descriptions, LEF writer, characteriser (`rodivo/characterize`), flow platform overlay, block schematic converter, pin access report |
-| block/core/ | structural and register-level Verilog of rodivo_core, its constraints and flow configuration |
+| block/core/ | structural and register-level Verilog of rodivo_core, its constraints, flow configuration and the placement script of the 7/8 core |
 | platform/ | the files that the overlay puts over the kit's flow platform |
 | cells/ | schematic netlists, written from each cell's circuit |
 | lef/, lib/, verilog/ | LEF and Liberty views and Verilog models with their specify blocks, copied from the build by `make views` |
