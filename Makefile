@@ -1,7 +1,7 @@
 PYTHON_SYSTEM ?= /usr/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := rodivo_inv_1 rodivo_inv_4 rodivo_inv_8 rodivo_buf_4 rodivo_nandor_1 rodivo_nand2_1 rodivo_tiehi rodivo_tielo rodivo_tap_1 rodivo_fill_1 rodivo_fill_2 rodivo_tspc_dff_1 rodivo_tspc_dff_2 rodivo_tspc_div23_1 rodivo_tspc_div23_4
+CELLS := rodivo_inv_1 rodivo_inv_4 rodivo_inv_8 rodivo_buf_4 rodivo_nandor_1 rodivo_nand2_1 rodivo_nor2_1 rodivo_xnor2_1 rodivo_tiehi rodivo_tielo rodivo_tap_1 rodivo_fill_1 rodivo_fill_2 rodivo_tspc_dff_1 rodivo_tspc_dff_2 rodivo_tspc_div23_1 rodivo_tspc_div23_4
 
 # a recipe line that prints its own wall time
 timed = @begin=$$(date +%s); $(2) && echo "step $(1): $$(($$(date +%s) - begin)) s"

@@ -19,6 +19,8 @@ Its nine cells are placed as one fixed, abutted group before global placement, a
 In the divider test path, clk_in is buffered by its own rodivo_inv_1 and rodivo_inv_4, and the buffered clock (clk) drives a ÷2/3 cell and two flip-flops that resample its Q.
 The ÷2/3 cell divides by 3 while mc is high and by 2 while it is low.
 The NAND/OR cell between the flip-flops has B held high by rodivo_tiehi and C held low by rodivo_tielo, so it inverts.
+After the second flip-flop, the XNOR2 with B held high passes its Q and the NOR2 with B held low inverts it into div_out.
+The two gates are there until the counters use them, outside every register path of the test path.
 
 ============  ====================  ========================================================
 instance      cell                  connections
@@ -37,7 +39,9 @@ clk_buf       rodivo_inv_4          A = clk_b, Y = clk
 divider       rodivo_tspc_div23_1   CLK = clk, MC = mc, Q = div_q
 resample      rodivo_tspc_dff_1     CLK = clk, D = div_q, Q = sample
 invert        rodivo_nandor_1       A = sample, B = tp_one, C = zero, Y = sample_n
-retime        rodivo_tspc_dff_2     CLK = clk, D = sample_n, Q = div_out
+retime        rodivo_tspc_dff_2     CLK = clk, D = sample_n, Q = retimed
+out_pass      rodivo_xnor2_1        A = retimed, B = tp_one, Y = retimed_buf
+out_invert    rodivo_nor2_1         A = retimed_buf, B = zero, Y = div_out
 tie_high      rodivo_tiehi          H = tp_one
 tie_low       rodivo_tielo          L = zero
 ============  ====================  ========================================================
@@ -49,7 +53,7 @@ clk_in      input      input clock of the core and the test path
 div_sel_n   input      modulus of the 7/8 core, low for ÷8, until the counters drive it
 mc          input      mode of the test path's divider, static while it counts
 core_out    output     stage 2's QD, for test
-div_out     output     the test path divider's Q, resampled twice and inverted, for test
+div_out     output     the test path divider's Q, resampled twice, for test
 VDD, VSS    supply     Metal4 straps, 1.2 V
 ==========  =========  ===================================================
 

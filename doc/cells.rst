@@ -1,8 +1,8 @@
 Cells
 =====
 
-The twelve cells of the first release and the three that the 7/8 core adds (rodivo_nand2_1, rodivo_tspc_div23_4 and rodivo_inv_8) are drawn on the 5.04 um template
-and signed off by ``signoff run signoff/rodivo.toml``.
+The twelve cells of the first release, the three that the 7/8 core adds (rodivo_nand2_1, rodivo_tspc_div23_4 and rodivo_inv_8)
+and the two that the counters need (rodivo_nor2_1 and rodivo_xnor2_1) are drawn on the 5.04 um template and signed off by ``signoff run signoff/rodivo.toml``.
 The core also changes rodivo_tspc_dff_2 into its MC flip-flop and widens the NAND/OR's C input.
 Each cell has a schematic in ``cells/``, written from its circuit, a LEF view in ``lef/``, Liberty views at tt, ss and ff in ``lib/``
 and a Verilog model in ``verilog/`` whose specify block is written from the typical Liberty view.
@@ -18,6 +18,8 @@ rodivo_inv_8             Y = !A, eight fingers, the core's clock     4.80       
 rodivo_buf_4             Y = A, inv_1 driving a four-finger stage    3.84        19.354       4
 rodivo_nandor_1          Y = !(A & (B | C)), every NMOS 0.98 um      2.88        14.515       6
 rodivo_nand2_1           Y = !(A & B)                                2.40        12.096       4
+rodivo_nor2_1            Y = !(A | B)                                2.40        12.096       4
+rodivo_xnor2_1           Y = !(A ^ B), a NAND2 and an OAI21          4.32        21.773       10
 rodivo_tiehi             H = 1                                       1.92        9.6768       2
 rodivo_tielo             L = 0                                       1.92        9.6768       2
 rodivo_tspc_dff_1        Q, QN = D at the rising CLK, semi-static     7.20        36.288       17
@@ -385,6 +387,19 @@ NAND2
 Its NMOS are 0.98 um each in series, A next to Y, and its PMOS 1.2 um each in parallel.
 Y's NMOS contact is joined to the output wire by a Metal2 jumper at the cell's left end, and the cell is five sites wide,
 so that Y keeps a Metal2 track of its own beside the one A needs.
+
+NOR2 and XNOR2
+--------------
+
+``rodivo_nor2_1`` and ``rodivo_xnor2_1`` are drawn for the counters, which Yosys maps onto the library.
+ABC does not map onto the inverters and the NAND/OR alone, so the library carries a NAND2, a NOR2 and an XNOR2 as well.
+The NOR2 has 0.74 um NMOS in parallel and 1.2 um PMOS in series, the widest single PMOS that the p band holds with its implant enclosure (1.5 um breaks pSD.i).
+Its Y joins the two NMOS contacts on track 4 and the PMOS contact by a Metal2 jumper.
+
+The XNOR2 is a NAND2 of A and B (nd) followed by an OAI21, Y = !((A | B) & nd), ten devices in all, static and restoring.
+nd runs on track 6 between the two, and A and B lie on tracks 5 and 7, two tracks apart, so that their Via1 landings do not compete for a Metal2 track.
+Y runs on past its last contact to a Metal2 track of its own.
+Both timing arcs are non-unate, and the Liberty views give each output edge the slower of the two states of the other input.
 
 Tie cells
 ---------

@@ -14,6 +14,8 @@ DIRECTIONS = {
     "rodivo_buf_4": {"A": "INPUT", "Y": "OUTPUT"},
     "rodivo_nandor_1": {"A": "INPUT", "B": "INPUT", "C": "INPUT", "Y": "OUTPUT"},
     "rodivo_nand2_1": {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"},
+    "rodivo_nor2_1": {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"},
+    "rodivo_xnor2_1": {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"},
     "rodivo_tiehi": {"H": "OUTPUT"},
     "rodivo_tielo": {"L": "OUTPUT"},
     "rodivo_fill_2": {},
@@ -122,6 +124,56 @@ def nand2_1():
         ],
         # a fifth site gives Y a Metal2 track of its own beside the one A needs
         sites=5,
+    )
+
+
+def nor2_1():
+    """The PMOS stack of A over B; Y joins its two NMOS contacts on track 4 and its PMOS contact by a jumper."""
+    n = ["Y", Gate("A"), "VSS", Gate("B"), "Y"]
+    p = ["VDD", Gate("A"), Bare("pu"), Gate("B"), "Y"]
+    return CellSpec(
+        name="rodivo_nor2_1",
+        nmos=n,
+        pmos=p,
+        wires=[
+            Wire("A", 6, 1, 1, pin=True),
+            Wire("B", 5, 3, 3, pin=True),
+            Wire("Y", 4, 0, 4, pin=True),
+        ],
+        jumpers=[
+            Jumper("Y", 4, ("p", 4)),
+        ],
+        sites=5,
+    )
+
+
+def xnor2_1():
+    """A NAND2 of A and B (nd) and an OAI21, Y = !((A | B) & nd), with nd on track 6 between them.
+
+    A and B lie two tracks apart, so that their Via1 landings do not compete for a Metal2 track.
+    """
+    n = ["nd", Gate("A"), Bare("pd"), Gate("B"), "VSS", None,
+         "x", Gate("A"), "VSS", Gate("B"), "x", Gate("nd"), "Y", None, None]
+    p = ["VDD", Gate("A"), "nd", Gate("B"), "VDD", None,
+         "VDD", Gate("A"), Bare("pu"), Gate("B"), "Y", Gate("nd"), "VDD", None, None]
+    return CellSpec(
+        name="rodivo_xnor2_1",
+        nmos=n,
+        pmos=p,
+        wires=[
+            Wire("A", 5, 1, 7, pin=True),
+            Wire("B", 7, 3, 9, pin=True),
+            Wire("nd", 6, 0, 11),
+            Wire("x", 4, 6, 10),
+            # Y runs on past its last contact to a Metal2 track of its own
+            Wire("Y", 5, 10, 14, pin=True),
+        ],
+        jumpers=[
+            Jumper("nd", 0, ("n", 6)),
+            Jumper("nd", 2, ("p", 6)),
+            Jumper("Y", 10, ("p", 5)),
+            Jumper("Y", 12, ("n", 5)),
+        ],
     )
 
 
@@ -305,4 +357,4 @@ def fill_2():
 CELLS = {spec.name: spec for spec in (
     inv_1(), tap_1(), fill_1(), dff("rodivo_tspc_dff_1", 1), div23_1(), inv("rodivo_inv_4", 4), buf_4(), nandor_1(),
     tie("rodivo_tiehi", "H", "lo", high=True), tie("rodivo_tielo", "L", "hi", high=False), fill_2(), dff("rodivo_tspc_dff_2", 2, clocked_keeper=True), nand2_1(), div23_4(),
-    inv("rodivo_inv_8", 8))}
+    inv("rodivo_inv_8", 8), nor2_1(), xnor2_1())}

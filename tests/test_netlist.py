@@ -11,7 +11,8 @@ from rodivo import netlist
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
-CELLS = ["rodivo_inv_1", "rodivo_inv_4", "rodivo_inv_8", "rodivo_buf_4", "rodivo_nandor_1", "rodivo_nand2_1", "rodivo_tiehi",
+CELLS = ["rodivo_inv_1", "rodivo_inv_4", "rodivo_inv_8", "rodivo_buf_4", "rodivo_nandor_1", "rodivo_nand2_1",
+         "rodivo_nor2_1", "rodivo_xnor2_1", "rodivo_tiehi",
          "rodivo_tielo", "rodivo_tap_1", "rodivo_fill_1", "rodivo_fill_2", "rodivo_tspc_dff_1", "rodivo_tspc_dff_2",
          "rodivo_tspc_div23_1", "rodivo_tspc_div23_4"]
 SCHEMATIC = str(ROOT / "cells" / "{cell}.spice")
@@ -47,8 +48,10 @@ def test_routed_netlist():
         "Xh_nand qn2 qdn2 h_a VDD VSS rodivo_nand2_1",
         "Xinvert sample tp_one zero sample_n VDD VSS rodivo_nandor_1",
         "Xmc_ff cko h mc_core mc_ff_QN_open VDD VSS rodivo_tspc_dff_2",
+        "Xout_invert retimed_buf zero div_out VDD VSS rodivo_nor2_1",
+        "Xout_pass retimed tp_one retimed_buf VDD VSS rodivo_xnor2_1",
         "Xresample clk div_q sample resample_QN_open VDD VSS rodivo_tspc_dff_1",
-        "Xretime clk sample_n div_out retime_QN_open VDD VSS rodivo_tspc_dff_2",
+        "Xretime clk sample_n retimed retime_QN_open VDD VSS rodivo_tspc_dff_2",
         "Xstage1 core_clk mc_core stage1_Q_open stage1_QN_open stage1_QD_open stage1_QDN_open cko VDD VSS "
         "rodivo_tspc_div23_4",
         "Xstage2 cko one stage2_Q_open qn2 qd2 qdn2 VDD VSS rodivo_tspc_div23_1",
@@ -73,6 +76,7 @@ def test_unused_cell_reported_by_name(tmp_path):
     done = run(CASES / "core_no_dff.v", tmp_path / "core.spice")
     assert done.returncode == 0, done.stderr
     assert "library cells the block does not use: rodivo_inv_4 rodivo_inv_8 rodivo_buf_4 rodivo_nandor_1 rodivo_nand2_1 " \
+           "rodivo_nor2_1 rodivo_xnor2_1 " \
            "rodivo_tiehi rodivo_tielo rodivo_tspc_dff_1 rodivo_tspc_dff_2 rodivo_tspc_div23_4\n" in done.stdout
     assert "physical only, not in the Verilog netlist: rodivo_tap_1 rodivo_fill_1 rodivo_fill_2" in done.stdout
 

@@ -36,6 +36,7 @@ module rodivo_core (clk_in, mc, div_sel_n, div_out, core_out);
     retimed <= ~sample;
   end
 
-  assign div_out = retimed;
+  // the XNOR2 passes retimed and the NOR2 inverts it
+  assign div_out = ~retimed;
   assign core_out = qd2;
 endmodule

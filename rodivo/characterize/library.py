@@ -9,6 +9,8 @@ MODELS = {
         Model("rodivo_buf_4", ["A"], ["Y"], {"Y": "A"}),
         Model("rodivo_nandor_1", ["A", "B", "C"], ["Y"], {"Y": "!(A & (B | C))"}),
         Model("rodivo_nand2_1", ["A", "B"], ["Y"], {"Y": "!(A & B)"}),
+        Model("rodivo_nor2_1", ["A", "B"], ["Y"], {"Y": "!(A | B)"}),
+        Model("rodivo_xnor2_1", ["A", "B"], ["Y"], {"Y": "!(A ^ B)"}),
         Model("rodivo_tiehi", [], ["H"], {"H": "1"}),
         Model("rodivo_tielo", [], ["L"], {"L": "0"}),
         Model("rodivo_tspc_dff_1", ["CLK", "D"], ["Q", "QN"], {"Q": "IQ", "QN": "IQN"},
