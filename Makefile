@@ -6,7 +6,7 @@ CELLS := rodivo_inv_1 rodivo_inv_4 rodivo_inv_8 rodivo_buf_4 rodivo_nandor_1 rod
 # a recipe line that prints its own wall time
 timed = @begin=$$(date +%s); $(2) && echo "step $(1): $$(($$(date +%s) - begin)) s"
 
-.PHONY: all cells extracted lib verilog access views block signoff test unit pending doc div23-fmax div23_4-fmax core-sim clean
+.PHONY: all cells extracted lib verilog access views block icarus signoff test unit pending doc div23-fmax div23_4-fmax core-sim clean
 
 all: signoff
 
@@ -41,18 +41,21 @@ views: cells lib verilog access
 	cp build/verilog/*.v verilog/
 	cp build/access/pin_access.rst doc/
 
-# the core block: the kit's flow platform with the library's cells (build/platform), then
-# OpenROAD-flow-scripts from the structural netlist to a routed database, a merged GDS and an
+# the core block: the kit's flow platform with the library's cells (build/platform), the counters
+# mapped by Yosys into the structural netlist, then
+# OpenROAD-flow-scripts from that netlist to a routed database, a merged GDS and an
 # abstract LEF, and the block's schematic converted from the post-route Verilog netlist
 PLATFORM_DIR := $(CURDIR)/build/platform/ihp-sg13g2-rodivo
 FLOW_WORK := $(CURDIR)/build/block/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/rodivo_core/base
+MAPPED := $(CURDIR)/build/block/rodivo_core_mapped.v
 FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/core/config.mk \
-	PLATFORM_DIR=$(PLATFORM_DIR) WORK_HOME=$(FLOW_WORK) NUM_CORES=$$(nproc)
+	PLATFORM_DIR=$(PLATFORM_DIR) WORK_HOME=$(FLOW_WORK) NUM_CORES=$$(nproc) RODIVO_NETLIST=$(MAPPED)
 block: cells
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set: it must name OpenROAD-flow-scripts' flow folder"; exit 1; }
 	$(PYTHON) -m rodivo.overlay --lef build/lef --site build/lef/rodivo_site.lef --out $(PLATFORM_DIR) $(CELLS)
 	rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
+	RODIVO_LIB=lib/rodivo_typ_1p20V_25C.lib RODIVO_NETLIST=$(MAPPED) yosys -q -c block/core/map.tcl
 	$(call timed,block flow,$(FLOW) generate_abstract > $(FLOW_WORK)/flow.txt 2>&1 \
 		|| { tail -40 $(FLOW_WORK)/flow.txt; exit 1; })
 	for f in odb gds v def; do cp $(FLOW_RESULTS)/6_final.$$f build/block/rodivo_core.$$f; done
@@ -61,6 +64,10 @@ block: cells
 	for corner in "tt rodivo_typ_1p20V_25C" "ss rodivo_slow_1p08V_125C" "ff rodivo_fast_1p32V_m40C"; do set -- $$corner; \
 		FLOW_RESULTS=$(FLOW_RESULTS) CORNER=$$1 CORNER_LIB=lib/$$2.lib \
 		openroad -exit -no_splash block/core/corner_slack.tcl | grep "^block timing" || exit 1; done
+
+# the prescaler's ratio for every code in Icarus, on the post-route netlist, from deposited states
+icarus: block
+	$(call timed,icarus,$(PYTHON) -m rodivo.icarus build/block/rodivo_core.v --models verilog --work build/icarus)
 
 signoff: cells lib verilog block access
 	$(call timed,signoff,signoff run signoff/rodivo.toml)
@@ -72,7 +79,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: cells lib verilog block unit signoff
+test: cells lib verilog block icarus unit signoff
 
 doc: cells block
 	klayout -zz -r rodivo/picture.py -rd gds=build/gds/rodivo_inv_1.gds -rd cell=rodivo_inv_1 -rd out=doc/template_inv.png

@@ -2,8 +2,7 @@ Core block
 ==========
 
 rodivo_core is the core of the shuttle die, placed and routed by OpenROAD-flow-scripts from the library's own cells.
-It holds the 7/8 core of the prescaler and the divider test path, which between them use every cell drawn so far, and it is the routed block of the sign-off configuration.
-The counters join it later.
+It holds the prescaler (its 7/8 core and the P and S counters) and the divider test path, which between them use every cell drawn so far, and it is the routed block of the sign-off configuration.
 
 .. image:: core_block.png
    :width: 600
@@ -13,14 +12,13 @@ The picture is drawn by ``make doc`` from the routed GDS with ``klayout -zz`` an
 Netlist
 -------
 
-The 7/8 core is described on the prescaler page.
-Its nine cells are placed as one fixed, abutted group before global placement, and every other cell is placed by the flow.
+The prescaler is described on its own page.
+The nine cells of its 7/8 core are placed as one fixed, abutted group before global placement, and every other cell is placed by the flow.
+The counters are RTL, which ``make block`` maps onto the library with Yosys and flattens into the structural netlist, so their cells are named ``count_N``.
 
 In the divider test path, clk_in is buffered by its own rodivo_inv_1 and rodivo_inv_4, and the buffered clock (clk) drives a ÷2/3 cell and two flip-flops that resample its Q.
 The ÷2/3 cell divides by 3 while mc is high and by 2 while it is low.
 The NAND/OR cell between the flip-flops has B held high by rodivo_tiehi and C held low by rodivo_tielo, so it inverts.
-After the second flip-flop, the XNOR2 with B held high passes its Q and the NOR2 with B held low inverts it into div_out.
-The two gates are there until the counters use them, outside every register path of the test path.
 
 ============  ====================  ========================================================
 instance      cell                  connections
@@ -34,32 +32,21 @@ h_nand        rodivo_nand2_1        A = qn2, B = qdn2, Y = h_a
 h_gate        rodivo_nandor_1       A = h_a, B = qn2, C = div_sel_n, Y = h
 core_tie      rodivo_tiehi          H = one
 core_buf      rodivo_buf_4          A = qd2, Y = core_out
+count_N       counters, mapped      CLK = core_out; code, fout, div_sel, div_sel_n
 clk_in_inv    rodivo_inv_1          A = clk_in, Y = clk_b
 clk_buf       rodivo_inv_4          A = clk_b, Y = clk
 divider       rodivo_tspc_div23_1   CLK = clk, MC = mc, Q = div_q
 resample      rodivo_tspc_dff_1     CLK = clk, D = div_q, Q = sample
 invert        rodivo_nandor_1       A = sample, B = tp_one, C = zero, Y = sample_n
-retime        rodivo_tspc_dff_2     CLK = clk, D = sample_n, Q = retimed
-out_pass      rodivo_xnor2_1        A = retimed, B = tp_one, Y = retimed_buf
-out_invert    rodivo_nor2_1         A = retimed_buf, B = zero, Y = div_out
+retime        rodivo_tspc_dff_2     CLK = clk, D = sample_n, Q = div_out
 tie_high      rodivo_tiehi          H = tp_one
 tie_low       rodivo_tielo          L = zero
 ============  ====================  ========================================================
 
-==========  =========  ===================================================
-port        direction  function
-==========  =========  ===================================================
-clk_in      input      input clock of the core and the test path
-div_sel_n   input      modulus of the 7/8 core, low for ÷8, until the counters drive it
-mc          input      mode of the test path's divider, static while it counts
-core_out    output     stage 2's QD, for test
-div_out     output     the test path divider's Q, resampled twice, for test
-VDD, VSS    supply     Metal4 straps, 1.2 V
-==========  =========  ===================================================
+The ports are those of the prescaler page, with mc and div_out of the test path.
 
-The structural netlist is ``block/core/rodivo_core.v``, and ``block/core/rodivo_core_rtl.v`` is the same function written as registers.
-The register model is the block's Verilog view in the sign-off configuration, so the logic check simulates the extracted block against it.
-Stage 2 and the MC flip-flop are written there as stepping at the clk_in edge where stage 1's qd falls, because a register on CKO would see the wire's first value at time zero as an edge.
+The structural netlist is ``block/core/rodivo_core.v``, with the counters' RTL in ``block/core/counters.v``, and ``block/core/rodivo_core_rtl.v`` is the same function written as registers, the block's Verilog view.
+Stage 2, the MC flip-flop and the counters are written there as stepping at the clk_in edge where stage 1's qd falls, because a register on CKO would see the wire's first value at time zero as an edge.
 
 Platform overlay
 ----------------
@@ -92,7 +79,7 @@ The flow's post-route netlist therefore has exactly the instances of the structu
 Floorplan
 ---------
 
-The die is 43.20 x 45.36 um and the core 33.60 x 35.28 um, seven rows of 70 sites.
+The die is 62.40 x 60.48 um and the core 52.80 x 50.40 um, ten rows of 110 sites.
 The 7/8 core fills the lower left of rows 0 to 2, from the left end caps on.
 The signal pins are placed by the flow on Metal3 at the die edge, and VDD and VSS are the Metal4 straps, which reach the top and bottom edges.
 The placement density is 0.40, and the seed is fixed (OR_SEED = 1).
@@ -101,24 +88,24 @@ Timing
 ------
 
 The constraints give clk_in a 312.5 ps period (3.2 GHz) with 10 ps of uncertainty.
-mc and div_sel_n have no timing to clk_in, because they are set from outside the die and held while the dividers count.
-div_out and core_out go to test pads, where their frequency is measured and no register captures them, so they have no timing either.
+mc and code have no timing to clk_in, because they are set from outside the die and held while the dividers count.
+fout, core_out, div_sel and div_out go to test pads, where their frequency is measured and no register captures them, so they have no timing either.
+The counters are timed with core_out as a clock of seven input periods (2.19 ns), the shortest core cycle, apart from clk_in.
 CKO is not declared as a clock, because the core's decision edges are not periodic, so stage 2 and the MC flip-flop are not timed by OpenSTA.
 The core bench judges that loop by its measured margins instead (see the prescaler page).
 
 ``make block`` prints the worst slack with the flow's extracted parasitics at tt, ss and ff (``block/core/corner_slack.tcl`` in OpenSTA).
-The figures below are from ``make block`` on 2026-12-20 with the 7/8 core in the block.
+The figures below are from ``make block`` on 2026-12-20 with the prescaler in the block.
 
 ======  ==================  =================  ==========================================================
 corner  worst setup (ps)    worst hold (ps)    critical path
 ======  ==================  =================  ==========================================================
-tt      +57                 +94                the test path's divider Q to resample D
-ss      -93                 +162               the test path's divider Q to resample D, and resample through invert to retime D
-ff      +139                +56
+tt      +48                 +105               the test path's divider Q to resample D
+ss      -114                +181               the test path's divider Q to resample D, and resample through invert to retime D
+ff      +133                +62
 ======  ==================  =================  ==========================================================
 
-At ss both register paths of the test path miss 3.2 GHz.
-The divider's CLK to Q is 286 ps and rodivo_tspc_dff_1's setup 109 ps, against a 312.5 ps period.
+At ss both register paths of the test path miss 3.2 GHz, against a 312.5 ps period.
 This stands in the pending list.
 The prescaler's own paths do not resample a ÷2/3 output at the input rate.
 
@@ -130,11 +117,10 @@ Each instance becomes a call of the cell's own schematic with the rails added, a
 A cell or module that is not in the library, an assign, a constant, a connection by position or a name that netgen would merge stops the conversion.
 The converter names the library cells that the netlist does not use, and lists the tap and fill cells separately, because write_verilog leaves physical cells out.
 
-rodivo_core is a ``[[cell]]`` with ``row = false``, so signoff runs drc, lvs, pex, lef and logic on it, and it is the ``[routed]`` block.
+rodivo_core is a ``[[cell]]`` with ``row = false``, so signoff runs drc, lvs, pex and lef on it, and it is the ``[routed]`` block.
 The abstract LEF is written by the flow's generate_abstract step.
-The logic check starts the extracted block with every divider at state 0 and every flip-flop's Q low, and keeps each vector at 2 ns, as for rodivo_tspc_div23_1.
-CKO, the clock of stage 2 and of the MC flip-flop, starts high, so their precharge and first-stage nodes are also given the levels that hold state 0 through that phase (``start`` in the configuration).
-Without them stage 2 powered up in state 10, one step ahead of the register model, and the check caught the difference on core_out.
+The counters have no reset, so no start state holds the extracted block to its register model through a vector sequence.
+Its logic is therefore judged by the count bench of the extracted block (``bench = "count"`` in the configuration), which is not built yet and stands in the pending list, and meanwhile by the Icarus count of the post-route netlist.
 
 ``signoff run signoff/rodivo.toml`` on 2026-12-20 gave these results for the block with the 7/8 core, at tt, ss and ff.
 

@@ -194,7 +194,7 @@ Cases 21 to 23 come from that study, and cases 24 to 27 from a reading of the pl
      - high
      - MC comes from a flip-flop on CKO that registers h, the MC of the state after next.
      - core bench rows; div23 rows on rodivo_tspc_div23_4
-     - yes; the rising margin is 217 ps at tt and 59.8 ps at ss at 3.20 GHz, and the ss row at 3.52 GHz misses (case 29)
+     - yes; the rising margin is 217 ps at tt at 3.52 GHz and 57.4 ps at ss at 3.20 GHz, and the ss row at 3.52 GHz misses (case 29)
    * - 22
      - Counters clocked on stage-2 Q move div_sel after the MC flip-flop's sampling edge at ss and before it at ff.
      - high
@@ -206,7 +206,7 @@ Cases 21 to 23 come from that study, and cases 24 to 27 from a reading of the pl
      - high
      - The NAND2 and NAND/OR are sized for h's falling edge (the NAND/OR's C NMOS is 0.98 um, like A and B) and the flip-flop's input stack is widened.
      - core bench h margin row core_h
-     - yes; the least h margin is a falling h, 116.9 ps at ss at 3.20 GHz and 256.6 ps at tt at 3.52 GHz; the ss row at 3.52 GHz misses (case 29)
+     - yes; the least h margin is a falling h, 131.5 ps at ss at 3.20 GHz and 260.5 ps at tt at 3.52 GHz; the ss row at 3.52 GHz misses (case 29)
    * - 24
      - 5 x 5 setup and hold tables for four sequential cells at three corners need about 1,200 bisections, 15 minutes on two cores.
      - high
@@ -216,15 +216,15 @@ Cases 21 to 23 come from that study, and cases 24 to 27 from a reading of the pl
    * - 25
      - Once the counters drive div_sel, a core bench that forces a div_sel pin fights the counters or drives a port buffer.
      - medium
-     - The core bench forces div_sel only before the counters exist, and afterwards runs the whole block at code 000.
+     - The core bench forced div_sel_n on a pin only before the counters existed, and now runs the whole block at code 000.
      - core bench at code 000
-     - no (counters not built)
+     - yes
    * - 26
      - The MC flip-flop samples div_sel one core cycle late, so the first full fout period after power-up is wrong from most states.
      - medium
      - Icarus counts between the second and third rising fout edges, count runs last M + 12 cycles, and one run starts from the slowest state.
-     - Icarus bench; bench count_worst_start
-     - no (counters not built)
+     - Icarus bench (``make icarus``); bench count_worst_start
+     - Icarus yes, every code right from 17 forced states each; the count benches are not built
    * - 27
      - The h row needs rodivo_tspc_dff_2's falling-D setup at ss below 100 ps, but its first-node keeper fights the input stack.
      - medium
@@ -251,7 +251,7 @@ Case 29 was then studied on the extracted ÷2/3 cell.
    * - 28
      - With the planned input buffer (rodivo_inv_1, rodivo_inv_4), stage 1's CLK has 53 to 57 ps edges (20 to 80%) at ss. qdn_raw then falls only to about 0.25 V after the 10 to 01 edge, CKO gives runt low pulses of 119 to 174 ps that reach 0.13 to 0.29 V, the MC flip-flop misses h, and ÷8 reads 7 and 10 at ss at 2.95 GHz.
      - high
-     - The core's input buffer is rodivo_inv_4 and the new rodivo_inv_8, which give 30.2 ps edges at ss.
+     - The core's input buffer is rodivo_inv_4 and the new rodivo_inv_8, which give 31.8 ps edges at ss.
      - core bench ratio rows at 2.95 and 3.20 GHz at ss
      - yes; both ratios are exact at 2.95 and 3.20 GHz at every corner
    * - 29
@@ -261,7 +261,7 @@ Case 29 was then studied on the extracted ÷2/3 cell.
      - core bench rows at ss at 3.52 GHz, in ``signoff/pending``; a max_transition on the ÷2/3 CLK pins and a speed bench at the block's edge are not built
      - no
    * - 30
-     - The rising MC loop takes about 565 ps at ss from the decision edge (274 to 287 ps to CKO, 281 to 283 ps through the MC flip-flop), against 444 to 459 ps in the study. Even with a working stage 1 the rising margin at ss at 3.52 GHz would be about 3 ps against its 66 ps row, and at 3.20 GHz it is 59.8 ps.
+     - The rising MC loop takes about 565 ps at ss from the decision edge (274 to 287 ps to CKO, 281 to 283 ps through the MC flip-flop), against 444 to 459 ps in the study. Even with a working stage 1 the rising margin at ss at 3.52 GHz would be about 3 ps against its 66 ps row, and at 3.20 GHz it is 57.4 ps.
      - high
      - Not fixed. The loop's parts are to be compared with the study's, beginning with the MC flip-flop's keepers, which the study's dynamic flip-flop did not have.
      - core bench rising margin at ss; a keeperless copy of rodivo_tspc_dff_2 in the core bench is not built
@@ -269,7 +269,7 @@ Case 29 was then studied on the extracted ÷2/3 cell.
    * - 31
      - clk_in now drives rodivo_inv_4's input, about four times rodivo_inv_1's, and the benches drive it from an ideal source at 50% duty, so no row sees the source's load, edge or duty.
      - medium
-     - The core bench takes the duty as a parameter. At ss at 3.20 GHz, with clk_in high for 45% and for 55% of the period, both ratios are exact and the rising MC margin is 64.7 and 55.4 ps (``signoff sim signoff/rodivo.toml core --corner ss --at fin=3.2e9 --at duty=0.45``, and 0.55). The on-chip source of case 12 must still be sized for rodivo_inv_4's input.
+     - The core bench takes the duty as a parameter. At ss at 3.20 GHz, with clk_in high for 45% and for 55% of the period, both ratios were exact and the rising MC margin was 64.7 and 55.4 ps (``signoff sim signoff/rodivo.toml core --corner ss --at fin=3.2e9 --at duty=0.45``, and 0.55, on the block before the counters joined it, with div_sel_n on a pin). The on-chip source of case 12 must still be sized for rodivo_inv_4's input.
      - core bench at other duty (run by hand); a run through the clock source's driver (second release)
      - duty yes, source no
    * - 32
@@ -281,7 +281,7 @@ Case 29 was then studied on the extracted ÷2/3 cell.
    * - 33
      - The measure first judged only the cycles from 16 periods after the single switch, so a wrong cycle just after a change of div_sel_n passed, only one direction of change was run, and an h still on its old side at the sampling edge was timed from its earlier crossing.
      - medium
-     - div_sel_n rises and falls again, and every settled cycle is judged by the level of div_sel_n at the CKO edge that starts it, except within one input period of a move. An h that has not reached the level the MC flip-flop took is timed from the crossing that brings it there, which gives a negative margin, or fails the run if it never comes.
+     - Every settled cycle is judged by the level of div_sel_n at the CKO edge that starts it, except within one input period of a move, and div_sel_n now moves both ways twice in every output period, driven by the counters at code 000. An h that has not reached the level the MC flip-flop took is timed from the crossing that brings it there, which gives a negative margin, or fails the run if it never comes.
      - ``tests/test_core_measure.py``: a wrong cycle right after each move, and h past the sampling edge
      - yes
    * - 34

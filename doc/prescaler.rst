@@ -1,8 +1,21 @@
 Prescaler
 =========
 
-The 7/8 core of the prescaler is built in rodivo_core.
-The counters, the ports fout and code, and the count bench are not built yet, and the core's modulus input div_sel_n is a pin of the block until they are.
+The prescaler is built in rodivo_core: the 7/8 core, and the P and S counters that set its modulus.
+The count bench of the extracted block is not built yet, and the Icarus count of the post-route netlist gives its ratios meanwhile.
+
+=========  =========  ===================================================
+port       direction  function
+=========  =========  ===================================================
+clk_in     input      prescaler input, 2.95 to 3.20 GHz, rail to rail
+code[2:0]  input      channel code, static while counting
+fout       output     f_in / M, the P counter's MSB
+core_out   output     the 7/8 core's output, stage-2 QD, for test
+div_sel    output     the modulus control, for test
+mc         input      mode of the divider test path's ÷2/3 cell
+div_out    output     the divider test path's output, for test
+VDD, VSS   supply     1.2 V
+=========  =========  ===================================================
 
 7/8 core
 --------
@@ -46,9 +59,50 @@ Each core cycle spans three stage-1 cycles, of 3, 2 and 3 input periods while di
 The input buffer is rodivo_inv_4 and rodivo_inv_8, not rodivo_inv_1 and rodivo_inv_4.
 With the smaller pair, stage 1's CLK had 53 to 57 ps edges (20 to 80%) at ss, its QD flip-flop pulled qdn_raw down only to about 0.25 V after the 10 to 01 edge, and CKO's low pulses shrank to runts of 119 to 174 ps that reached only 0.13 to 0.29 V.
 The MC flip-flop then missed h, and ÷8 read 7 and 10 at ss at 2.95 GHz.
-With rodivo_inv_4 and rodivo_inv_8 the edges are 30.2 ps at ss and the core counts right across the band at every corner (design review case 28).
+With rodivo_inv_4 and rodivo_inv_8 the edges are 31.8 ps at ss and the core counts right across the band at every corner (design review case 28).
 
 The NAND/OR's C input has an NMOS of 0.98 um, like A and B, because h falls through A and C as stage 2 enters 10 with div_sel low, with two input periods to the sampling edge.
+
+Counters
+--------
+
+The counters are written as RTL in ``block/core/counters.v`` and stepped by core_out, stage-2 QD through rodivo_buf_4.
+P is a free-running 3-bit down counter, and fout is its MSB.
+On the core_out edge at which P is zero, S loads code + 3, and otherwise it counts down and holds at zero.
+div_sel is high while S is not zero, and div_sel_n, its complement, drives the NAND/OR's C input.
+Each core cycle divides by 8 while div_sel is high, which gives M = 56 + code + 3 for codes 000 to 101 and 64 for 110 and 111, whose S never reaches zero within the eight P cycles.
+There is no reset.
+
+``make block`` maps the counters onto the library with Yosys (``block/core/map.tcl``) and flattens them into the structural netlist of the core before the flow.
+Their flip-flops are rodivo_tspc_dff_1, and ABC chooses the gates among the library's combinational cells.
+The mapping of this revision holds 7 flip-flops, 11 NOR2, 8 NAND2, 4 XNOR2, 7 NAND/OR and 10 inverters, besides the core's own cells (the Yosys statistics in ``build/block/rodivo_core_mapped.stat``).
+OpenSTA times the counters with core_out as a clock of seven input periods, the shortest core cycle.
+
+Icarus count
+------------
+
+``make icarus`` simulates the post-route netlist with the library's Verilog models in Icarus Verilog.
+A four-state simulation cannot start a counter that has no reset, so the testbench forces a power-up state onto every flip-flop and ÷2/3 register, from 16 fixed seeds and from all ones, releases it before clk_in first rises, and counts clk_in rising edges between the second and third rising fout edges.
+The first full period can still be wrong, because the MC flip-flop samples div_sel one core cycle late (design review case 26).
+Each code runs at its channel frequency, and codes 110 and 111 at 3.20 GHz.
+
+The count runs without the models' specify delays.
+Icarus updates an output behind an edge-sensitive path delay only at the clock edge, so a forced state never reaches the outputs of a cell until its clock moves, and the block stays unknown from every forced state.
+
+==========  ==================  ====
+code        M of the plan       read
+==========  ==================  ====
+000         59                  59
+001         60                  60
+010         61                  61
+011         62                  62
+100         63                  63
+101         64                  64
+110         64                  64
+111         64                  64
+==========  ==================  ====
+
+Every one of the 17 states of every code read the plan's M (``make icarus`` on the block of this revision).
 
 Placement
 ---------
@@ -57,14 +111,15 @@ The nine cells of the core are placed as one fixed, abutted group at the lower l
 Row 0 holds the input buffer and stage 1, whose CKO is at its left end.
 Row 1 holds stage 2, mirrored so that QN2 is at its left above CKO, and its tie cell.
 Row 2 holds the NAND2, the NAND/OR, the MC flip-flop (D beside h, Q above stage 1's MC) and core_out's buffer.
-The divider test path and its own input buffer are placed by the flow.
+The counters, the divider test path and its own input buffer are placed by the flow.
 
 Loop timing
 -----------
 
-The core bench (``benches/core.sp`` and ``benches/core_measure.py``) runs the extracted rodivo_core for 128 input periods.
+The core bench (``benches/core.sp`` and ``benches/core_measure.py``) runs the extracted rodivo_core at code 000 for 128 input periods.
 It replaces the study decks behind the plan's table of arrangements, which were kept outside the repository.
-div_sel_n rises at 43.5 periods and falls again at 86.5, half a period after a clk_in edge.
+At code 000 every output period holds three ÷8 and five ÷7 core cycles, so both MC edges and h's hardest case come in each, with div_sel_n driven by the counters (design review case 25).
+The block starts from its DC operating point, from which the counters give eleven ÷8 cycles before S is first loaded.
 The measure counts stage-1 CLK edges between rising core_out edges from 16 periods after the start.
 Each cycle is judged against the modulus that div_sel_n gave it at the CKO edge that starts it (÷8 while low, ÷7 while high), because the MC flip-flop takes div_sel for the whole core cycle at that edge.
 A cycle whose CKO edge lies within one input period of a move of div_sel_n is left out.
@@ -75,7 +130,7 @@ An h that has not reached the level the MC flip-flop took by the sampling edge i
 A clk_in period more than 1% off 1/fin, fewer than four settled cycles in either mode, an h that never reaches that level, or a transition outside the Liberty index fails the run.
 The bench also prints stage 1's worst CLK transition (20 to 80%), CKO's least low width at VDD/2 and the highest level its low pulses reach, and h's hold margin against the D hold in the same Liberty view. The specification gives no limit for these, so they carry no row.
 
-The figures below come from the core bench in ``signoff run signoff/rodivo.toml --only spec`` on the block of this revision (run of 2026-12-20); ``make core-sim`` prints the same.
+The figures below come from the core bench in ``signoff run signoff/rodivo.toml`` on the block of this revision (run of 2026-12-20 with the counters in the block); ``make core-sim`` prints the same.
 
 .. list-table::
    :header-rows: 1
@@ -90,17 +145,17 @@ The figures below come from the core bench in ``signoff run signoff/rodivo.toml 
    * - ss
      - 2.95
      - 8, 7
-     - 115.5
-     - 422.1
-     - 561.6
-     - 175.4
+     - 114.6
+     - 420.8
+     - 562.0
+     - 182.3
    * - ss
      - 3.20
      - 8, 7
-     - 59.8
-     - 341.7
-     - 557.4
-     - 116.9
+     - 57.4
+     - 336.6
+     - 558.0
+     - 131.5
    * - ss
      - 3.52
      - no result
@@ -111,45 +166,45 @@ The figures below come from the core bench in ``signoff run signoff/rodivo.toml 
    * - tt
      - 2.95
      - 8, 7
-     - 327.1
-     - 637.8
-     - 350.6
-     - 360.7
+     - 326.5
+     - 637.4
+     - 351.2
+     - 368.7
    * - tt
      - 3.20
      - 8, 7
-     - 273.7
-     - 558.7
-     - 351.1
-     - 309.3
+     - 273.1
+     - 558.2
+     - 351.8
+     - 316.5
    * - tt
      - 3.52
      - 8, 7
-     - 217.3
-     - 474.5
-     - 350.8
-     - 257.8
+     - 216.7
+     - 473.9
+     - 351.3
+     - 260.5
    * - ff
      - 2.95
      - 8, 7
      - 445.9
      - 765.4
      - 231.9
-     - 476.9
+     - 478.5
    * - ff
      - 3.20
      - 8, 7
-     - 392.9
-     - 686.5
-     - 232.0
-     - 423.6
+     - 392.5
+     - 686.1
+     - 232.3
+     - 425.8
    * - ff
      - 3.52
      - 8, 7
-     - 336.2
-     - 601.9
-     - 231.9
-     - 365.1
+     - 335.7
+     - 601.3
+     - 232.3
+     - 368.4
 
 CKO's low pulses reach within 0.03 V of VSS at every point, and the transitions are 20 to 80% of the rising edge.
 
@@ -164,64 +219,64 @@ CKO's low pulses reach within 0.03 V of VSS at every point, and the transitions 
      - h hold margin (ps)
    * - ss
      - 2.95
-     - 70.4
-     - 30.1
-     - 320.9
-     - 354.8
+     - 71.3
+     - 31.8
+     - 317.7
+     - 353.4
    * - ss
      - 3.20
-     - 70.0
-     - 30.2
-     - 265.7
-     - 354.5
+     - 71.0
+     - 31.7
+     - 256.3
+     - 352.6
    * - tt
      - 2.95
-     - 45.7
-     - 19.8
-     - 337.3
-     - 218.1
+     - 46.5
+     - 21.6
+     - 336.7
+     - 216.8
    * - tt
      - 3.20
-     - 45.7
-     - 19.8
-     - 310.9
-     - 219.0
+     - 46.5
+     - 21.6
+     - 310.6
+     - 217.0
    * - tt
      - 3.52
-     - 45.7
-     - 19.8
+     - 46.5
+     - 21.6
+     - 281.9
+     - 217.3
+   * - ff
+     - 2.95
+     - 32.7
+     - 15.7
+     - 337.8
+     - 139.8
+   * - ff
+     - 3.20
+     - 32.7
+     - 15.7
+     - 311.0
+     - 140.1
+   * - ff
+     - 3.52
+     - 32.7
+     - 15.7
      - 282.4
-     - 220.4
-   * - ff
-     - 2.95
-     - 32.0
-     - 14.3
-     - 337.6
-     - 140.1
-   * - ff
-     - 3.20
-     - 32.0
-     - 14.3
-     - 311.1
-     - 140.1
-   * - ff
-     - 3.52
-     - 32.0
-     - 14.3
-     - 282.6
-     - 139.5
+     - 140.5
 
-At ss at 3.20 GHz, the decision edge reaches CKO after 274 to 287 ps and CKO reaches MC after 281 to 283 ps (rising) or 308 to 311 ps (falling), so a rising MC arrives about 565 ps after the edge that launched it.
+At ss at 3.20 GHz (in the run before the counters joined the block), the decision edge reaches CKO after 274 to 287 ps and CKO reaches MC after 281 to 283 ps (rising) or 308 to 311 ps (falling), so a rising MC arrives about 565 ps after the edge that launched it.
 Its window is two input periods, 678 ps at 2.95 GHz, 625 ps at 3.20 GHz and 568 ps at 3.52 GHz.
 The least h margin is always a falling h, with two periods to the edge that samples it.
 
 Misses at the slow corner
 -------------------------
 
-At 3.52 GHz at ss the core does not count: core_out gives fewer than four settled cycles before the switch, so the run gives no figure and every row at that point fails.
+At 3.52 GHz at ss the core does not count: core_out gives fewer than four settled cycles in one of the two moduli, so the run gives no figure and every row at that point fails.
 The cause is stage 1 itself.
 The extracted rodivo_tspc_div23_4 on its own bench divides correctly at ss at 3.52 GHz only with ideal clock edges of 20 ps (0 to 100%).
 It miscounts 4 output cycles with 40 ps edges and 18 to 19 with 55 to 90 ps edges, while at 2.95 GHz it is right with 90 ps edges.
-With rodivo_inv_8 the block's clock has 30.2 ps edges (20 to 80%) at ss, about 50 ps from 0 to 100%, and stronger buffers tried on the extracted block did not make stage 1 count at that point.
-The rising MC margin at ss at 3.20 GHz (59.8 ps) is also below the 66 ps that the row asks at 3.52 GHz, so the loop itself is about 70 ps short at the margin frequency.
+With rodivo_inv_8 the block's clock has 31.8 ps edges (20 to 80%) at ss, about 50 ps from 0 to 100%, and stronger buffers tried on the extracted block did not make stage 1 count at that point.
+The rising MC margin at ss at 3.20 GHz (57.4 ps) is also below the 66 ps that the row asks at 3.52 GHz, so the loop itself is about 70 ps short at the margin frequency.
 These rows stand in ``signoff/pending`` (design review case 29).

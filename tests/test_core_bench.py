@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 BLOCK = ROOT / "build" / "block" / "rodivo_core.gds"
-PERIODS, SWITCH, BACK = 104, 40.5, 72.5
+PERIODS = 128
 
 
 @pytest.fixture(scope="module")
@@ -35,7 +35,7 @@ def start_bench(folder, netlist, fin):
         f".include {netlist}",
         *(ROOT / "benches" / "core.sp").read_text().splitlines()[1:],
         # after the deck's own values, which the last definition overrides
-        f".param vdd=1.2 fin={fin} periods={PERIODS} switch={SWITCH} back={BACK}",
+        f".param vdd=1.2 fin={fin} periods={PERIODS}",
     ])
     folder.mkdir()
     (folder / "run.sp").write_text(deck)

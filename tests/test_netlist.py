@@ -1,5 +1,6 @@
 """rodivo.netlist: the block's schematic converted from the post-route Verilog netlist."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -33,10 +34,10 @@ def test_routed_netlist():
     # added, open outputs on nets of their own
     text, module, ports, unused, physical = convert(FIXTURES / "rodivo_core_final.v")
     assert module == "rodivo_core"
-    assert ports == ["clk_in", "core_out", "div_out", "div_sel_n", "mc"]
+    assert ports == ["clk_in", "core_out", "div_out", "div_sel", "fout", "mc", "code[2]", "code[1]", "code[0]"]
     lines = [line for line in text.splitlines() if line and not line.startswith("*")]
-    assert lines == [
-        ".subckt rodivo_core clk_in core_out div_out div_sel_n mc VDD VSS",
+    assert [line for line in lines if not line.startswith("Xcount_")] == [
+        ".subckt rodivo_core clk_in core_out div_out div_sel fout mc code[2] code[1] code[0] VDD VSS",
         "Xclk_buf clk_b clk VDD VSS rodivo_inv_4",
         "Xclk_in_inv clk_in clk_b VDD VSS rodivo_inv_1",
         "Xcore_buf qd2 core_out VDD VSS rodivo_buf_4",
@@ -48,10 +49,8 @@ def test_routed_netlist():
         "Xh_nand qn2 qdn2 h_a VDD VSS rodivo_nand2_1",
         "Xinvert sample tp_one zero sample_n VDD VSS rodivo_nandor_1",
         "Xmc_ff cko h mc_core mc_ff_QN_open VDD VSS rodivo_tspc_dff_2",
-        "Xout_invert retimed_buf zero div_out VDD VSS rodivo_nor2_1",
-        "Xout_pass retimed tp_one retimed_buf VDD VSS rodivo_xnor2_1",
         "Xresample clk div_q sample resample_QN_open VDD VSS rodivo_tspc_dff_1",
-        "Xretime clk sample_n retimed retime_QN_open VDD VSS rodivo_tspc_dff_2",
+        "Xretime clk sample_n div_out retime_QN_open VDD VSS rodivo_tspc_dff_2",
         "Xstage1 core_clk mc_core stage1_Q_open stage1_QN_open stage1_QD_open stage1_QDN_open cko VDD VSS "
         "rodivo_tspc_div23_4",
         "Xstage2 cko one stage2_Q_open qn2 qd2 qdn2 VDD VSS rodivo_tspc_div23_1",
@@ -59,16 +58,25 @@ def test_routed_netlist():
         "Xtie_low zero VDD VSS rodivo_tielo",
         ".ends",
     ]
+    # the counters as Yosys mapped them: each call has its cell's pins and the rails
+    pins = {"rodivo_inv_1": 2, "rodivo_nand2_1": 3, "rodivo_nor2_1": 3, "rodivo_xnor2_1": 3, "rodivo_nandor_1": 4,
+            "rodivo_tspc_dff_1": 4, "rodivo_tiehi": 1, "rodivo_tielo": 1}
+    counters = [line.split() for line in lines if line.startswith("Xcount_")]
+    assert counters and all(words[-1] in pins and len(words) == pins[words[-1]] + 4 for words in counters)
+    assert all(words[-3:-1] == ["VDD", "VSS"] for words in counters)
+    assert sum(words[-1] == "rodivo_tspc_dff_1" for words in counters) == 7
     assert unused == []
     assert physical == ["rodivo_tap_1", "rodivo_fill_1", "rodivo_fill_2"]
 
 
 def test_structural_netlist_kept():
     # the flow keeps the block's netlist: the routed one has the structural netlist's instances
-    _m, _p, written = netlist.parse((ROOT / "block" / "core" / "rodivo_core.v").read_text())
+    # the structural netlist keeps div_sel_n by an attribute for Yosys, which the flow's netlist has not
+    structural = re.sub(r"\(\*.*?\*\)", "", (ROOT / "block" / "core" / "rodivo_core.v").read_text())
+    _m, _p, written = netlist.parse(structural)
     _m, _p, routed = netlist.parse((FIXTURES / "rodivo_core_final.v").read_text())
     connected = lambda instances: sorted((c, n, sorted((p, v) for p, v in pins.items() if v))
-                                         for c, n, pins in instances)
+                                         for c, n, pins in instances if c != "rodivo_counters" and not n.startswith("count_"))
     assert connected(written) == connected(routed)
 
 

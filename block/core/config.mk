@@ -7,14 +7,15 @@ export PLATFORM = ihp-sg13g2
 
 export BLOCK_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 
-# a structural netlist of the library's cells: synthesis only reads it
-export SYNTH_NETLIST_FILES = $(BLOCK_DIR)rodivo_core.v
-export VERILOG_FILES = $(BLOCK_DIR)rodivo_core.v
+# a netlist of the library's cells, the structural core with the counters mapped by map.tcl
+# (RODIVO_NETLIST, given by the Makefile): synthesis only reads it
+export SYNTH_NETLIST_FILES = $(RODIVO_NETLIST)
+export VERILOG_FILES = $(RODIVO_NETLIST)
 export SDC_FILE = $(BLOCK_DIR)constraint.sdc
 
 # die and core on the template's grid: x in 0.48 um sites, y in 5.04 um rows
-export DIE_AREA = 0 0 43.20 45.36
-export CORE_AREA = 4.80 5.04 38.40 40.32
+export DIE_AREA = 0 0 62.40 60.48
+export CORE_AREA = 4.80 5.04 57.60 55.44
 
 export PLACE_DENSITY = 0.40
 export OR_SEED = 1

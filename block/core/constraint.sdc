@@ -7,7 +7,7 @@ set_clock_uncertainty 0.010 [get_clocks clk_in]
 set_input_transition 0.030 [get_ports clk_in]
 
 # mc is the test path's mode pin, set from outside the die and static while the divider counts:
-# it has no timing to clk_in (the prescaler's MC flip-flop, which does, is timed inside the block)
+# it has no timing to clk_in
 set_input_transition 0.070 [get_ports mc]
 set_false_path -from [get_ports mc]
 
@@ -16,9 +16,16 @@ set_false_path -from [get_ports mc]
 set_load 0.005 [get_ports {div_out core_out}]
 set_false_path -to [get_ports {div_out core_out}]
 
-# div_sel_n is the 7/8 core's modulus pin until the counters drive it: set from outside the die
-# and static while the core counts, so it has no timing to clk_in either. The core's own loop
-# (CKO, stage 2, the h gates and the MC flip-flop) is clocked at stage 1's decision edges, which
-# no periodic clock describes: the core bench judges it by its measured margins.
-set_input_transition 0.070 [get_ports div_sel_n]
-set_false_path -from [get_ports div_sel_n]
+# the channel code is static while the prescaler counts
+set_input_transition 0.070 [get_ports {code[*]}]
+set_false_path -from [get_ports {code[*]}]
+
+# the counters step on core_out, whose shortest period is seven input periods (a divide-by-7 core
+# cycle); the core's own loop (CKO, stage 2, the h gates and the MC flip-flop) is clocked at stage
+# 1's decision edges, which no periodic clock describes, so the core bench judges it instead
+create_clock -name core_out -period [expr {7 * $clk_period}] [get_pins core_buf/Y]
+set_clock_groups -asynchronous -group [get_clocks clk_in] -group [get_clocks core_out]
+
+# fout and div_sel go to test pads like core_out
+set_load 0.005 [get_ports {fout div_sel}]
+set_false_path -to [get_ports {fout div_sel}]

@@ -1,15 +1,17 @@
 // 7/8 core: clk_in through rodivo_inv_4 and rodivo_inv_8 clocks stage 1, whose CKO clocks stage 2
 // (held in divide by 3) and the MC flip-flop at stage 1's decision edge; the MC flip-flop registers
 // h = !((Q2 | QD2) & (QN2 | div_sel_n)) and drives stage 1's MC. place_core.tcl fixes these cells.
-// divider test path: its own buffer, a divide-by-2/3 cell on mc and two flip-flops, then the
-// XNOR2 (B held high, a buffer) and the NOR2 (B held low, an inverter) into div_out
+// counters: P and S on core_out give fout and div_sel (counters.v, mapped by block/core/map.tcl)
+// divider test path: its own buffer, a divide-by-2/3 cell on mc and two flip-flops into div_out
 
-module rodivo_core (clk_in, mc, div_sel_n, div_out, core_out);
+module rodivo_core (clk_in, code, mc, fout, core_out, div_sel, div_out);
   input clk_in;
+  input [2:0] code;
   input mc;
-  input div_sel_n;
-  output div_out;
+  output fout;
   output core_out;
+  output div_sel;
+  output div_out;
 
   // the 7/8 core
   wire core_clk_b;
@@ -22,6 +24,8 @@ module rodivo_core (clk_in, mc, div_sel_n, div_out, core_out);
   wire qdn2;
   wire h_a;
   wire h;
+  // kept by name through the mapping, because the core bench probes it
+  (* keep *) wire div_sel_n;
 
   rodivo_inv_4 core_in_inv (.A(clk_in), .Y(core_clk_b));
   rodivo_inv_8 core_clk_buf (.A(core_clk_b), .Y(core_clk));
@@ -33,6 +37,9 @@ module rodivo_core (clk_in, mc, div_sel_n, div_out, core_out);
   rodivo_tiehi core_tie (.H(one));
   rodivo_buf_4 core_buf (.A(qd2), .Y(core_out));
 
+  // the counters
+  rodivo_counters counters (.core_out(core_out), .code(code), .fout(fout), .div_sel(div_sel), .div_sel_n(div_sel_n));
+
   // the divider test path
   wire clk_b;
   wire clk;
@@ -41,8 +48,6 @@ module rodivo_core (clk_in, mc, div_sel_n, div_out, core_out);
   wire sample_n;
   wire tp_one;
   wire zero;
-  wire retimed;
-  wire retimed_buf;
 
   rodivo_inv_1 clk_in_inv (.A(clk_in), .Y(clk_b));
   rodivo_inv_4 clk_buf (.A(clk_b), .Y(clk));
@@ -51,7 +56,5 @@ module rodivo_core (clk_in, mc, div_sel_n, div_out, core_out);
   rodivo_tiehi tie_high (.H(tp_one));
   rodivo_tielo tie_low (.L(zero));
   rodivo_nandor_1 invert (.A(sample), .B(tp_one), .C(zero), .Y(sample_n));
-  rodivo_tspc_dff_2 retime (.CLK(clk), .D(sample_n), .Q(retimed), .QN());
-  rodivo_xnor2_1 out_pass (.A(retimed), .B(tp_one), .Y(retimed_buf));
-  rodivo_nor2_1 out_invert (.A(retimed_buf), .B(zero), .Y(div_out));
+  rodivo_tspc_dff_2 retime (.CLK(clk), .D(sample_n), .Q(div_out), .QN());
 endmodule

@@ -1,27 +1,33 @@
 // register model of rodivo_core, the block's Verilog view in the sign-off configuration
 // stage 1 runs (q, qd) through 10, 01, 00 while mc_core is high and 10, 01 while it is low
 
-module rodivo_core (clk_in, mc, div_sel_n, div_out, core_out);
+module rodivo_core (clk_in, code, mc, fout, core_out, div_sel, div_out);
   input clk_in;
+  input [2:0] code;
   input mc;
-  input div_sel_n;
-  output div_out;
+  output fout;
   output core_out;
+  output div_sel;
+  output div_out;
 
   reg q = 1'b0;
   reg qd = 1'b0;
   reg q2 = 1'b0;
   reg qd2 = 1'b0;
   reg mc_core = 1'b0;
+  reg [2:0] p = 3'd0;
+  reg [3:0] s = 4'd0;
   reg tq = 1'b0;
   reg tqd = 1'b0;
   reg sample = 1'b0;
   reg retimed = 1'b0;
 
+  wire div_sel_n = s == 4'd0;
   wire h = ~((q2 | qd2) & (~q2 | div_sel_n));
 
-  // stage 2 and the MC flip-flop step at the clk_in edge where stage 1's qd falls and CKO rises;
-  // written here rather than on CKO, whose first value at time zero would count as an edge
+  // stage 2 and the MC flip-flop step at the clk_in edge where stage 1's qd falls and CKO rises,
+  // and the counters where stage 2's qd rises with it; written here rather than on CKO and
+  // core_out, whose first values at time zero would count as edges
   always @(posedge clk_in) begin
     q <= ~(q | (mc_core & qd));
     qd <= q;
@@ -29,6 +35,13 @@ module rodivo_core (clk_in, mc, div_sel_n, div_out, core_out);
       q2 <= ~(q2 | qd2);
       qd2 <= q2;
       mc_core <= h;
+      if (q2) begin
+        p <= p - 3'd1;
+        if (p == 3'd0)
+          s <= {1'b0, code} + 4'd3;
+        else if (s != 4'd0)
+          s <= s - 4'd1;
+      end
     end
     tq <= ~(tq | (mc & tqd));
     tqd <= tq;
@@ -36,7 +49,8 @@ module rodivo_core (clk_in, mc, div_sel_n, div_out, core_out);
     retimed <= ~sample;
   end
 
-  // the XNOR2 passes retimed and the NOR2 inverts it
-  assign div_out = ~retimed;
+  assign fout = p[2];
   assign core_out = qd2;
+  assign div_sel = ~div_sel_n;
+  assign div_out = retimed;
 endmodule

@@ -1,0 +1,92 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from rodivo import icarus
+from rodivo.icarus import CountError
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "block" / "rodivo_core.v"
+
+
+def plan_m(code):
+    # the plan's M column: M = 7 P + S with P = 8, S = code + 3, and every cycle divided by 8 once
+    # S cannot reach zero within the eight P cycles
+    return 56 + code + 3 if code <= 5 else 64
+
+
+def test_expected_ratios_follow_the_plan():
+    assert [icarus.expected(code) for code in range(8)] == [plan_m(code) for code in range(8)]
+    assert [plan_m(code) for code in range(8)] == [59, 60, 61, 62, 63, 64, 64, 64]
+
+
+def test_count_between_the_second_and_third_rise():
+    assert icarus.count("fout 3\nfout 62\nfout 121\n") == 59
+
+
+def test_a_period_one_cycle_off_is_read_as_such():
+    assert icarus.count("fout 3\nfout 62\nfout 122\n") == 60
+    assert icarus.count("fout 3\nfout 62\nfout 120\n") == 58
+
+
+def test_no_fout_edge_fails():
+    with pytest.raises(CountError, match="0 rising fout edges in 401"):
+        icarus.count("limit 401\n")
+
+
+def test_two_fout_edges_fail():
+    with pytest.raises(CountError, match="2 rising fout edges, 3 are needed"):
+        icarus.count("fout 3\nfout 62\n")
+
+
+@pytest.mark.parametrize("log", ["fout three\n", "fout 3 4\n", "count 3\n", "fout 3\nfout 62\nfout 121 extra\n"])
+def test_garbled_log_fails(log):
+    with pytest.raises(CountError, match="not understood"):
+        icarus.count(log)
+
+
+def test_edges_out_of_order_fail():
+    with pytest.raises(CountError, match="twice"):
+        icarus.count("fout 3\nfout 62\nfout 62\n")
+
+
+def test_registers_of_every_sequential_cell():
+    text = """module rodivo_core (clk_in);
+  input clk_in;
+  wire a;
+  wire b;
+  rodivo_tspc_div23_4 stage1 (.CLK(clk_in), .MC(a), .CKO(b));
+  rodivo_tspc_dff_2 mc_ff (.CLK(b), .D(a), .Q(a));
+  rodivo_inv_1 gate (.A(a), .Y(b));
+endmodule
+"""
+    assert icarus.registers(text) == ["dut.stage1.q", "dut.stage1.qd", "dut.mc_ff.state"]
+
+
+def test_netlist_without_a_register_fails():
+    text = "module rodivo_core (a, y);\n  input a;\n  output y;\n  rodivo_inv_1 gate (.A(a), .Y(y));\nendmodule\n"
+    with pytest.raises(CountError, match="no flip-flop"):
+        icarus.registers(text)
+
+
+def test_missing_netlist_fails(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "rodivo.icarus", str(tmp_path / "rodivo_core.v"), "--work",
+                           str(tmp_path / "work")], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 1
+    assert "icarus:" in done.stderr
+
+
+def test_missing_simulation_log_fails(tmp_path):
+    # a program that vvp cannot open leaves no log to count
+    with pytest.raises(CountError, match="vvp failed"):
+        icarus.run(tmp_path / "missing.vvp", 0, 1, False)
+
+
+def test_one_code_on_the_routed_block(tmp_path):
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing: run make block first")
+    program = icarus.compile_bench(NETLIST, ROOT / "verilog", tmp_path)
+    assert icarus.run(program, 0, 1, False) == plan_m(0)
+    assert icarus.run(program, 5, 0, True) == plan_m(5)

@@ -8,12 +8,12 @@ because c4m-flexcell cannot draw on this template (see the Template chapter of t
 
 ## Set-up
 
-The project needs the machine's `signoff` command, ngspice, Magic, Netgen, KLayout, Icarus Verilog,
+The project needs the machine's `signoff` command, ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys,
 OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. Python packages are pinned in `pyproject.toml` and installed into
 `.venv` by the Makefile.
 
     make         # builds the cells and views, then runs signoff run signoff/rodivo.toml
-    make test    # everything CI runs: the cells, their characterisation, the core block, the unit tests and signoff run whole
+    make test    # everything CI runs: the cells, their characterisation, the core block, the Icarus count, the unit tests and signoff run whole
 
 Only `SIGNOFF PASS` is signed off. Items not met yet stand in `signoff/pending` with their reasons,
 and `.ci/run` prints that list at its end.
@@ -25,6 +25,7 @@ and `.ci/run` prints that list at its end.
 | `make lib` | characterises the cells in ngspice at tt, ss and ff and writes their Liberty views into `build/lib/` |
 | `make verilog` | writes the specify blocks of the Verilog models from the typical Liberty into `build/verilog/` |
 | `make block` | builds the flow platform with the library's cells, places and routes rodivo_core with OpenROAD-flow-scripts into `build/block/`, converts its post-route netlist into its schematic, and prints the flow time and the block's worst slack at tt, ss and ff |
+| `make icarus` | counts the prescaler's ratio for every code in Icarus on the post-route netlist, from 17 deposited power-up states each, and prints one line a code |
 | `make access` | writes the pin access report of the LEF views just built into `build/access/`, which signoff compares with `doc/pin_access.rst` |
 | `make views` | copies the LEF, Liberty and Verilog views and the pin access report just built into `lef/`, `lib/`, `verilog/` and `doc/`, where signoff compares them with the next build |
 | `make doc` | redraws the template and core block pictures in `doc/` |
@@ -37,7 +38,7 @@ and `.ci/run` prints that list at its end.
 | folder | content |
 | --- | --- |
 | rodivo/ | template, layout generator, cell descriptions, LEF writer, characteriser (`rodivo/characterize`), flow platform overlay, block schematic converter, pin access report |
-| block/core/ | structural and register-level Verilog of rodivo_core, its constraints, flow configuration and the placement script of the 7/8 core |
+| block/core/ | structural and register-level Verilog of rodivo_core, the counters' RTL and its Yosys mapping script, the constraints, flow configuration and the placement script of the 7/8 core |
 | platform/ | the files that the overlay puts over the kit's flow platform |
 | cells/ | schematic netlists, written from each cell's circuit |
 | lef/, lib/, verilog/ | LEF and Liberty views and Verilog models with their specify blocks, copied from the build by `make views` |
