@@ -1,5 +1,5 @@
-// P and S counters of the prescaler, mapped by Yosys onto the library. There is no reset: P runs
-// free and S is loaded once per output period.
+// the prescaler's P and S counters, mapped by Yosys onto the library; there is no reset, because P
+// runs free and S is loaded once per output period
 module rodivo_counters (core_out, code, fout, div_sel, div_sel_n);
   input core_out;
   input [2:0] code;
