@@ -81,13 +81,14 @@ OpenSTA times the counters with core_out as a clock of seven input periods, the 
 Icarus count
 ------------
 
-``make icarus`` simulates the post-route netlist with the library's Verilog models in Icarus Verilog.
-A four-state simulation cannot start a counter that has no reset, so the testbench forces a power-up state onto every flip-flop and ÷2/3 register, from 16 fixed seeds and from all ones, releases it before clk_in first rises, and counts clk_in rising edges between the second and third rising fout edges.
+``make icarus`` simulates the post-route netlist with the library's Verilog models and their specify delays, from the typical Liberty view, in Icarus Verilog.
+A four-state simulation cannot start a counter that has no reset, so the testbench forces a power-up state onto every flip-flop and ÷2/3 register, from 16 fixed seeds and from all ones, and counts clk_in rising edges between the second and third rising fout edges after clk_in first rises.
 The first full period can still be wrong, because the MC flip-flop samples div_sel one core cycle late (design review case 26).
 Each code runs at its channel frequency, and codes 110 and 111 at 3.20 GHz.
 
-The count runs without the models' specify delays.
-Icarus updates an output behind an edge-sensitive path delay only at the clock edge, so a forced state never reaches the outputs of a cell until its clock moves, and the block stays unknown from every forced state.
+Icarus moves a model's output behind an edge-sensitive path delay only when a clock edge changes its register.
+The testbench therefore holds every register at the opposite of its start, then moves it to its start at a forced rising edge of every clock net of the block, and lets both go before clk_in first rises.
+Without that edge the block stays unknown from every start.
 
 ==========  ==================  ====
 code        M of the plan       read
@@ -103,6 +104,7 @@ code        M of the plan       read
 ==========  ==================  ====
 
 Every one of the 17 states of every code read the plan's M (``make icarus`` on the block of this revision).
+A first version that counted fout's settling to its start as its first rising edge read 60 for 59 from 5 of the 17 states, the first full period after power-up.
 
 Placement
 ---------

@@ -38,24 +38,34 @@ def frequency(code):
 
 
 def registers(netlist_text, source="netlist"):
-    """Hierarchical names of every register to start, in netlist order."""
+    """Hierarchical names of every register to start, in netlist order, and the nets that clock them."""
     try:
         _module, _ports, instances = parse(netlist_text, source)
     except NetlistError as error:
         raise CountError(str(error)) from None
-    names = []
-    for cell, name, _pins in instances:
+    names, clocks = [], []
+    for cell, name, pins in instances:
         for register in STATE.get(cell, []):
             names.append(f"dut.{name}.{register}")
+        if cell in STATE:
+            clock = pins.get("CLK")
+            if not clock:
+                raise CountError(f"{source}: {name} has no clock net")
+            if clock not in clocks:
+                clocks.append(clock)
     if not names:
         raise CountError(f"{source} holds no flip-flop or divider to start")
-    return names
+    return names, clocks
 
 
-def testbench(names):
+def testbench(names, clocks):
     count = len(names)
+    opposite = "\n".join(f"    force {name} = ~start[{index}];" for index, name in enumerate(names))
     forces = "\n".join(f"    force {name} = start[{index}];" for index, name in enumerate(names))
     releases = "\n".join(f"    release {name};" for name in names)
+    lows = "\n".join(f"    force dut.{clock} = 1'b0;" for clock in clocks)
+    highs = "\n".join(f"    force dut.{clock} = 1'b1;" for clock in clocks)
+    frees = "\n".join(f"    release dut.{clock};" for clock in clocks)
     return f"""`timescale 1ns / 1ps
 
 module count_bench;
@@ -77,8 +87,9 @@ module count_bench;
   rodivo_core dut (.clk_in(clk_in), .code(code), .mc(mc), .fout(fout), .core_out(core_out), .div_out(div_out),
                    .div_sel(div_sel));
 
-  // the power-up state is held while the clocks that the state itself drives settle, so that no
-  // register takes an unknown value on their first edges, and let go before clk_in first rises
+  // a model's outputs follow its register through a path delay only when a clock edge changes it,
+  // so every register is held at the opposite of its start, then moved to its start at a rising
+  // edge of every clock net, and let go before clk_in first rises
   initial begin
     if (!$value$plusargs("code=%d", code) || !$value$plusargs("half=%f", half) || !$value$plusargs("seed=%d", seed)) begin
       $display("error: +code, +half and +seed are needed");
@@ -87,8 +98,14 @@ module count_bench;
     ones = $test$plusargs("ones");
     for (index = 0; index < {count}; index = index + 1)
       start[index] = ones ? 1'b1 : $random(seed);
+{opposite}
+{lows}
+    #0.01;
 {forces}
-    #0.05;
+{highs}
+    #0.01;
+{frees}
+    #0.3;
 {releases}
   end
 
@@ -104,11 +121,14 @@ module count_bench;
     end
   end
 
+  // fout settling to its start before clk_in first rises is no edge of the running prescaler
   always @(posedge fout) begin
-    rises = rises + 1;
-    $display("fout %0d", cycles);
-    if (rises == {RISES})
-      $finish;
+    if (cycles > 0) begin
+      rises = rises + 1;
+      $display("fout %0d", cycles);
+      if (rises == {RISES})
+        $finish;
+    end
   end
 endmodule
 """
@@ -139,11 +159,11 @@ def compile_bench(netlist, models, work):
         raise CountError(f"{netlist} is missing")
     work.mkdir(parents=True, exist_ok=True)
     bench = work / "count_bench.v"
-    bench.write_text(testbench(registers(netlist.read_text(), str(netlist))))
+    bench.write_text(testbench(*registers(netlist.read_text(), str(netlist))))
     files = sorted(Path(models).glob("rodivo_*.v"))
     if not files:
         raise CountError(f"no Verilog models in {models}")
-    done = subprocess.run(["iverilog", "-o", str(work / "count.vvp"), str(bench), str(netlist),
+    done = subprocess.run(["iverilog", "-gspecify", "-o", str(work / "count.vvp"), str(bench), str(netlist),
                            *map(str, files)], capture_output=True, text=True, timeout=TIMEOUT)
     if done.returncode:
         raise CountError(f"iverilog failed: {(done.stderr or done.stdout).strip()[:400]}")

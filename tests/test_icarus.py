@@ -62,7 +62,7 @@ def test_registers_of_every_sequential_cell():
   rodivo_inv_1 gate (.A(a), .Y(b));
 endmodule
 """
-    assert icarus.registers(text) == ["dut.stage1.q", "dut.stage1.qd", "dut.mc_ff.state"]
+    assert icarus.registers(text) == (["dut.stage1.q", "dut.stage1.qd", "dut.mc_ff.state"], ["clk_in", "b"])
 
 
 def test_netlist_without_a_register_fails():
@@ -82,6 +82,12 @@ def test_missing_simulation_log_fails(tmp_path):
     # a program that vvp cannot open leaves no log to count
     with pytest.raises(CountError, match="vvp failed"):
         icarus.run(tmp_path / "missing.vvp", 0, 1, False)
+
+
+def test_sequential_cell_without_a_clock_fails():
+    text = "module rodivo_core (a);\n  input a;\n  rodivo_tspc_dff_1 keep (.D(a), .Q(a));\nendmodule\n"
+    with pytest.raises(CountError, match="no clock net"):
+        icarus.registers(text)
 
 
 def test_one_code_on_the_routed_block(tmp_path):
