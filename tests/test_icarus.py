@@ -96,3 +96,14 @@ def test_one_code_on_the_routed_block(tmp_path):
     program = icarus.compile_bench(NETLIST, ROOT / "verilog", tmp_path)
     assert icarus.run(program, 0, 1, False) == plan_m(0)
     assert icarus.run(program, 5, 0, True) == plan_m(5)
+
+
+@pytest.mark.parametrize("off", [1, -1])
+def test_a_code_one_cycle_off_is_reported(tmp_path, monkeypatch, capsys, off):
+    # every state of code 010 reads one clk_in cycle more or less than the plan's M
+    monkeypatch.setattr(icarus, "compile_bench", lambda netlist, models, work: tmp_path / "count.vvp")
+    monkeypatch.setattr(icarus, "run", lambda program, code, seed, ones: plan_m(code) + off * (code == 2))
+    assert icarus.main([str(tmp_path / "rodivo_core.v")]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[2] == f"icarus code 010: m = {plan_m(2) + off} from 17 states, expected {plan_m(2)}, 17 wrong"
+    assert all(line.endswith(f"expected {plan_m(code)}") for code, line in enumerate(lines) if code != 2)
