@@ -107,25 +107,28 @@ Run time
 --------
 
 CI prints the step ``lib``, and the characteriser prints its own wall time and worker count.
-In the run of ``.ci/run`` on a clean clone of 2026-12-20 (commit "Core cells: divider with CKO, NAND2, MC flip-flop with clocked keeper, fast corner"),
-pinned to two cores with ``taskset -c 6,7`` and an empty HOME, the fourteen cells took 643 s at three corners on two workers.
-The same characterisation took 131 s on eight workers.
+In the run of ``.ci/run`` on a clean clone of 2026-12-20 (commit "Counters mapped by Yosys into rodivo_core, the whole prescaler in the block, Icarus count of every code, core bench at code 000"),
+pinned to two cores with ``taskset -c 6,7`` and an empty HOME, the seventeen cells took 703 s at three corners on two workers.
+The same characterisation took 381 s on four workers.
 The table sets that run's steps beside the estimates of the plan's CI table for two cores.
 
 ==========================================  ===================  ====================
 step                                        plan, two cores      CI run, two cores
 ==========================================  ===================  ====================
-environment (packages and Python)           2 min                4 s and 37 s
-cells and views                             1 min                3 s
-extraction                                  1 min                7 s
-characterisation, 3 corners                 10 min (16 cells)    643 s (14 cells)
-block flow                                  5 min                62 s
-own tests                                   3 min                179 s
-signoff drawn, models and cell benches      13 min               517 s
-total                                       about 57 min         1456 s
+environment (packages and Python)           2 min                4 s and 43 s
+cells and views                             1 min                4 s
+extraction                                  1 min                8 s
+characterisation, 3 corners                 10 min (16 cells)    703 s (17 cells)
+block flow                                  5 min                69 s
+Icarus count                                                     2 s
+own tests                                   3 min                426 s
+signoff, with the core bench                17 min               1361 s
+total                                       about 57 min         2627 s
 ==========================================  ===================  ====================
 
-The plan's count, core, and cut_div_sel fault rows have no step yet, because those benches are not built.
+The own tests run the core bench twice at tt for the comparison of its rising MC margin at two frequencies, which the plan's row did not hold.
+signoff's step holds the core bench, ten runs of the extracted block at 128 input periods, in place of the plan's 4 minutes for it.
+The plan's count and cut_div_sel fault rows have no step yet, because those benches are not built.
 
 Checks of the characteriser
 ---------------------------
