@@ -224,7 +224,7 @@ Cases 21 to 23 come from that study, and cases 24 to 27 from a reading of the pl
      - medium
      - Icarus counts between the second and third rising fout edges, count runs last M + 12 cycles, and one run starts from the slowest state.
      - Icarus bench (``make icarus``); bench count_worst_start
-     - Icarus yes, every code right from 17 forced states each; the count benches are not built
+     - Icarus yes, every code right from 17 forced states each; the cycle model (``tests/test_cycle.py``) gives the M column from the second full period from all 4,096 states and the first wrong from 2,832 at code 000; the count benches are not built
    * - 27
      - The h row needs rodivo_tspc_dff_2's falling-D setup at ss below 100 ps, but its first-node keeper fights the input stack.
      - medium

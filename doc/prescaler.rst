@@ -106,6 +106,14 @@ code        M of the plan       read
 Every one of the 17 states of every code read the plan's M (``make icarus`` on the block of this revision).
 A first version that counted fout's settling to its start as its first rising edge read 60 for 59 from 5 of the 17 states, the first full period after power-up.
 
+Cycle model
+-----------
+
+``rodivo/cycle.py`` steps the core, the MC flip-flop and the counters once per clk_in edge, as the register model does.
+From every one of the 4,096 power-up states (2^5 register bits, 8 values of P, 16 of S) and for every code, the second full fout period is the plan's M (``tests/test_cycle.py``).
+The first full period is wrong from 2,832 states at code 000, against 2,888 in the design review's own cycle model, a difference that is not explained and stands as a listed miss of the tests.
+From all ones at code 000 it reads 60, then 59.
+
 Placement
 ---------
 

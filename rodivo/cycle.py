@@ -1,0 +1,69 @@
+from typing import NamedTuple
+
+from rodivo.icarus import expected
+
+# a full power-up state: stages 1 and 2 (q, qd), the MC flip-flop, and the P and S counters
+STATES = 2 ** 5 * 8 * 16
+LIMIT = 400
+
+
+class State(NamedTuple):
+    q: int = 0
+    qd: int = 0
+    q2: int = 0
+    qd2: int = 0
+    mc: int = 0
+    p: int = 0
+    s: int = 0
+
+
+def state(index):
+    """The power-up state of an index below STATES: five register bits, then P, then S."""
+    if not 0 <= index < STATES:
+        raise ValueError(f"no power-up state {index}")
+    bits, counters = index & 31, index >> 5
+    return State(bits >> 4 & 1, bits >> 3 & 1, bits >> 2 & 1, bits >> 1 & 1, bits & 1, counters & 7, counters >> 3)
+
+
+def step(now, code):
+    """The state after one rising clk_in edge.
+
+    At stage 1's decision edge (it leaves 01) CKO rises: stage 2 steps in divide by 3, and the MC
+    flip-flop takes h of stage 2's state before the step. The counters step where stage 2's QD
+    rises with it, after the MC flip-flop has taken div_sel.
+    """
+    q, qd, q2, qd2, mc, p, s = now
+    stage1 = (int(not (q or (mc and qd))), q)
+    if not (qd and not q):
+        return State(*stage1, q2, qd2, mc, p, s)
+    h = int(not ((q2 or qd2) and (not q2 or s == 0)))
+    if q2:
+        s = code + 3 if p == 0 else max(s - 1, 0)
+        p = (p - 1) % 8
+    return State(*stage1, int(not (q2 or qd2)), q2, h, p, s)
+
+
+def fout_rises(start, code, count, limit=LIMIT):
+    """clk_in edge counts at which fout (P's MSB) rises, the first `count` of them."""
+    rises, now = [], start
+    for cycle in range(1, limit + 1):
+        later = step(now, code)
+        if later.p >> 2 & 1 and not now.p >> 2 & 1:
+            rises.append(cycle)
+            if len(rises) == count:
+                break
+        now = later
+    return rises
+
+
+def period(start, code, which=2):
+    """clk_in cycles of the which-th full fout period after power-up (the first is 1)."""
+    rises = fout_rises(start, code, which + 1)
+    if len(rises) < which + 1:
+        raise ValueError(f"{len(rises)} rising fout edges in {LIMIT} cycles from {start}")
+    return rises[which] - rises[which - 1]
+
+
+def wrong(code, which=2):
+    """Power-up states whose which-th full period is not the plan's M."""
+    return [index for index in range(STATES) if period(state(index), code, which) != expected(code)]
