@@ -101,7 +101,7 @@ div23_4-fmax: cells
 # the core bench on the routed block, outside CI
 core-sim: block
 	for corner in tt ss ff; do signoff sim signoff/rodivo.toml core --corner $$corner --at fin=2.95e9,3.2e9,3.52e9 \
-		--out build/signoff/core-sim-$$corner -j 2 | grep '^core' || exit 1; done
+		--out build/signoff/core-sim-$$corner -j $$(nproc) | grep '^core' || exit 1; done
 
 clean:
 	rm -rf build

@@ -19,7 +19,6 @@ LEAST_CYCLES = 4
 # a core_out cycle still open this many input periods before the end counts as a cycle that long
 LONGEST = 9
 LOW, HIGH = 0.3, 0.7
-TIME_UNITS = {"1ps": 1e-12, "1ns": 1e-9, "1us": 1e-6}
 
 
 # waves
@@ -57,19 +56,12 @@ def transition(times, values, at, sense, vdd, lower=0.2, upper=0.8):
 
 # Liberty
 
-def time_unit(library):
-    unit = str(library.get("time_unit", "")).replace(" ", "")
-    if unit not in TIME_UNITS:
-        raise BenchError(f"time_unit {unit or 'is missing'}, not one of {', '.join(TIME_UNITS)}")
-    return TIME_UNITS[unit]
-
-
 class Constraints:
     """The setup_rising and hold_rising tables of the MC flip-flop's D pin, indexed by CLK, then D transition."""
 
     def __init__(self, path):
         library = liberty.read(path)
-        self.unit = time_unit(library)
+        self.unit = liberty.time_unit(library)
         for name, value in (("slew_lower_threshold_pct_rise", 20), ("slew_upper_threshold_pct_rise", 80),
                             ("slew_lower_threshold_pct_fall", 20), ("slew_upper_threshold_pct_fall", 80),
                             ("input_threshold_pct_rise", 50), ("input_threshold_pct_fall", 50)):
@@ -77,12 +69,8 @@ class Constraints:
                 raise BenchError(f"{path}: {name} is not {value}")
         if "slew_derate_from_library" in library.attributes and library.number("slew_derate_from_library") != 1:
             raise BenchError(f"{path}: slew_derate_from_library is not 1")
-        cell = library.find("cell", FLIP_FLOP)
-        if cell is None:
-            raise BenchError(f"{path} has no cell {FLIP_FLOP}")
-        pin = cell.find("pin", "D")
-        if pin is None:
-            raise BenchError(f"{path}: {FLIP_FLOP} has no pin D")
+        # find() refuses a cell or pin that is missing or stands twice
+        pin = library.find("cell", FLIP_FLOP).find("pin", "D")
         self.tables = {}
         for kind in ("setup_rising", "hold_rising"):
             timings = [timing for timing in pin.all("timing")
@@ -91,8 +79,6 @@ class Constraints:
                 raise BenchError(f"{path}: pin D of {FLIP_FLOP} has {len(timings)} {kind} groups on CLK, not one")
             for sense in ("rise", "fall"):
                 group = timings[0].find(f"{sense}_constraint")
-                if group is None:
-                    raise BenchError(f"{path}: the {kind} of {FLIP_FLOP} D has no {sense}_constraint")
                 templates = [other for other in library.groups
                              if other.kind.endswith("_template") and other.name == group.name]
                 if len(templates) != 1 or (templates[0].get("variable_1"), templates[0].get("variable_2")) != (

@@ -27,7 +27,6 @@ STEP = "5p"
 TIMEOUT = 900
 DECK_FILE = "div23_mc.sp"
 WAVE_FILE = "div23_mc_wave.txt"
-TIME_UNITS = {"1ps": 1e-12, "1ns": 1e-9, "1us": 1e-6}
 
 
 @dataclass(frozen=True)
@@ -103,13 +102,6 @@ class Plan:
 
 # liberty
 
-def time_unit(library):
-    unit = str(library.get("time_unit", "")).replace(" ", "")
-    if unit not in TIME_UNITS:
-        raise BenchError(f"time_unit {unit or 'is missing'}, not one of {', '.join(TIME_UNITS)}")
-    return TIME_UNITS[unit]
-
-
 def full_ramp(library, slew, direction):
     """Rail-to-rail duration of a straight ramp whose Liberty transition is `slew`, in the unit of `slew`."""
     lower = library.number(f"slew_lower_threshold_pct_{direction}")
@@ -137,7 +129,7 @@ def constraint_table(library, group):
 def mc_setups(path):
     """The library, its first CLK slew, and the MC slew and setup of each MC edge at that point, in seconds."""
     library = liberty.read(path)
-    unit = time_unit(library)
+    unit = liberty.time_unit(library)
     for direction in ("rise", "fall"):
         if library.number(f"input_threshold_pct_{direction}") != 50:
             raise BenchError(f"{path}: input_threshold_pct_{direction} is not 50")

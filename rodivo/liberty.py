@@ -5,8 +5,19 @@ from pathlib import Path
 TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
 
 
+TIME_UNITS = {"1ps": 1e-12, "1ns": 1e-9, "1us": 1e-6}
+
+
 class LibertyError(Exception):
     pass
+
+
+def time_unit(library):
+    """The library's time unit in seconds."""
+    unit = str(library.get("time_unit", "")).replace(" ", "")
+    if unit not in TIME_UNITS:
+        raise LibertyError(f"time_unit {unit or 'is missing'}, not one of {', '.join(TIME_UNITS)}")
+    return TIME_UNITS[unit]
 
 
 @dataclass

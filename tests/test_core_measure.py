@@ -416,3 +416,17 @@ def test_both_directions_of_the_switch(tmp_path):
     core.odd = {back: (2, 2, 3)}
     figures = judged(core, tmp_path)
     assert (figures["m8_min"], figures["m8_max"]) == (7, 8)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('time_unit : "1ns";', 'time_unit : "1fs";', "time_unit 1fs"),
+    ("pin (D) {", "pin (E) {", "groups pin D"),
+    ("fall_constraint (constraint_template) {", "fall_power (constraint_template) {", "fall_constraint"),
+])
+def test_liberty_missing_a_unit_pin_or_table_fails(tmp_path, old, new, message):
+    Core().write(tmp_path / core_measure.WAVE_FILE)
+    text = LIBERTY.read_text()
+    assert old in text
+    done = run_main(tmp_path, liberty_folder(tmp_path, text.replace(old, new, 1)))
+    assert done.returncode == 1
+    assert message in done.stderr
