@@ -110,9 +110,12 @@ Cycle model
 -----------
 
 ``rodivo/cycle.py`` steps the core, the MC flip-flop and the counters once per clk_in edge, as the register model does.
+The counters move only at a decision edge where stage-2 QD rises (Q2 high and QD2 low before it), because core_out, their clock, is QD2 through rodivo_buf_4.
 From every one of the 4,096 power-up states (2^5 register bits, 8 values of P, 16 of S) and for every code, the second full fout period is the plan's M (``tests/test_cycle.py``).
-The first full period is wrong from 2,832 states at code 000, against 2,888 in the design review's own cycle model, a difference that is not explained and stands as a listed miss of the tests.
-From all ones at code 000 it reads 60, then 59.
+The first full period is wrong from 2,888 states at code 000, as in the design review's cycle model, and from all ones at code 000 it reads 60, then 59.
+
+The Icarus count needs no such change.
+Its testbench forces each register to its start and lets the models' own edge-triggered blocks step them from the first rising clk_in edge, so no register moves on a level.
 
 Placement
 ---------

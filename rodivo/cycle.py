@@ -29,15 +29,16 @@ def step(now, code):
     """The state after one rising clk_in edge.
 
     At stage 1's decision edge (it leaves 01) CKO rises: stage 2 steps in divide by 3, and the MC
-    flip-flop takes h of stage 2's state before the step. The counters step where stage 2's QD
-    rises with it, after the MC flip-flop has taken div_sel.
+    flip-flop takes h of stage 2's state before the step. The counters are clocked by core_out,
+    stage-2 QD through a buffer, so they step only where QD rises (Q2 high and QD2 low before the
+    edge), after the MC flip-flop has taken div_sel.
     """
     q, qd, q2, qd2, mc, p, s = now
     stage1 = (int(not (q or (mc and qd))), q)
     if not (qd and not q):
         return State(*stage1, q2, qd2, mc, p, s)
     h = int(not ((q2 or qd2) and (not q2 or s == 0)))
-    if q2:
+    if q2 and not qd2:
         s = code + 3 if p == 0 else max(s - 1, 0)
         p = (p - 1) % 8
     return State(*stage1, int(not (q2 or qd2)), q2, h, p, s)

@@ -17,8 +17,6 @@ def test_all_ones_reads_60_then_59_at_code_000():
     assert (cycle.period(ones, 0, 1), cycle.period(ones, 0, 2)) == (60, plan_m(0))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: this model finds a wrong first full period from 2,832 of "
-                                       "4,096 states at code 000, the design review's cycle model 2,888")
 def test_first_full_period_wrong_as_often_as_the_review_found():
     assert len(cycle.wrong(0, 1)) == 2888
 
@@ -29,6 +27,18 @@ def test_one_decision_edge_by_hand():
     # rising, P from 0 to 7 and S loaded with code + 3
     before = cycle.State(q=0, qd=1, q2=1, qd2=0, mc=1, p=0, s=0)
     assert cycle.step(before, 2) == cycle.State(q=0, qd=0, q2=0, qd2=1, mc=0, p=7, s=5)
+
+
+def test_no_counter_step_where_qd2_stays_high():
+    # stage 2 leaves 11 for 01, so QD2 and core_out stay high and the counters keep P and S
+    before = cycle.State(q=0, qd=1, q2=1, qd2=1, mc=1, p=3, s=4)
+    assert cycle.step(before, 0) == cycle.State(q=0, qd=0, q2=0, qd2=1, mc=1, p=3, s=4)
+
+
+def test_counter_step_where_qd2_rises():
+    # stage 2 leaves 10 for 01, so QD2 rises and the counters count down
+    before = cycle.State(q=0, qd=1, q2=1, qd2=0, mc=1, p=3, s=4)
+    assert cycle.step(before, 0) == cycle.State(q=0, qd=0, q2=0, qd2=1, mc=1, p=2, s=3)
 
 
 def test_no_step_of_stage_2_away_from_the_decision_edge():
