@@ -69,8 +69,12 @@ block: cells
 icarus: block
 	$(call timed,icarus,$(PYTHON) -m rodivo.icarus build/block/rodivo_core.v --models verilog --work build/icarus)
 
+# the count benches run inside signoff, so their share is summed from the run folders it leaves
 signoff: cells lib verilog block access
 	$(call timed,signoff,signoff run signoff/rodivo.toml)
+	@find build/signoff/rodivo/spec -path '*/count*' -name command.log | while read log; do \
+		echo $$(($$(stat -c %Y $$log) - $$(stat -c %Y $$log.cmd))); done \
+		| awk '{sum += $$1; runs++} END {print "step count benches: " runs " runs, " sum " s of ngspice"; exit runs == 0}'
 
 unit: extracted block
 	$(call timed,unit,$(PYTHON) -m pytest -q tests)

@@ -48,13 +48,13 @@ First review
      - high
      - The cut_div_sel patch ties NAND/OR input C to rodivo_tiehi, which gives m = 56 for every code and corner.
      - [[fault]] cut_div_sel, failing spec:ratio_000
-     - no
+     - yes; the patched block reads m = 56 at tt, ss and ff
    * - 6
      - With no reset every counter flip-flop starts at X in four-state simulation, and one ngspice start state leaves the any-state claim untested.
      - medium
      - The Icarus bench deposits states from fixed seeds and from all ones and counts from the second fout edge. One ngspice count starts from stage 2 at 11 and S = 15.
      - own Icarus test; bench count_worst_start at tt
-     - no
+     - yes; from (Q, QD, Q2, QD2, MC, P, S) = (1, 1, 1, 1, 1, 7, 15) the block reads 59 between its second and third rising fout edges at tt at code 000
    * - 7
      - Two ff groups that name each other's internal state give OpenSTA warning 1130, and a statetable stops Yosys.
      - medium
@@ -118,14 +118,14 @@ Case 13 was then simulated, and the prescaler page holds the run and the rules t
      - A bench that doubled the clock period by mistake would pass every speed row, and the Icarus comparison cannot see it because m is the same at any working frequency. idd_ma has no comparison at all.
      - high
      - The speed bench measures the simulated CLK period and fails when it differs from 1/fin by over 1%. The count bench will do the same, and idd_ma is compared with a C·V·f estimate.
-     - post script of bench div23 and its tests; ``tests/test_div23_bench.py``, which runs the bench at 4.0 GHz at ss and requires a miscount; count bench (not built)
-     - div23 yes
+     - post script of bench div23 and its tests; ``tests/test_div23_bench.py``, which runs the bench at 4.0 GHz at ss and requires a miscount; the count bench's period check and ``tests/test_count_measure.py``; spec row count_supply_estimate
+     - yes
    * - 15
      - rodivo_core has one VDD for the prescaler, the divider test path, the ring oscillators and the shift-register chain, so the supply pin cannot show the prescaler's current, and a stopped dynamic ÷2/3 cell may draw static current.
      - medium
      - idd_ma is the difference of a running and a stopped run of the same block, with every other clock still and the ring oscillators disabled, and the die is measured the same way. A second power domain was not taken, because it would split the block's rows and power grid.
-     - count bench idd_ma
-     - no (core not built)
+     - count bench idd_ma; spec row supply_current
+     - yes, with the test path's current inside it (case 55)
 
 Third review
 ------------
@@ -200,7 +200,7 @@ Cases 21 to 23 come from that study, and cases 24 to 27 from a reading of the pl
      - high
      - core_out is stage-2 QD, so div_sel moves about 850 ps after the sampling edge.
      - count bench div_sel margin rows at ss and ff
-     - no (counters not built)
+     - ff yes (setup 1742 ps, hold 569 ps at 2.95 GHz); ss at 3.52 GHz has no figure because stage 1 stops there (case 29); the ss hold across the band is 1298 to 1414 ps
    * - 23
      - h falls as stage 2 enters 10 with div_sel low and arrived 105 ps before the CKO edge with the first sizes, too late for the flip-flop's first stage.
      - high
@@ -224,7 +224,7 @@ Cases 21 to 23 come from that study, and cases 24 to 27 from a reading of the pl
      - medium
      - Icarus counts between the second and third rising fout edges, count runs last M + 12 cycles, and one run starts from the slowest state.
      - Icarus bench (``make icarus``); bench count_worst_start
-     - Icarus yes, every code right from 17 forced states each; the cycle model (``tests/test_cycle.py``) gives the M column from the second full period from all 4,096 states and the first wrong from 2,832 at code 000; the count benches are not built
+     - Icarus yes, every code right from 17 forced states each; the cycle model (``tests/test_cycle.py``) gives the M column from the second full period from all 4,096 states and the first wrong from 2,888 at code 000; count_worst_start reads 59 at tt
    * - 27
      - The h row needs rodivo_tspc_dff_2's falling-D setup at ss below 100 ps, but its first-node keeper fights the input stack.
      - medium
@@ -299,6 +299,34 @@ Case 29 was then studied on the extracted ÷2/3 cell.
    * - 36
      - The count bench inherits case 29 in its 3.52 GHz margin rows at ss, core_out now comes later than the 850 ps estimate of case 22, and rodivo_inv_8 adds to the supply current and the characterisation time.
      - low
-     - To be carried by the counters' issue: the count rows at ss in ``signoff/pending``, the div_sel margin rows measured on the built block, and the buffer in the C·V·f estimate.
-     - count bench (not built); step ``lib`` printed by ``.ci/run``
+     - The count rows at ss at 3.52 GHz stand in ``signoff/pending``, the div_sel margin rows are measured on the built block (div_sel_n moves 1.30 to 1.41 ns after the sampling edge at ss), and the C·V·f estimate takes every net of the block, the buffer's among them.
+     - count bench; step ``lib`` printed by ``.ci/run``
+     - yes
+
+Count bench
+-----------
+
+These cases were found while the count bench was built and run on the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 25 25 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - exists
+   * - 55
+     - The divider test path is clocked from clk_in through its own buffer, so the run with clk_in stopped stops it too, and idd_ma holds its current beside the prescaler's. The C·V·f estimate of the count bench gives the test path 0.63 of its 1.54 mA at tt at 3.2 GHz.
+     - medium
+     - Not fixed. The test path needs a clock that the difference run can hold still, such as a port of its own, which changes the block's ports and is left to a reviewed change of the plan. Until then idd_ma is quoted with the test path in it.
+     - count bench idd_ma and idd_estimate_ma; pending row review:prescaler_supply
      - no
+   * - 56
+     - From code 101 up, S is loaded with 8 or more and reloaded before it reaches zero, so div_sel never moves and a div_sel margin at code 101 has nothing to measure.
+     - low
+     - The div_sel margin rows are taken at code 000, where div_sel_n moves twice in every output period. The bench prints no margin where div_sel_n does not move on that side of a sampling edge, so a row at such a point fails as not measured.
+     - spec rows count_div_sel_setup, count_div_sel_hold and their fast-corner rows; ``tests/test_count_measure.py``
+     - yes

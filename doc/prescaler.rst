@@ -2,7 +2,7 @@ Prescaler
 =========
 
 The prescaler is built in rodivo_core: the 7/8 core, and the P and S counters that set its modulus.
-The count bench of the extracted block is not built yet, and the Icarus count of the post-route netlist gives its ratios meanwhile.
+The count bench runs the extracted block in ngspice and gives its ratio, the margins of div_sel and the supply current, and the Icarus count gives the ratio of the post-route netlist from many power-up states.
 
 =========  =========  ===================================================
 port       direction  function
@@ -116,6 +116,93 @@ The first full period is wrong from 2,888 states at code 000, as in the design r
 
 The Icarus count needs no such change.
 Its testbench forces each register to its start and lets the models' own edge-triggered blocks step them from the first rising clk_in edge, so no register moves on a level.
+
+Count bench
+-----------
+
+The count bench (``benches/count.py``, bench ``count`` of the signoff configuration) runs the extracted rodivo_core in ngspice at one code and input frequency.
+clk_in comes from an ideal rail-to-rail source with 20 ps edges, the code pins and the test path's mc are tied to the rails, and each output port carries 5 fF.
+
+A run starts from the state that the cycle model gives one core cycle before a rising fout edge.
+``cycle.count_start`` takes the last settled state at least 8 input cycles before that edge in which stage-1 QD is high and stage-2 QD is low, so that CKO and core_out are low.
+With clk_in low at the start every register of the core and the counters rests in its clock-low phase, and ``.ic`` sets its storage nodes.
+
+===========================  =======================================  ==========================================
+register                     clock low                                clock high
+===========================  =======================================  ==========================================
+÷2/3 cell                    q_raw = Q, qdn_raw = !QD, q_eval and     as with the clock low, and q_eval = !Q,
+                             d_eval high                              q_latch = Q, d_eval = QD, d_latch = !QD
+flip-flop                    store = !Q, eval high                    store = !Q, eval = Q, latch = !Q
+===========================  =======================================  ==========================================
+
+The test path's registers start at zero.
+A run lasts until the model's second rising fout edge and six input periods more, which is M + 14 or M + 15 input periods, because fout rises 0.53 ns (ff) to 1.31 ns (ss) after the clk_in edge at which the model raises it.
+The bench counts the clk_in rising edges after the first rising fout edge up to the second and prints that number as ``m``.
+It fails when clk_in's measured period is more than 1% off 1/fin or when fout rises fewer than twice.
+
+The div_sel margins are taken at the CKO edges at which stage 2 leaves 10, because h then equals div_sel and the MC flip-flop takes it.
+The setup runs from div_sel_n's last VDD/2 crossing before such an edge to that edge less the largest D setup of rodivo_tspc_dff_2 in the Liberty view of the corner (119.8 ps at tt, 185.0 ps at ss and 61.2 ps at ff), and the hold from the edge to div_sel_n's next crossing.
+The delay of the NAND/OR from div_sel_n to h lies inside the setup.
+div_sel_n moves at codes 000 to 100 only, because from code 101 up S is reloaded before it reaches zero (design review case 56), so the margin rows are taken at code 000.
+The counters move div_sel_n right after the very edge that samples it, so the hold is the delay through core_out and the counters, and the hold, the setup and the flip-flop's setup add up to a core cycle, which ``tests/test_count_bench.py`` checks on a run at tt.
+
+The figures below come from ``signoff run signoff/rodivo.toml`` on the block of this revision (runs of 2026-12-20).
+
+====  =========  ====  ===========  ===========  ===========
+code  f_in       M     m at tt      m at ss      m at ff
+====  =========  ====  ===========  ===========  ===========
+000   2.95 GHz   59    59           59           59
+001   3.00 GHz   60    60           60           60
+010   3.05 GHz   61    61           61           61
+011   3.10 GHz   62    62           62           62
+100   3.15 GHz   63    63           63           63
+101   3.20 GHz   64    64           64           64
+000   3.52 GHz   59    59           no result    59
+101   3.52 GHz   64    64           no result    64
+====  =========  ====  ===========  ===========  ===========
+
+At ss at 3.52 GHz stage 1 stops after two CKO edges, so fout rises once (code 101) or never (code 000) in the run, and both margin rows stand in ``signoff/pending`` (design review case 29).
+The Icarus count of the same codes reads the same m, and ``tests/test_count_bench.py`` compares the two at code 000 at tt.
+
+========  =========  ==============  =============
+corner    f_in       div_sel setup   div_sel hold
+========  =========  ==============  =============
+tt        2.95 GHz   1374.1 ps       878.6 ps
+tt        3.52 GHz   990.5 ps        878.0 ps
+ss        2.95 GHz   740.4 ps        1413.8 ps
+ss        3.15 GHz   539.9 ps        1298.0 ps
+ss        3.52 GHz   no result       no result
+ff        2.95 GHz   1742.0 ps       569.4 ps
+========  =========  ==============  =============
+
+The margins at ss at 3.00 to 3.10 GHz lie between the 2.95 and 3.15 GHz figures (693.3, 647.4 and 601.5 ps of setup).
+
+The slowest state to settle, (Q, QD, Q2, QD2, MC, P, S) = (1, 1, 1, 1, 1, 7, 15), is counted by the bench ``count_worst_start`` at tt at code 000.
+It runs to the model's third rising fout edge at cycle 185 and six periods more, and reads 59 between its second and third rising fout edges (181 s of ngspice).
+
+Supply current
+--------------
+
+The prescaler's supply current ``idd_ma`` is the mean current from VDD over the counted fout period, less the mean current of a run from the same start with clk_in held low, taken from 1 to 3 ns.
+The stopped run is made once a corner, at code 101 at 3.20 GHz, where the stretch row supply_current reads it.
+At that point the bench also gives a C·V·f estimate (``rodivo/supply.py``).
+Every net that the supply charges contributes its capacitance times its upward voltage travel over the counted period.
+The capacitance is the extracted wiring capacitance, the oxide capacitance of the gates on the net, and the zero-bias junction capacitance of the drains and sources on it, from the kit's PSP model cards.
+clk_in, mc and the code pins are left out, because the deck's sources charge them, and the 5 fF on each output is added.
+The spec row count_supply_estimate holds the ratio of the two between 1/1.5 and 1.5 at tt.
+
+======  ==========  ===========  ================  ==========
+corner  idd_ma      stopped      C·V·f estimate    ratio
+======  ==========  ===========  ================  ==========
+tt      1.186 mA    7.9 nA       1.541 mA          0.770
+ss      0.882 mA    46.6 nA      1.199 mA          0.736
+ff      1.356 mA    14.0 nA      1.713 mA          0.792
+======  ==========  ===========  ================  ==========
+
+The estimate lies above the simulated current because it counts each coupling capacitance on both of its nets and takes the junctions at zero bias.
+The reference's ECL prescaler draws 70 mA from 1.8 V in a 0.18 um SiGe BiCMOS process ("A SiGe 6 Modulus Prescaler for a 60 GHz Frequency Synthesizer", Section 5), 59 times the 1.19 mA from 1.2 V here at 3.20 GHz at tt, and the stretch row asks for 7 mA or less.
+Note that idd_ma holds the divider test path's current too, because its clock runs from clk_in and stops with it.
+Of the estimate's 1.54 mA at tt, 0.63 mA is on the test path's nets (design review case 55), which leaves about 0.9 mA of estimate, or about 0.7 mA at the ratio of 0.77, for the prescaler alone.
 
 Placement
 ---------

@@ -68,3 +68,32 @@ def period(start, code, which=2):
 def wrong(code, which=2):
     """Power-up states whose which-th full period is not the plan's M."""
     return [index for index in range(STATES) if period(state(index), code, which) != expected(code)]
+
+
+# the slowest power-up state to settle: stages 1 and 2 at 11, the MC flip-flop at 1, P = 7, S = 15
+WORST_START = State(1, 1, 1, 1, 1, 7, 15)
+# input cycles from a count start to the fout rise that it leads, at least one core cycle
+LEAD = 8
+
+
+def count_start(code):
+    """A settled state at least LEAD input cycles before a rising fout edge, with every clock low.
+
+    Stage 1's QD high holds CKO low and stage 2's QD low holds core_out low, so that with clk_in low
+    every register of the core and the counters rests in its clock-low phase. Returns the state and
+    the number of clk_in rising edges from it to that fout rise.
+    """
+    now = State()
+    states = [now]
+    for _ in range(LIMIT):
+        now = step(now, code)
+        states.append(now)
+    rises = [cycle for cycle in range(1, len(states)) if states[cycle].p >> 2 & 1 and not states[cycle - 1].p >> 2 & 1]
+    if len(rises) < 3:
+        raise ValueError(f"{len(rises)} rising fout edges in {LIMIT} cycles at code {code}")
+    rise = rises[2]
+    for lead in range(LEAD, rise):
+        start = states[rise - lead]
+        if start.qd and not start.qd2:
+            return start, lead
+    raise ValueError(f"no state with every clock low before the fout rise at cycle {rise}")

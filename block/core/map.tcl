@@ -7,8 +7,20 @@ read_verilog [file join [file dirname [info script]] rodivo_core.v] [file join [
 hierarchy -check -top rodivo_core
 synth -top rodivo_core -flatten
 
+# counter flip-flops named by their bit (counter_p0 to counter_s3), because the count bench starts each
+# one from the cycle model's state
+splitnets
+yosys rename -wire -suffix _reg {t:$_DFF_P_} {t:$_DFFE_PP_}
+
 # the counters' flip-flops are the semi-static ones; the MC flip-flop's cell stays with the core
 dfflibmap -liberty $::env(RODIVO_LIB) -dont_use rodivo_tspc_dff_2
+yosys cd rodivo_core
+foreach {register width} {p 3 s 4} {
+  for {set bit 0} {$bit < $width} {incr bit} {
+    yosys rename "counters.$register\[$bit\]_reg" counter_$register$bit
+  }
+}
+yosys cd ..
 abc -liberty $::env(RODIVO_LIB)
 opt_clean -purge
 
