@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 import argparse
 import bisect
-import os
 import sys
 from pathlib import Path
 
 from rodivo import liberty
-from rodivo.characterize.corners import corner as find_corner
-from rodivo.waves import BenchError, level_at, read_columns, rising_edges
+from rodivo.waves import (BenchError, corner_library, environment_number, environment_value, level_at, read_columns,
+                          rising_edges)
 
 WAVE_FILE = "core_wave.txt"
 NAMES = ("time", "clk_in", "core_clk", "cko", "mc", "h", "core_out", "div_sel_n")
@@ -299,31 +298,13 @@ def judge(waves, fin, vdd, constraints):
 
 # command
 
-def environment_number(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    try:
-        return float(value)
-    except ValueError:
-        raise BenchError(f"{name} is not a number: {value}") from None
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="measure of the core bench")
     parser.add_argument("--liberty-dir", default="lib", help="folder of the Liberty views (a test library while trying the measure)")
     options = parser.parse_args(arguments)
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if not folder:
-            raise BenchError("SIGNOFF_DIR is not set")
-        if not corner:
-            raise BenchError("SIGNOFF_CORNER is not set")
-        try:
-            stem = find_corner(corner).library
-        except KeyError as error:
-            raise BenchError(error.args[0]) from None
+        folder = environment_value("SIGNOFF_DIR")
+        stem = corner_library("SIGNOFF_CORNER")
         fin = environment_number("SIGNOFF_FIN")
         vdd = environment_number("SIGNOFF_VDD")
         constraints = Constraints(Path(options.liberty_dir) / f"{stem}.lib")

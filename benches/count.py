@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import bisect
-import math
 import os
 import re
 import sys
@@ -9,8 +8,8 @@ from pathlib import Path
 
 from rodivo import cycle, liberty, supply
 from rodivo.characterize import spice
-from rodivo.characterize.corners import corner as find_corner
-from rodivo.waves import BenchError, level_at, read_columns, rising_edges
+from rodivo.waves import (BenchError, command_paths, corner_library, environment_number, level_at, read_columns,
+                          rising_edges)
 
 DECK_FILE = "count"
 STOPPED_FILE = "count_stopped"
@@ -273,24 +272,6 @@ def stopped_current(waves):
 
 # command
 
-def environment_value(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def environment_number(name):
-    value = environment_value(name)
-    try:
-        number = float(value)
-    except ValueError:
-        raise BenchError(f"{name} is not a number: {value}") from None
-    if not math.isfinite(number):
-        raise BenchError(f"{name} is not a finite number: {value}")
-    return number
-
-
 def environment_code():
     code = environment_number("SIGNOFF_CODE")
     if code != int(code) or not 0 <= code <= 7:
@@ -312,17 +293,8 @@ def main(arguments=None):
     parser.add_argument("--liberty-dir", default="lib", help="folder of the Liberty views")
     options = parser.parse_args(arguments)
     try:
-        corner = environment_value("SIGNOFF_CORNER")
-        try:
-            stem = find_corner(corner).library
-        except KeyError as error:
-            raise BenchError(error.args[0]) from None
-        folder = Path(environment_value("SIGNOFF_DIR"))
-        header = Path(environment_value("SIGNOFF_HEADER")).resolve()
-        netlist = Path(environment_value("SIGNOFF_NETLIST")).resolve()
-        for path in (folder, header, netlist):
-            if not path.exists():
-                raise BenchError(f"{path} is missing")
+        stem = corner_library("SIGNOFF_CORNER")
+        folder, header, netlist = command_paths()
         vdd = environment_number("SIGNOFF_VDD")
         fin = environment_number("SIGNOFF_FIN")
         code = environment_code()

@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
 import argparse
 import bisect
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from rodivo import liberty
 from rodivo.characterize import spice
-from rodivo.characterize.corners import corner as find_corner
-from rodivo.waves import BenchError, read_columns
+from rodivo.waves import BenchError, command_paths, corner_library, environment_number, read_columns
 
 CELL = "rodivo_tspc_div23_1"
 
@@ -334,34 +332,15 @@ def judge(path, plan):
 
 # command
 
-def environment_value(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=f"MC setup bench of {CELL}")
     parser.add_argument("--liberty-dir", default="lib", help="folder of the Liberty views (a test library while trying the bench)")
     options = parser.parse_args(arguments)
 
     try:
-        corner = environment_value("SIGNOFF_CORNER")
-        try:
-            stem = find_corner(corner).library
-        except KeyError as error:
-            raise BenchError(error.args[0]) from None
-        try:
-            vdd = float(environment_value("SIGNOFF_VDD"))
-        except ValueError:
-            raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']}") from None
-        folder = Path(environment_value("SIGNOFF_DIR"))
-        header = Path(environment_value("SIGNOFF_HEADER")).resolve()
-        netlist = Path(environment_value("SIGNOFF_NETLIST")).resolve()
-        for path in (folder, header, netlist):
-            if not path.exists():
-                raise BenchError(f"{path} is missing")
+        stem = corner_library("SIGNOFF_CORNER")
+        vdd = environment_number("SIGNOFF_VDD")
+        folder, header, netlist = command_paths()
 
         plan = plan_from_liberty(Path(options.liberty_dir) / f"{stem}.lib", vdd)
         run_ngspice(folder, plan, header, netlist)

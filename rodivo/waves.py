@@ -1,6 +1,9 @@
 import bisect
 import math
+import os
 from pathlib import Path
+
+from rodivo.characterize.corners import corner as find_corner
 
 
 class BenchError(Exception):
@@ -72,3 +75,40 @@ def level_at(times, values, time):
     start, end = times[index - 1], times[index]
     share = (time - start) / (end - start) if end > start else 1
     return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+# signoff's run environment
+
+def environment_value(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def environment_number(name):
+    value = environment_value(name)
+    try:
+        number = float(value)
+    except ValueError:
+        raise BenchError(f"{name} is not a number: {value}") from None
+    if not math.isfinite(number):
+        raise BenchError(f"{name} is not a finite number: {value}")
+    return number
+
+
+def corner_library(name):
+    """The stem of the Liberty view of the corner that an environment variable names."""
+    try:
+        return find_corner(environment_value(name)).library
+    except KeyError as error:
+        raise BenchError(error.args[0]) from None
+
+
+def command_paths():
+    """The run folder, header and netlist that signoff gives a command bench, each of which must exist."""
+    paths = [Path(environment_value(name)).resolve() for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
+    for path in paths:
+        if not path.exists():
+            raise BenchError(f"{path} is missing")
+    return paths
