@@ -6,7 +6,7 @@ CELLS := rodivo_inv_1 rodivo_inv_4 rodivo_inv_8 rodivo_buf_4 rodivo_nandor_1 rod
 # a recipe line that prints its own wall time
 timed = @begin=$$(date +%s); $(2) && echo "step $(1): $$(($$(date +%s) - begin)) s"
 
-.PHONY: all cells extracted lib verilog access views block icarus signoff test unit pending doc div23-fmax div23_4-fmax core-sim clean
+.PHONY: all cells extracted lib verilog access views block icarus signoff test unit pending doc div23-fmax div23_4-fmax core-sim count-sim clean
 
 all: signoff
 
@@ -106,6 +106,11 @@ div23_4-fmax: cells
 core-sim: block
 	for corner in tt ss ff; do signoff sim signoff/rodivo.toml core --corner $$corner --at fin=2.95e9,3.2e9,3.52e9 \
 		--out build/signoff/core-sim-$$corner -j $$(nproc) | grep '^core' || exit 1; done
+
+# the count bench at every row's code and frequency, outside CI
+count-sim: block
+	for corner in tt ss ff; do signoff sim signoff/rodivo.toml count --corner $$corner \
+		--out build/signoff/count-sim-$$corner -j $$(nproc) | grep '^count' || exit 1; done
 
 clean:
 	rm -rf build

@@ -18,7 +18,9 @@ STOPPED_WAVE_FILE = "count_stopped_wave.txt"
 NAMES = ("time", "clk_in", "cko", "qn2", "qd2", "div_sel_n", "fout", "idd")
 FLIP_FLOP = "rodivo_tspc_dff_2"
 EDGE = 20e-12
-STEP = "10p"
+# against a 10 ps step, 25 ps moved fout's crossing by 8 ps and the div_sel margins by 3 ps at tt, and
+# ran 28% faster
+STEP = "25p"
 # ngspice's default tolerances with the KLU solver: the characteriser's gear and trtol 1 took four times
 # as long on the block, and the current is averaged over whole periods, where trapezoidal ringing cancels
 OPTIONS = ".option klu"
@@ -122,7 +124,7 @@ def deck(header, netlist, state, code, fin, stop, running=True, nets=()):
         ".control",
         "set wr_singlescale",
         "run",
-        f"let idd = -i(VDD)",
+        "let idd = -i(VDD)",
         f"wrdata {wave} v(clk_in) v(xdut.cko) v(xdut.qn2) v(xdut.qd2) v(xdut.div_sel_n) v(fout) idd",
         *(f"wrdata {NODE_FILE.format(index)} " + " ".join(node_vectors(nets[start:start + NODES_A_FILE]))
           for index, start in enumerate(range(0, len(nets), NODES_A_FILE))),

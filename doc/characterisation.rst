@@ -128,7 +128,20 @@ total                                       about 57 min         2627 s
 
 The own tests run the core bench twice at tt for the comparison of its rising MC margin at two frequencies, which the plan's row did not hold.
 signoff's step holds the core bench, ten runs of the extracted block at 128 input periods, in place of the plan's 4 minutes for it.
-The plan's count and cut_div_sel fault rows have no step yet, because those benches are not built.
+
+The count benches came later and were first run on eight cores, in ``.ci/run`` on a clean clone of 2026-12-20 (commit "Count bench of the extracted block from the cycle model's start, supply current with its C·V·f estimate, worst-start run, cut_div_sel fault") with an empty HOME and other simulations sharing the machine.
+That run took 1960 s in all: lib 200 s, block flow 67 s, own tests 601 s (one more count run at tt among them) and signoff 1036 s.
+``make signoff`` prints the count benches' share as the sum of their run times, because they run inside signoff beside the other benches.
+
+==========================================  ===================  ==================================
+step                                        plan, two cores      CI run, eight cores
+==========================================  ===================  ==================================
+count benches                               12 min               25 runs, 3015 s of ngspice summed
+cut_div_sel fault                           3 min                197 s (signoff's faults check)
+==========================================  ===================  ==================================
+
+In a run of ``signoff run --only faults`` on the same revision, with fewer runs sharing the machine, a count run of M + 14 input periods took 61 to 88 s and the worst-start run 181 s.
+On two cores the 3015 s would take about 25 minutes, more than the plan's 12, so the CI budget of the plan does not hold for two cores with the count benches at three corners, where the locked ratio rows run at ff too.
 
 Checks of the characteriser
 ---------------------------

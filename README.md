@@ -32,6 +32,7 @@ and `.ci/run` prints that list at its end.
 | `make div23-fmax` | runs the divider bench at a list of frequencies outside CI, for the cell's highest frequency |
 | `make div23_4-fmax` | the same for the divider with CKO at ss |
 | `make core-sim` | runs the core bench on the routed block at every corner at 2.95, 3.20 and 3.52 GHz, outside CI, and prints its figures |
+| `make count-sim` | runs the count bench on the routed block at every corner at each row's code and frequency, outside CI, and prints m, the div_sel margins and the supply current |
 
 ## Layout of the repository
 
