@@ -129,19 +129,21 @@ total                                       about 57 min         2627 s
 The own tests run the core bench twice at tt for the comparison of its rising MC margin at two frequencies, which the plan's row did not hold.
 signoff's step holds the core bench, ten runs of the extracted block at 128 input periods, in place of the plan's 4 minutes for it.
 
-The count benches came later and were first run on eight cores, in ``.ci/run`` on a clean clone of 2026-12-20 (commit "Count bench of the extracted block from the cycle model's start, supply current with its C·V·f estimate, worst-start run, cut_div_sel fault") with an empty HOME and other simulations sharing the machine.
-That run took 1960 s in all: lib 200 s, block flow 67 s, own tests 601 s (one more count run at tt among them) and signoff 1036 s.
+The count benches came later and were first run on eight cores, in ``.ci/run`` on a clean clone of 2026-12-20 (commit "Count bench at a 25 ps step, count step time after signoff, pending rows for the count results and the cells of the core in the reference's order") with an empty HOME, while other simulations of up to three ngspice processes shared the machine.
+That run took 1994 s in all: lib 273 s, block flow 93 s, own tests 495 s (one more count run at tt among them) and signoff 1074 s.
 ``make signoff`` prints the count benches' share as the sum of their run times, because they run inside signoff beside the other benches.
 
 ==========================================  ===================  ==================================
 step                                        plan, two cores      CI run, eight cores
 ==========================================  ===================  ==================================
-count benches                               12 min               25 runs, 3015 s of ngspice summed
-cut_div_sel fault                           3 min                197 s (signoff's faults check)
+count benches                               12 min               25 runs, 3049 s of ngspice summed
+cut_div_sel fault                           3 min                153 s (signoff's faults check)
 ==========================================  ===================  ==================================
 
-In a run of ``signoff run --only faults`` on the same revision, with fewer runs sharing the machine, a count run of M + 14 input periods took 61 to 88 s and the worst-start run 181 s.
-On two cores the 3015 s would take about 25 minutes, more than the plan's 12, so the CI budget of the plan does not hold for two cores with the count benches at three corners, where the locked ratio rows run at ff too.
+In that run a count run of M + 14 input periods took 75 to 200 s and the worst-start run 155 s, each beside up to ten other simulations.
+In a run of ``signoff run --only faults`` at a 10 ps step, with fewer runs sharing the machine, the same runs took 61 to 88 s and 181 s.
+Summed run times under such load overstate the processor time, so the two-core figure is not known yet.
+At the 61 to 88 s of the quieter run, the 25 runs need about 1,900 s of processor time, about 16 minutes on two cores against the plan's 12, so the plan's total of about 57 minutes on two cores would be passed by a few minutes.
 
 Checks of the characteriser
 ---------------------------

@@ -200,7 +200,7 @@ Cases 21 to 23 come from that study, and cases 24 to 27 from a reading of the pl
      - high
      - core_out is stage-2 QD, so div_sel moves about 850 ps after the sampling edge.
      - count bench div_sel margin rows at ss and ff
-     - ff yes (setup 1742 ps, hold 569 ps at 2.95 GHz); ss at 3.52 GHz has no figure because stage 1 stops there (case 29); the ss hold across the band is 1298 to 1414 ps
+     - ff yes (setup 1736.9 ps, hold 574.5 ps at 2.95 GHz); ss at 3.52 GHz has no figure because stage 1 stops there (case 29); the ss hold across the band is 1299 to 1418 ps
    * - 23
      - h falls as stage 2 enters 10 with div_sel low and arrived 105 ps before the CKO edge with the first sizes, too late for the flip-flop's first stage.
      - high
@@ -299,7 +299,7 @@ Case 29 was then studied on the extracted ÷2/3 cell.
    * - 36
      - The count bench inherits case 29 in its 3.52 GHz margin rows at ss, core_out now comes later than the 850 ps estimate of case 22, and rodivo_inv_8 adds to the supply current and the characterisation time.
      - low
-     - The count rows at ss at 3.52 GHz stand in ``signoff/pending``, the div_sel margin rows are measured on the built block (div_sel_n moves 1.30 to 1.41 ns after the sampling edge at ss), and the C·V·f estimate takes every net of the block, the buffer's among them.
+     - The count rows at ss at 3.52 GHz stand in ``signoff/pending``, the div_sel margin rows are measured on the built block (div_sel_n moves 1.30 to 1.42 ns after the sampling edge at ss), and the C·V·f estimate takes every net of the block, the buffer's among them.
      - count bench; step ``lib`` printed by ``.ci/run``
      - yes
 
@@ -319,7 +319,7 @@ These cases were found while the count bench was built and run on the block.
      - covering test or run
      - exists
    * - 55
-     - The divider test path is clocked from clk_in through its own buffer, so the run with clk_in stopped stops it too, and idd_ma holds its current beside the prescaler's. The C·V·f estimate of the count bench gives the test path 0.63 of its 1.54 mA at tt at 3.2 GHz.
+     - The divider test path is clocked from clk_in through its own buffer, so the run with clk_in stopped stops it too, and idd_ma holds its current beside the prescaler's. The C·V·f estimate of the count bench gives the test path 0.62 of its 1.53 mA at tt at 3.2 GHz.
      - medium
      - Not fixed. The test path needs a clock that the difference run can hold still, such as a port of its own, which changes the block's ports and is left to a reviewed change of the plan. Until then idd_ma is quoted with the test path in it.
      - count bench idd_ma and idd_estimate_ma; pending row review:prescaler_supply

@@ -136,7 +136,7 @@ flip-flop                    store = !Q, eval high                    store = !Q
 ===========================  =======================================  ==========================================
 
 The test path's registers start at zero.
-A run lasts until the model's second rising fout edge and six input periods more, which is M + 14 or M + 15 input periods, because fout rises 0.53 ns (ff) to 1.31 ns (ss) after the clk_in edge at which the model raises it.
+A run lasts until the model's second rising fout edge and six input periods more, which is M + 14 or M + 15 input periods, because fout rises 0.54 ns (ff) to 1.31 ns (ss) after the clk_in edge at which the model raises it.
 The bench counts the clk_in rising edges after the first rising fout edge up to the second and prints that number as ``m``.
 It fails when clk_in's measured period is more than 1% off 1/fin or when fout rises fewer than twice.
 
@@ -146,7 +146,7 @@ The delay of the NAND/OR from div_sel_n to h lies inside the setup.
 div_sel_n moves at codes 000 to 100 only, because from code 101 up S is reloaded before it reaches zero (design review case 56), so the margin rows are taken at code 000.
 The counters move div_sel_n right after the very edge that samples it, so the hold is the delay through core_out and the counters, and the hold, the setup and the flip-flop's setup add up to a core cycle, which ``tests/test_count_bench.py`` checks on a run at tt.
 
-The figures below come from ``signoff run signoff/rodivo.toml`` on the block of this revision (runs of 2026-12-20).
+The figures below come from ``signoff run signoff/rodivo.toml`` in ``.ci/run`` on a clean clone of 2026-12-20 (commit "Count bench at a 25 ps step, count step time after signoff, pending rows for the count results and the cells of the core in the reference's order").
 
 ====  =========  ====  ===========  ===========  ===========
 code  f_in       M     m at tt      m at ss      m at ff
@@ -167,18 +167,18 @@ The Icarus count of the same codes reads the same m, and ``tests/test_count_benc
 ========  =========  ==============  =============
 corner    f_in       div_sel setup   div_sel hold
 ========  =========  ==============  =============
-tt        2.95 GHz   1374.1 ps       878.6 ps
-tt        3.52 GHz   990.5 ps        878.0 ps
-ss        2.95 GHz   740.4 ps        1413.8 ps
-ss        3.15 GHz   539.9 ps        1298.0 ps
+tt        2.95 GHz   1371.6 ps       881.0 ps
+tt        3.52 GHz   984.4 ps        882.7 ps
+ss        2.95 GHz   738.0 ps        1417.6 ps
+ss        3.15 GHz   540.1 ps        1299.2 ps
 ss        3.52 GHz   no result       no result
-ff        2.95 GHz   1742.0 ps       569.4 ps
+ff        2.95 GHz   1736.9 ps       574.5 ps
 ========  =========  ==============  =============
 
-The margins at ss at 3.00 to 3.10 GHz lie between the 2.95 and 3.15 GHz figures (693.3, 647.4 and 601.5 ps of setup).
+The margins at ss at 3.00 to 3.10 GHz lie between the 2.95 and 3.15 GHz figures (689.4, 644.1 and 599.6 ps of setup).
 
 The slowest state to settle, (Q, QD, Q2, QD2, MC, P, S) = (1, 1, 1, 1, 1, 7, 15), is counted by the bench ``count_worst_start`` at tt at code 000.
-It runs to the model's third rising fout edge at cycle 185 and six periods more, and reads 59 between its second and third rising fout edges (181 s of ngspice).
+It runs to the model's third rising fout edge at cycle 185 and six periods more, and reads 59 between its second and third rising fout edges.
 
 Supply current
 --------------
@@ -194,15 +194,15 @@ The spec row count_supply_estimate holds the ratio of the two between 1/1.5 and 
 ======  ==========  ===========  ================  ==========
 corner  idd_ma      stopped      C·V·f estimate    ratio
 ======  ==========  ===========  ================  ==========
-tt      1.186 mA    7.9 nA       1.541 mA          0.770
-ss      0.882 mA    46.6 nA      1.199 mA          0.736
-ff      1.356 mA    14.0 nA      1.713 mA          0.792
+tt      1.187 mA    7.9 nA       1.530 mA          0.776
+ss      0.884 mA    46.6 nA      1.186 mA          0.745
+ff      1.360 mA    14.0 nA      1.700 mA          0.800
 ======  ==========  ===========  ================  ==========
 
-The estimate lies above the simulated current because it counts each coupling capacitance on both of its nets and takes the junctions at zero bias.
+The estimate counts each coupling capacitance on both of its nets and takes the junctions at zero bias, which both overstate the charge, and it lies 25 to 34% above the simulated current.
 The reference's ECL prescaler draws 70 mA from 1.8 V in a 0.18 um SiGe BiCMOS process ("A SiGe 6 Modulus Prescaler for a 60 GHz Frequency Synthesizer", Section 5), 59 times the 1.19 mA from 1.2 V here at 3.20 GHz at tt, and the stretch row asks for 7 mA or less.
 Note that idd_ma holds the divider test path's current too, because its clock runs from clk_in and stops with it.
-Of the estimate's 1.54 mA at tt, 0.63 mA is on the test path's nets (design review case 55), which leaves about 0.9 mA of estimate, or about 0.7 mA at the ratio of 0.77, for the prescaler alone.
+Of the estimate's 1.53 mA at tt, 0.62 mA is on the test path's nets (design review case 55), which leaves about 0.9 mA of estimate, or about 0.7 mA at the ratio of 0.78, for the prescaler alone.
 
 Placement
 ---------

@@ -88,6 +88,13 @@ def test_the_second_and_third_rises_from_the_worst_start():
     assert figures["m"] == 59
 
 
+@pytest.mark.parametrize("rises, first, second", [((8, 67, 127), 59, 60), ((8, 68, 127), 60, 59)])
+def test_unequal_periods_in_either_order_read_the_chosen_one(rises, first, second):
+    columns = waves(periods=140, fout=rises)
+    assert judge(columns)["m"] == first
+    assert judge(columns, skip=1)["m"] == second
+
+
 def test_a_run_with_one_fout_edge_fails():
     with pytest.raises(BenchError, match="1 rising fout edges, 2 are needed"):
         judge(waves(fout=(8,)))
