@@ -8,8 +8,8 @@ from pathlib import Path
 
 from rodivo import cycle, liberty, supply
 from rodivo.characterize import spice
-from rodivo.waves import (BenchError, command_paths, corner_library, environment_number, level_at, read_columns,
-                          rising_edges)
+from rodivo.waves import (BenchError, command_paths, corner_library, crossings, environment_number, level_at,
+                          read_columns, rising_edges)
 
 DECK_FILE = "count"
 STOPPED_FILE = "count_stopped"
@@ -142,17 +142,6 @@ def read_waves(path):
     return dict(zip(NAMES, columns))
 
 
-def crossings(times, values, level):
-    """Times at which values cross level either way, linearly interpolated."""
-    found = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        if (before < level) != (after < level):
-            share = (level - before) / (after - before)
-            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return found
-
-
 def average(times, values, start, stop):
     """The mean of a piecewise linear wave between two times."""
     if not times[0] <= start < stop <= times[-1]:
@@ -185,7 +174,7 @@ def div_sel_margins(waves, vdd, setup):
     as at codes 101 and above, whose S is reloaded before it reaches zero.
     """
     times = waves["time"]
-    changes = crossings(times, waves["div_sel_n"], vdd / 2)
+    changes = [time for time, _rising in crossings(times, waves["div_sel_n"], vdd / 2)]
     samples = []
     for edge in rising_edges(times, waves["cko"], LOW * vdd, HIGH * vdd):
         before = edge - 1e-12

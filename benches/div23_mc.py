@@ -7,7 +7,7 @@ from pathlib import Path
 
 from rodivo import liberty
 from rodivo.characterize import spice
-from rodivo.waves import BenchError, command_paths, corner_library, environment_number, read_columns
+from rodivo.waves import BenchError, command_paths, corner_library, crossings, environment_number, read_columns
 
 CELL = "rodivo_tspc_div23_1"
 
@@ -229,16 +229,6 @@ def read_waves(path):
     if heading != names:
         raise BenchError(f"{path}: the first line does not name the columns {' '.join(names)}")
     return dict(zip(names, read_columns(path, len(names), skip=1, increasing=True)))
-
-
-def crossings(times, values, level):
-    found = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        if (before < level) != (after < level):
-            share = (level - before) / (after - before)
-            found.append((times[index - 1] + share * (times[index] - times[index - 1]), after > before))
-    return found
 
 
 def level_at(times, values, time):

@@ -321,7 +321,7 @@ These cases were found while the count bench was built and run on the block.
    * - 55
      - The divider test path is clocked from clk_in through its own buffer, so the run with clk_in stopped stops it too, and idd_ma holds its current beside the prescaler's. The C·V·f estimate of the count bench gives the test path 0.62 of its 1.53 mA at tt at 3.2 GHz.
      - medium
-     - Not fixed. The test path needs a clock that the difference run can hold still, such as a port of its own, which changes the block's ports and is left to a reviewed change of the plan. Until then idd_ma is quoted with the test path in it.
+     - Not fixed. The test path needs a clock that the difference run can hold still, such as a port of its own, which changes the block's ports and so waits for a change of the plan and its review. Until then idd_ma is quoted with the test path in it.
      - count bench idd_ma and idd_estimate_ma; pending row review:prescaler_supply
      - no
    * - 56

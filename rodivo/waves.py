@@ -69,6 +69,17 @@ def rising_edges(times, values, low, high):
     return edges
 
 
+def crossings(times, values, level):
+    """Every crossing of a level, linearly interpolated, as (time, True for a rise)."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if (before < level) != (after < level):
+            share = (level - before) / (after - before)
+            found.append((times[index - 1] + share * (times[index] - times[index - 1]), after > before))
+    return found
+
+
 def level_at(times, values, time):
     """The level at a time, linearly interpolated; the end values stand beyond the ends."""
     index = min(max(bisect.bisect_left(times, time), 1), len(times) - 1)
