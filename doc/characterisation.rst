@@ -107,43 +107,30 @@ Run time
 --------
 
 CI prints the step ``lib``, and the characteriser prints its own wall time and worker count.
-In the run of ``.ci/run`` on a clean clone of 2026-12-20 (commit "Counters mapped by Yosys into rodivo_core, the whole prescaler in the block, Icarus count of every code, core bench at code 000"),
-pinned to two cores with ``taskset -c 6,7`` and an empty HOME, the seventeen cells took 703 s at three corners on two workers.
-The same characterisation took 381 s on four workers.
-The table sets that run's steps beside the estimates of the plan's CI table for two cores.
+Two runs of ``.ci/run`` on a clean clone with an empty HOME, each pinned to two cores with ``taskset -c 6,7``, are set beside the estimates of the plan's CI table for two cores.
+The first (2026-12-20, commit "Counters mapped by Yosys into rodivo_core, the whole prescaler in the block, Icarus count of every code, core bench at code 000") came before the count benches.
+The second (2026-12-20, commit "One crossing finder for the count and MC benches, plainer design review wording") holds them, and up to three ngspice processes of another study ran on the machine beside it.
+The characteriser took 703 s and 566 s on two workers for the seventeen cells at three corners.
 
-==========================================  ===================  ====================
-step                                        plan, two cores      CI run, two cores
-==========================================  ===================  ====================
-environment (packages and Python)           2 min                4 s and 43 s
-cells and views                             1 min                4 s
-extraction                                  1 min                8 s
-characterisation, 3 corners                 10 min (16 cells)    703 s (17 cells)
-block flow                                  5 min                69 s
-Icarus count                                                     2 s
-own tests                                   3 min                426 s
-signoff, with the core bench                17 min               1361 s
-total                                       about 57 min         2627 s
-==========================================  ===================  ====================
+==========================================  ===================  ====================  ==============================
+step                                        plan, two cores      first run             second run, with count benches
+==========================================  ===================  ====================  ==============================
+packages, environment                       1 min                4 s and 43 s          5 s and 42 s
+cells, views, extraction                    1 min                12 s                  10 s
+characterisation, 3 corners                 13 min (19 cells)    703 s (17 cells)      566 s (17 cells)
+block and Icarus count                      2 min                71 s                  57 s
+own tests                                   7 min                426 s                 433 s
+signoff, every check and bench              33 min               1361 s                2193 s
+count benches, inside signoff               12 min                                     25 runs, 1669 s summed
+cut_div_sel fault, inside signoff           3 min                                      178 s
+total                                       about 57 min         2627 s                3312 s
+==========================================  ===================  ====================  ==============================
 
-The own tests run the core bench twice at tt for the comparison of its rising MC margin at two frequencies, which the plan's row did not hold.
-signoff's step holds the core bench, ten runs of the extracted block at 128 input periods, in place of the plan's 4 minutes for it.
-
-The count benches came later and were first run on eight cores, in ``.ci/run`` on a clean clone of 2026-12-20 (commit "Count bench at a 25 ps step, count step time after signoff, pending rows for the count results and the cells of the core in the reference's order") with an empty HOME, while other simulations of up to three ngspice processes shared the machine.
-That run took 1994 s in all: lib 273 s, block flow 93 s, own tests 495 s (one more count run at tt among them) and signoff 1074 s.
+The plan's signoff row is the sum of its rows for the drawn and model checks (11 min), the core bench (7 min), the count benches and the fault.
+The own tests run the core bench twice at tt for the comparison of its rising MC margin at two frequencies, which the plan's row did not hold, and the count bench once at tt.
+signoff's step holds the core bench, ten runs of the extracted block at 128 input periods.
 ``make signoff`` prints the count benches' share as the sum of their run times, because they run inside signoff beside the other benches.
-
-==========================================  ===================  ==================================
-step                                        plan, two cores      CI run, eight cores
-==========================================  ===================  ==================================
-count benches                               12 min               25 runs, 3049 s of ngspice summed
-cut_div_sel fault                           3 min                153 s (signoff's faults check)
-==========================================  ===================  ==================================
-
-In that run a count run of M + 14 input periods took 75 to 200 s and the worst-start run 155 s, each beside up to ten other simulations.
-In a run of ``signoff run --only faults`` at a 10 ps step, with fewer runs sharing the machine, the same runs took 61 to 88 s and 181 s.
-Summed run times under such load overstate the processor time, so the two-core figure is not known yet.
-At the 61 to 88 s of the quieter run, the 25 runs need about 1,900 s of processor time, about 16 minutes on two cores against the plan's 12, so the plan's total of about 57 minutes on two cores would be passed by a few minutes.
+A count run of M + 14 input periods took 47 to 104 s there and the worst-start run 125 s.
 
 Checks of the characteriser
 ---------------------------
