@@ -192,12 +192,8 @@ def div_sel_margins(waves, vdd, setup):
     return min(setups, default=None), min(holds, default=None)
 
 
-def judge(waves, fin, vdd, setup, skip=0, decision=None):
-    """Figures of a running count, between the rising fout edges skip + 1 and skip + 2.
-
-    decision is the clk_in rising edge, counted from 1, at which the cycle model raises fout for the
-    first counted rise; the time from it to that rise is the clk_in to fout delay.
-    """
+def judge(waves, fin, vdd, setup, skip=0):
+    """Figures of a running count, between the rising fout edges skip + 1 and skip + 2."""
     times = waves["time"]
     inputs = rising_edges(times, waves["clk_in"], LOW * vdd, HIGH * vdd)
     if len(inputs) < 3:
@@ -217,10 +213,6 @@ def judge(waves, fin, vdd, setup, skip=0, decision=None):
         "count_start_ns": first * 1e9,
         "count_stop_ns": second * 1e9,
     }
-    if decision is not None:
-        if not 1 <= decision <= len(inputs):
-            raise BenchError(f"no clk_in rising edge {decision} in the run")
-        figures["fout_delay_ns"] = (first - inputs[decision - 1]) * 1e9
     for name, margin in zip(("div_sel_setup_ps", "div_sel_hold_ps"), div_sel_margins(waves, vdd, setup)):
         if margin is not None:
             figures[name] = margin * 1e12
@@ -303,7 +295,7 @@ def main(arguments=None):
         nets = sorted(capacitance)
         (folder / WAVE_FILE).unlink(missing_ok=True)
         simulate(folder, DECK_FILE, deck(header, netlist, state, code, fin, stop, nets=nets))
-        figures = judge(read_waves(folder / WAVE_FILE), fin, vdd, setup, skip, rises[skip])
+        figures = judge(read_waves(folder / WAVE_FILE), fin, vdd, setup, skip)
 
         if supply_point:
             figures["idd_estimate_ma"] = estimated_current(folder, nets, capacitance, figures["count_start_ns"] * 1e-9,

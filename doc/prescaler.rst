@@ -136,7 +136,7 @@ flip-flop                    store = !Q, eval high                    store = !Q
 ===========================  =======================================  ==========================================
 
 The test path's registers start at zero.
-A run lasts until the model's second rising fout edge and six input periods more, which is M + 14 or M + 15 input periods, because fout rises 0.54 ns (ff) to 1.31 ns (ss) after the clk_in edge at which the model raises it.
+A run lasts until the model's second rising fout edge and six input periods more, which is M + 14 or M + 15 input periods, because fout rises after the clk_in edge at which the model raises it by the delay through stage 1, stage 2, core_out's buffer and the P counter, which was 0.54 ns at ff and 1.31 ns at ss in the runs of the table below.
 The bench counts the clk_in rising edges after the first rising fout edge up to the second and prints that number as ``m``.
 It fails when clk_in's measured period is more than 1% off 1/fin or when fout rises fewer than twice.
 

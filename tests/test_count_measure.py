@@ -105,11 +105,6 @@ def test_the_worst_start_needs_three_rises():
         judge(waves(fout=(8, 67)), skip=1)
 
 
-def test_the_delay_from_the_models_edge():
-    figures = judge(waves(delay=600e-12), decision=8)
-    assert figures["fout_delay_ns"] == pytest.approx(0.6, abs=0.003)
-
-
 # the clock period
 
 def test_a_clock_just_inside_one_percent_passes():
