@@ -193,7 +193,7 @@ def div_sel_margins(waves, vdd, setup):
 
 
 def judge(waves, fin, vdd, setup, skip=0):
-    """Figures of a running count, between the rising fout edges skip + 1 and skip + 2."""
+    """Figures of a running count, between the rising fout edges skip + 1 and skip + 2, and those two times."""
     times = waves["time"]
     inputs = rising_edges(times, waves["clk_in"], LOW * vdd, HIGH * vdd)
     if len(inputs) < 3:
@@ -210,13 +210,11 @@ def judge(waves, fin, vdd, setup, skip=0):
         "fin_measured": 1 / period,
         "m": bisect.bisect_right(inputs, second) - bisect.bisect_right(inputs, first),
         "idd_running_ma": average(times, waves["idd"], first, second) * 1e3,
-        "count_start_ns": first * 1e9,
-        "count_stop_ns": second * 1e9,
     }
     for name, margin in zip(("div_sel_setup_ps", "div_sel_hold_ps"), div_sel_margins(waves, vdd, setup)):
         if margin is not None:
             figures[name] = margin * 1e12
-    return figures
+    return figures, (first, second)
 
 
 def block_text(netlist_text):
@@ -295,11 +293,10 @@ def main(arguments=None):
         nets = sorted(capacitance)
         (folder / WAVE_FILE).unlink(missing_ok=True)
         simulate(folder, DECK_FILE, deck(header, netlist, state, code, fin, stop, nets=nets))
-        figures = judge(read_waves(folder / WAVE_FILE), fin, vdd, setup, skip)
+        figures, window = judge(read_waves(folder / WAVE_FILE), fin, vdd, setup, skip)
 
         if supply_point:
-            figures["idd_estimate_ma"] = estimated_current(folder, nets, capacitance, figures["count_start_ns"] * 1e-9,
-                                                           figures["count_stop_ns"] * 1e-9)
+            figures["idd_estimate_ma"] = estimated_current(folder, nets, capacitance, *window)
             (folder / STOPPED_WAVE_FILE).unlink(missing_ok=True)
             simulate(folder, STOPPED_FILE, deck(header, netlist, state, code, fin, STOPPED_NS * 1e-9, running=False))
             stopped = stopped_current(read_waves(folder / STOPPED_WAVE_FILE))

@@ -69,7 +69,9 @@ def waves(fin=FIN, periods=80, fout=(8, 67), delay=600e-12, samples=None, change
 
 
 def judge(columns, **options):
-    return count.judge(columns, FIN, VDD, SETUP, **options)
+    figures, window = count.judge(columns, FIN, VDD, SETUP, **options)
+    assert window[0] < window[1]
+    return figures
 
 
 # the ratio
