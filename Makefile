@@ -1,12 +1,12 @@
 PYTHON_SYSTEM ?= /usr/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := rodivo_inv_1 rodivo_inv_4 rodivo_inv_8 rodivo_buf_4 rodivo_nandor_1 rodivo_nand2_1 rodivo_nor2_1 rodivo_xnor2_1 rodivo_tiehi rodivo_tielo rodivo_tap_1 rodivo_fill_1 rodivo_fill_2 rodivo_tspc_dff_1 rodivo_tspc_dff_2 rodivo_tspc_div23_1 rodivo_tspc_div23_4
+CELLS := rodivo_inv_1 rodivo_inv_4 rodivo_inv_8 rodivo_buf_4 rodivo_nandor_1 rodivo_nand2_1 rodivo_nor2_1 rodivo_xnor2_1 rodivo_tiehi rodivo_tielo rodivo_tap_1 rodivo_fill_1 rodivo_fill_2 rodivo_tspc_dff_1 rodivo_tspc_dff_2 rodivo_tspc_div23_1 rodivo_tspc_div23_4 rodivo_tspc_div34_4 rodivo_inv_16
 
 # a recipe line that prints its own wall time
 timed = @begin=$$(date +%s); $(2) && echo "step $(1): $$(($$(date +%s) - begin)) s"
 
-.PHONY: all cells extracted lib verilog access views block icarus signoff test unit pending doc div23-fmax div23_4-fmax core-sim count-sim clean
+.PHONY: all cells extracted lib verilog access views block icarus signoff test unit pending doc div23-fmax div23_4-fmax div34-fmax div23_4-buffer-fmax core-sim count-sim clean
 
 all: signoff
 
@@ -101,6 +101,19 @@ div23-fmax: cells
 DIV23_4_SS := 3.550e9 3.575e9 3.600e9 3.625e9 3.650e9 3.675e9 3.700e9
 div23_4-fmax: cells
 	for f in $(DIV23_4_SS); do signoff sim signoff/rodivo.toml div23_4 --corner ss --at fin=$$f --out build/signoff/div23_4-fmax -j 1 | grep '^div23_4' || exit 1; done
+
+# stage 1 clocked through the core's input buffer with CKO driving stage 2, and rodivo_tspc_div23_4 on the
+# same buffer and load, at ss in 25 MHz steps; the highest clean step is the last one below which every
+# step counts right, on Q and on CKO
+FMAX_SS := $(shell seq -f '%.3fe9' -s, 3 0.025 3.7)
+highest_clean = grep '^$(1) ' | sort -t= -k2 -g | awk '{print} / miscount=0,/ && !/cko_miscount=[1-9]/ && !missed \
+	{split($$3, at, "[=:]"); clean = at[2] / 1e9 " GHz"; next} {missed = 1} \
+	END {print "$(1): highest clean step at ss " (clean ? clean : "none"); exit NR == 0}'
+div34-fmax: cells
+	signoff sim signoff/rodivo.toml div34 --corner ss --at fin=$(FMAX_SS) --out build/signoff/div34-fmax -j 2 | $(call highest_clean,div34)
+div23_4-buffer-fmax: cells
+	signoff sim signoff/rodivo.toml div23_4_buffer --corner ss --at fin=$(FMAX_SS) --out build/signoff/div23_4-buffer-fmax -j 2 \
+		| $(call highest_clean,div23_4_buffer)
 
 # the core bench on the routed block, outside CI
 core-sim: block

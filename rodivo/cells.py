@@ -11,6 +11,8 @@ DIRECTIONS = {
                             "CKO": "OUTPUT"},
     "rodivo_inv_4": {"A": "INPUT", "Y": "OUTPUT"},
     "rodivo_inv_8": {"A": "INPUT", "Y": "OUTPUT"},
+    "rodivo_inv_16": {"A": "INPUT", "Y": "OUTPUT"},
+    "rodivo_tspc_div34_4": {"CLK": "INPUT", "MC": "INPUT", "Q": "OUTPUT", "QN": "OUTPUT", "QD": "OUTPUT", "CKO": "OUTPUT"},
     "rodivo_buf_4": {"A": "INPUT", "Y": "OUTPUT"},
     "rodivo_nandor_1": {"A": "INPUT", "B": "INPUT", "C": "INPUT", "Y": "OUTPUT"},
     "rodivo_nand2_1": {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"},
@@ -294,6 +296,87 @@ def div23_4():
     )
 
 
+def div34_4():
+    """Columns: the CKO taper and the QD inverter on CKO, the QD flip-flop with its output stage in two
+    stacks, the feedback inverter and the taper's first inverter, the merged gate, the precharge stage,
+    the output latch, and the QN and Q inverters.
+
+    qd_int reaches every merged-gate column on track 4, so the first node's two n contacts under it are
+    joined on Metal2 at the n landing and q_latch continues on track 7. cko_b returns to the taper on a
+    Metal2 strap at the height of track 10, which leaves qdn_raw with no strap.
+    """
+    n = [
+        "VSS", Gate("cko_b"), "CKO", Gate("cko_b"), "VSS", Gate("cko_b"), "CKO", Gate("cko_b"),
+        "VSS", Gate("CKO"), "QD", None, None, None,
+        "VSS", Gate("q_raw"), "d_latch", None,
+        "d_eval", Gate("d_latch"), Bare("d_pd2"), Gate("CLK"), "VSS", Gate("CLK"), Bare("d_pd3a"), Gate("d_eval"),
+        "qdn_raw", Gate("d_eval"), Bare("d_pd3b"), Gate("CLK"), "VSS",
+        Gate("qdn_raw"), "qd_int", Gate("qdn_raw"), "VSS", Gate("qdn_raw"), "cko_b", None,
+        None, None, None, None, "q_latch", Gate("qd_int"), Bare("q_pd1a"), Gate("q_raw"), "VSS", Gate("MC"), Bare("q_pd1b"), Gate("qd_int"),
+        "q_latch", None, "VSS", Gate("CLK"), Bare("q_pd2a"), Gate("q_latch"), "q_eval", Gate("q_latch"), Bare("q_pd2b"), Gate("CLK"),
+        "VSS", Gate("CLK"), Bare("q_pd3a"), Gate("q_eval"), "q_raw", Gate("q_eval"), Bare("q_pd3b"), Gate("CLK"), "VSS", None,
+        "VSS", Gate("q_raw"), "QN", None,
+        "Q", Gate("QN"), "VSS",
+    ]
+    p = [
+        "VDD", Gate("cko_b"), "CKO", Gate("cko_b"), "VDD", Gate("cko_b"), "CKO", Gate("cko_b"),
+        "VDD", Gate("CKO"), "QD", None, None, None,
+        "VDD", Gate("q_raw"), Bare("d_pu1"), Gate("CLK"), "d_latch", None,
+        "d_eval", Gate("CLK"), "VDD", None, "VDD", Gate("d_eval"),
+        "qdn_raw", Gate("d_eval"), "VDD", Gate("qdn_raw"), "qd_int",
+        Gate("qdn_raw"), "VDD", None, "VDD", Gate("qdn_raw"), "cko_b", None,
+        "q_pu1", Gate("qd_int"), "VDD", Gate("MC"), Bare("q_pu2b"), Gate("q_raw"), "q_pu1", Gate("q_raw"), Bare("q_pu2a"), Gate("MC"), "VDD", Gate("qd_int"),
+        "q_pu1", Gate("CLK"), "q_latch", Gate("CLK"), "q_pu1", None, None, None, "VDD", Gate("CLK"),
+        "q_eval", None, "VDD", Gate("q_eval"), "q_raw", Gate("q_eval"), "VDD", None, None, None,
+        "VDD", Gate("q_raw"), "QN", None,
+        "Q", Gate("QN"), "VDD",
+    ]
+    return CellSpec(
+        name="rodivo_tspc_div34_4",
+        nmos=n,
+        pmos=p,
+        wires=[
+            Wire("cko_b", 4, 1, 12),
+            Wire("cko_b", 10, 12, 12),
+            Wire("CKO", 5, 2, 9, pin=True),
+            Wire("QD", 7, 10, 10, pin=True),
+            Wire("cko_b", 10, 36, 36),
+            Wire("CLK", 5, 17, 67, pin=True),
+            Wire("q_raw", 6, 15, 71),
+            Wire("d_latch", 7, 16, 19),
+            Wire("d_eval", 4, 18, 27),
+            Wire("qdn_raw", 7, 26, 35),
+            Wire("qd_int", 4, 30, 49),
+            Wire("MC", 7, 41, 47, pin=True),
+            Wire("q_latch", 7, 50, 57),
+            Wire("q_eval", 4, 56, 65),
+            Wire("QN", 4, 72, 75, pin=True),
+            Wire("Q", 7, 74, 76, pin=True),
+        ],
+        jumpers=[
+            Jumper("CKO", 2, ("n", 5, "p")),
+            Jumper("CKO", 6, ("n", 5, "p")),
+            Jumper("QD", 10, ("n", 7, "p")),
+            Jumper("cko_b", 12, (4, 10)),
+            Jumper("d_latch", 16, ("n", 7)),
+            Jumper("d_eval", 20, ("p", 4)),
+            Jumper("qdn_raw", 26, ("n", 7)),
+            Jumper("qd_int", 30, ("p", 4)),
+            Jumper("cko_b", 36, ("n", "p")),
+            Jumper("q_latch", 50, ("n", 7)),
+            Jumper("q_eval", 60, ("p", 4)),
+            Jumper("q_raw", 64, ("n", 6, "p")),
+            Jumper("QN", 72, ("p", 4)),
+            Jumper("Q", 74, ("n", 7)),
+        ],
+        straps=[
+            Strap("cko_b", 10, (12, 36)),
+            Strap("q_latch", "n", (42, 50)),
+            Strap("q_pu1", "p", (38, 44, 50, 54)),
+        ],
+    )
+
+
 def dff(name, fingers, clocked_keeper=False):
     """Columns: input latch, precharge stage, output latch with its keepers, Q and QN buffers of one or two fingers.
 
@@ -357,4 +440,4 @@ def fill_2():
 CELLS = {spec.name: spec for spec in (
     inv_1(), tap_1(), fill_1(), dff("rodivo_tspc_dff_1", 1), div23_1(), inv("rodivo_inv_4", 4), buf_4(), nandor_1(),
     tie("rodivo_tiehi", "H", "lo", high=True), tie("rodivo_tielo", "L", "hi", high=False), fill_2(), dff("rodivo_tspc_dff_2", 2, clocked_keeper=True), nand2_1(), div23_4(),
-    inv("rodivo_inv_8", 8), nor2_1(), xnor2_1())}
+    inv("rodivo_inv_8", 8), nor2_1(), xnor2_1(), div34_4(), inv("rodivo_inv_16", 16))}

@@ -11,6 +11,7 @@ STATE = {
     "rodivo_tspc_dff_2": ["state"],
     "rodivo_tspc_div23_1": ["q", "qd"],
     "rodivo_tspc_div23_4": ["q", "qd"],
+    "rodivo_tspc_div34_4": ["q", "qd"],
 }
 SEEDS = range(1, 17)
 CODES = range(8)

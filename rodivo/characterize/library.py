@@ -25,6 +25,11 @@ MODELS = {
               {"Q": "IQ", "QN": "IQN", "QD": "IQD", "QDN": "IQDN", "CKO": "IQDN"},
               [Flop("IQ", "IQN", "CLK", "!(Q | (MC & QD))"), Flop("IQD", "IQDN", "CLK", "Q")],
               start={"IQ": 0, "IQD": 0}, start_nets={"q_raw": "0", "qdn_raw": "vdd"}),
+        Model("rodivo_tspc_div34_4", ["CLK", "MC"], ["Q", "QN", "QD", "CKO"],
+              {"Q": "IQ", "QN": "IQN", "QD": "IQD", "CKO": "IQDN"},
+              [Flop("IQ", "IQN", "CLK", "!(QD & (Q | MC))"), Flop("IQD", "IQDN", "CLK", "Q")],
+              start={"IQ": 0, "IQD": 0}, start_nets={"q_raw": "0", "qdn_raw": "vdd"}),
+        Model("rodivo_inv_16", ["A"], ["Y"], {"Y": "!A"}),
     )
 }
 
