@@ -22,4 +22,17 @@ module rodivo_tspc_div34_4 (CLK, MC, Q, QN, QD, CKO);
   assign QN = ~q;
   assign QD = qd;
   assign CKO = ~qd;
+
+  // specify block written by rodivo.characterize.specify from rodivo_typ_1p20V_25C.lib
+  // delays at 0.03 ns input slew and 2 fF load, checks at 0.07 ns clock and data slew
+  specify
+    (posedge CLK => (Q : MC)) = (0.155, 0.153);
+    (posedge CLK => (QN : MC)) = (0.118, 0.123);
+    (posedge CLK => (QD : MC)) = (0.195, 0.204);
+    (posedge CLK => (CKO : MC)) = (0.167, 0.153);
+    $setuphold(posedge CLK, posedge MC, 0.005, 0.004);
+    $setuphold(posedge CLK, negedge MC, 0.105, -0.098);
+    $width(posedge CLK, 0.123);
+    $width(negedge CLK, 0.123);
+  endspecify
 endmodule
