@@ -5,7 +5,7 @@
 # add, remove or resize cells therefore print a line and change nothing. The flow still
 # places, routes, extracts and times the block.
 foreach command {repair_design repair_timing clock_tree_synthesis repair_clock_inverters
-                 buffer_ports remove_buffers} {
+                 buffer_ports remove_buffers eliminate_dead_logic} {
   if {[info commands ::$command] ne "" && [info commands ::rodivo_flow_$command] eq ""} {
     rename ::$command ::rodivo_flow_$command
     proc ::$command {args} [list puts "rodivo: $command not run, the block keeps its netlist"]

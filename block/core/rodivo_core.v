@@ -2,8 +2,9 @@
 // (held in divide by 3) and the MC flip-flop at stage 1's decision edge; the MC flip-flop registers
 // h = !((Q2 | QD2) & (QN2 | div_sel_n)) and drives stage 1's MC. place_core.tcl fixes these cells.
 // counters: P and S on core_out give fout and div_sel (counters.v, mapped by block/core/map.tcl)
-// divider test path: its own buffer (rodivo_inv_4, rodivo_inv_16), a divide-by-2/3 and a divide-by-3/4
-// cell on mc, and two flip-flops into div_out, which carries !(Q23 & Q34) a clock cycle late
+// divider test path: its own buffer (rodivo_inv_4, rodivo_inv_16), a divide-by-2/3 cell on mc and two
+// flip-flops into div_out; the divide-by-3/4 cell beside it runs on the same clock and mc with its
+// outputs open (kept by name through the mapping) until the core in the reference's order takes it
 
 module rodivo_core (clk_in, code, mc, fout, core_out, div_sel, div_out);
   input clk_in;
@@ -45,17 +46,18 @@ module rodivo_core (clk_in, code, mc, fout, core_out, div_sel, div_out);
   wire clk_b;
   wire clk;
   wire div_q;
-  wire div34_q;
   wire sample;
   wire sample_n;
+  wire tp_one;
   wire zero;
 
   rodivo_inv_4 clk_in_inv (.A(clk_in), .Y(clk_b));
   rodivo_inv_16 clk_buf (.A(clk_b), .Y(clk));
   rodivo_tspc_div23_1 divider (.CLK(clk), .MC(mc), .Q(div_q), .QN(), .QD(), .QDN());
-  rodivo_tspc_div34_4 divider34 (.CLK(clk), .MC(mc), .Q(div34_q), .QN(), .QD(), .CKO());
+  (* keep *) rodivo_tspc_div34_4 divider34 (.CLK(clk), .MC(mc), .Q(), .QN(), .QD(), .CKO());
   rodivo_tspc_dff_1 resample (.CLK(clk), .D(div_q), .Q(sample), .QN());
+  rodivo_tiehi tie_high (.H(tp_one));
   rodivo_tielo tie_low (.L(zero));
-  rodivo_nandor_1 invert (.A(sample), .B(div34_q), .C(zero), .Y(sample_n));
+  rodivo_nandor_1 invert (.A(sample), .B(tp_one), .C(zero), .Y(sample_n));
   rodivo_tspc_dff_2 retime (.CLK(clk), .D(sample_n), .Q(div_out), .QN());
 endmodule

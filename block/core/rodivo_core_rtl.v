@@ -19,8 +19,6 @@ module rodivo_core (clk_in, code, mc, fout, core_out, div_sel, div_out);
   reg [3:0] s = 4'd0;
   reg tq = 1'b0;
   reg tqd = 1'b0;
-  reg tq34 = 1'b0;
-  reg tqd34 = 1'b0;
   reg sample = 1'b0;
   reg retimed = 1'b0;
 
@@ -47,10 +45,8 @@ module rodivo_core (clk_in, code, mc, fout, core_out, div_sel, div_out);
     end
     tq <= ~(tq | (mc & tqd));
     tqd <= tq;
-    tq34 <= ~(tqd34 & (tq34 | mc));
-    tqd34 <= tq34;
     sample <= tq;
-    retimed <= ~(sample & tq34);
+    retimed <= ~sample;
   end
 
   assign fout = p[2];
