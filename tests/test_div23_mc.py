@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from rodivo import mc_setup as bench
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "div23_mc.py"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -14,15 +16,16 @@ EXTRACTED = ROOT / "build" / "extracted" / "rodivo_tspc_div23_1.spice"
 
 sys.path.insert(0, str(ROOT))
 spec = importlib.util.spec_from_file_location("div23_mc", SCRIPT)
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+script = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(script)
+DIVIDER = script.DIVIDER
 
 VDD = 1.08
 RAMP = 20e-12 / 0.6
 
 
 def plan(rise=-9e-12, fall=70e-12, frequency=1e9):
-    return bench.Plan(frequency, VDD, RAMP, {"rise": RAMP, "fall": RAMP}, {"rise": rise, "fall": fall}, {})
+    return bench.Plan(DIVIDER, frequency, VDD, RAMP, {"rise": RAMP, "fall": RAMP}, {"rise": rise, "fall": fall}, {})
 
 
 def judge(name):
@@ -110,7 +113,7 @@ def test_clock_swing(top, passes):
     waves = bench.read_waves(CASES / "div23_mc_wave.txt")
     waves["clk"] = [value * top for value in waves["clk"]]
     if passes:
-        assert len(bench.clock_edges(waves, plan())[0]) > bench.DECISION_EDGE
+        assert len(bench.clock_edges(waves, plan())[0]) > DIVIDER.decision_edge
     else:
         with pytest.raises(bench.BenchError, match="not rail to rail"):
             bench.clock_edges(waves, plan())
@@ -120,7 +123,7 @@ def test_clock_swing(top, passes):
 
 def test_missing_wave_file_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="missing"):
-        bench.judge(tmp_path / bench.WAVE_FILE, plan())
+        bench.judge(tmp_path / DIVIDER.wave_file, plan())
 
 
 @pytest.mark.parametrize("name, message", [
@@ -156,7 +159,7 @@ def test_setup_outside_the_low_half_period_is_refused():
 # liberty lookup
 
 def test_liberty_entry_at_the_first_grid_point():
-    found = bench.plan_from_liberty(CASES / "div23_mc.lib", VDD)
+    found = bench.plan_from_liberty(DIVIDER, CASES / "div23_mc.lib", VDD)
     assert found.setups["rise"] == pytest.approx(-9e-12)
     assert found.setups["fall"] == pytest.approx(70e-12)
     assert found.slews == pytest.approx({"clock": 20e-12, "rise": 30e-12, "fall": 30e-12})
@@ -172,7 +175,7 @@ def test_liberty_entry_at_the_first_grid_point():
 ])
 def test_unusable_liberty_fails(name, error, message):
     with pytest.raises((bench.BenchError, bench.liberty.LibertyError), match=message) as caught:
-        bench.plan_from_liberty(CASES / name, VDD)
+        bench.plan_from_liberty(DIVIDER, CASES / name, VDD)
     assert type(caught.value).__name__ == error
 
 
@@ -180,7 +183,7 @@ def test_liberty_without_the_setup_group_fails(tmp_path):
     text = (CASES / "div23_mc.lib").read_text().replace("setup_rising", "setup_falling")
     (tmp_path / "other.lib").write_text(text)
     with pytest.raises(bench.BenchError, match="0 setup_rising groups"):
-        bench.plan_from_liberty(tmp_path / "other.lib", VDD)
+        bench.plan_from_liberty(DIVIDER, tmp_path / "other.lib", VDD)
 
 
 def test_constraints_on_different_clock_slews_fail(tmp_path):
@@ -189,7 +192,7 @@ def test_constraints_on_different_clock_slews_fail(tmp_path):
                         'fall_constraint (constraint_3x3) {\n          index_1 ("0.03, 0.08, 0.25");\n          values ("0.070')
     (tmp_path / "other.lib").write_text(text)
     with pytest.raises(bench.BenchError, match="different CLK slews"):
-        bench.plan_from_liberty(tmp_path / "other.lib", VDD)
+        bench.plan_from_liberty(DIVIDER, tmp_path / "other.lib", VDD)
 
 
 # command
@@ -235,7 +238,7 @@ def test_failed_ngspice_run_fails_the_command(tmp_path):
     done = run(tmp_path, liberty_dir=liberty_dir)
     assert done.returncode != 0
     assert "ngspice failed" in done.stderr
-    assert not (tmp_path / bench.WAVE_FILE).exists()
+    assert not (tmp_path / DIVIDER.wave_file).exists()
 
 
 def test_setups_taken_on_the_wrong_edges_are_caught(tmp_path):

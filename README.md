@@ -31,6 +31,8 @@ and `.ci/run` prints that list at its end.
 | `make doc` | redraws the template and core block pictures in `doc/` |
 | `make div23-fmax` | runs the divider bench at a list of frequencies outside CI, for the cell's highest frequency |
 | `make div23_4-fmax` | the same for the divider with CKO at ss |
+| `make div34-fmax` | runs the divide-by-3/4 bench, clocked through the core's input buffer, at ss from 3.000 to 3.700 GHz in 25 MHz steps outside CI, and prints the highest step below which every step counts right |
+| `make div23_4-buffer-fmax` | the same for rodivo_tspc_div23_4 on that bench's input buffer and CKO load |
 | `make core-sim` | runs the core bench on the routed block at every corner at 2.95, 3.20 and 3.52 GHz, outside CI, and prints its figures |
 | `make count-sim` | runs the count bench on the routed block at every corner at each row's code and frequency, outside CI, and prints m, the div_sel margins and the supply current |
 
