@@ -1,8 +1,9 @@
 Cells
 =====
 
-The twelve cells of the first release, the three that the 7/8 core adds (rodivo_nand2_1, rodivo_tspc_div23_4 and rodivo_inv_8)
-and the two that the counters need (rodivo_nor2_1 and rodivo_xnor2_1) are drawn on the 5.04 um template and signed off by ``signoff run signoff/rodivo.toml``.
+The twelve cells of the first release, the three that the 7/8 core adds (rodivo_nand2_1, rodivo_tspc_div23_4 and rodivo_inv_8),
+the two that the counters need (rodivo_nor2_1 and rodivo_xnor2_1) and the two of the core in the reference's order (rodivo_tspc_div34_4 and rodivo_inv_16)
+are drawn on the 5.04 um template and signed off by ``signoff run signoff/rodivo.toml``.
 The core also changes rodivo_tspc_dff_2 into its MC flip-flop and widens the NAND/OR's C input.
 Each cell has a schematic in ``cells/``, written from its circuit, a LEF view in ``lef/``, Liberty views at tt, ss and ff in ``lib/``
 and a Verilog model in ``verilog/`` whose specify block is written from the typical Liberty view.
@@ -27,6 +28,9 @@ rodivo_tspc_dff_2        MC flip-flop: double output drive, wider     9.12      
                          input stack, clocked first-node keeper
 rodivo_tspc_div23_1      divides CLK by 3 while MC is high, by 2      16.32       82.253       38
 rodivo_tspc_div23_4      rodivo_tspc_div23_1 with CKO = !QD           19.68       99.187       40
+rodivo_tspc_div34_4      divides CLK by 4 while MC is high, by 3      20.16       101.61       43
+                         while it is low, CKO = !QD
+rodivo_inv_16            Y = !A, sixteen fingers, stage 1's clock    9.12        45.965       2
 rodivo_tap_1             substrate and well tap, row end cap         0.96        4.8384       0
 rodivo_fill_1            filler                                      0.48        2.4192       0
 rodivo_fill_2            filler                                      0.96        4.8384       0
@@ -39,7 +43,8 @@ Data sheet
 ----------
 
 The figures below are read from the Liberty views that ``make lib`` wrote in its run of 2026-12-20 with the fourteen cells at three corners
-(``python -m rodivo.characterize`` on 8 workers, 131 s), and for rodivo_inv_8 and the widened rodivo_nandor_1 from its run with the fifteen cells (4 workers, 322 s).
+(``python -m rodivo.characterize`` on 8 workers, 131 s), for rodivo_inv_8 and the widened rodivo_nandor_1 from its run with the fifteen cells (4 workers, 322 s),
+and for rodivo_tspc_div34_4 and rodivo_inv_16 from its run with the nineteen cells (4 workers, 485 s).
 Delays are given at an input slew of 0.03 ns with 2 fF on every output, as the rise and fall of the output.
 
 =======================  ===  ==================  ====================  ====================  ====================
@@ -49,6 +54,7 @@ cell                     pin  capacitance (fF)    delay, tt (ps)        delay, s
 rodivo_inv_1             A    3.24 / 3.12 / 3.37  A to Y: 27.2, 25.4    A to Y: 36.3, 33.7    A to Y: 20.4, 19.7
 rodivo_inv_4             A    12.2 / 11.8 / 12.7  A to Y: 20.5, 19.4    A to Y: 26.9, 25.7    A to Y: 14.7, 14.6
 rodivo_inv_8             A    24.3 / 23.4 / 25.3  A to Y: 19.3, 18.3    A to Y: 25.7, 24.6    A to Y: 13.7, 13.7
+rodivo_inv_16            A    48.5 / 46.6 / 50.5  A to Y: 18.6, 17.8    A to Y: 25.0, 23.9    A to Y: 13.1, 13.2
 rodivo_buf_4             A    3.25 / 3.13 / 3.38  A to Y: 65.2, 74.6    A to Y: 98.9, 110.7   A to Y: 47.0, 51.5
 rodivo_nandor_1          A    3.61 / 3.47 / 3.75  A to Y: 28.7, 33.7    A to Y: 38.7, 48.7    A to Y: 21.7, 26.3
 rodivo_nandor_1          B    3.21 / 3.07 / 3.37  B to Y: 90.0, 39.7    B to Y: 139.0, 58.3   B to Y: 57.8, 29.8
@@ -73,6 +79,12 @@ rodivo_tspc_div23_4      MC   3.38 / 3.24 / 3.53  CLK to QD: 251.2,     CLK to Q
                                                   206.6                 327.7                 137.4
 rodivo_tspc_div23_4      CKO                      CLK to CKO: 155.6,    CLK to CKO: 245.4,    CLK to CKO: 105.4,
                                                   155.2                 241.8                 106.2
+rodivo_tspc_div34_4      CLK  21.3 / 20.6 / 22.0  CLK to Q: 154.6,      CLK to Q: 241.6,      CLK to Q: 104.3,
+                                                  153.3                 239.1                 104.8
+rodivo_tspc_div34_4      MC   4.23 / 4.05 / 4.42  CLK to QD: 194.6,     CLK to QD: 305.2,     CLK to QD: 129.4,
+                                                  204.1                 326.6                 137.7
+rodivo_tspc_div34_4      CKO                      CLK to CKO: 167.0,    CLK to CKO: 264.3,    CLK to CKO: 113.8,
+                                                  153.2                 238.3                 103.5
 =======================  ===  ==================  ====================  ====================  ====================
 
 Setup, hold and the minimum pulse widths are given where the cell still stores right (see the characterisation chapter),
@@ -93,6 +105,9 @@ rodivo_tspc_div23_1      CLK high / low          122.7 / 122.7    127.2 / 135.1 
 rodivo_tspc_div23_4      setup, MC rise / fall   -3.4 / 91.6      -7.3 / 122.5     1.1 / 65.0
 rodivo_tspc_div23_4      hold, MC rise / fall    13.2 / -80.7     19.6 / -109.6    6.5 / -53.5
 rodivo_tspc_div23_4      CLK high / low          122.7 / 122.7    151.6 / 137.9    122.7 / 122.7
+rodivo_tspc_div34_4      setup, MC rise / fall   5.5 / 105.3      4.7 / 144.3      7.2 / 75.3
+rodivo_tspc_div34_4      hold, MC rise / fall    4.3 / -98.3      6.3 / -132.8     2.6 / -70.8
+rodivo_tspc_div34_4      CLK high / low          122.7 / 122.7    134.8 / 122.7    122.7 / 122.7
 =======================  ======================  ===============  ===============  ===============
 
 At a clock slew of 0.3 ns every pulse width is that of the clock's own two edges (0.506 ns), because a pulse as short as its edges still stores.
@@ -296,6 +311,130 @@ from ``signoff sim`` runs of the bench on the same extracted cells at 25 MHz ste
 The study that sized the taper lost 50 MHz with it, so most of the 250 MHz lost here is the wiring of the strap and the taper's input.
 The hold with the clock stopped has not been run on the hold bench for this cell, and it stands in ``signoff/pending``.
 
+Divide-by-3/4 cell
+------------------
+
+``rodivo_tspc_div34_4`` is stage 1 of the 7/8 core in the reference's order.
+It is a gated TSPC divider with two flip-flops, next Q = !(QD & (Q | MC)) and next QD = Q at the rising CLK edge.
+With MC high it divides by 4 through the states (Q, QD) = 00, 10, 11, 01, and with MC low by 3 through 10, 11, 01.
+MC is read only in state 01, at the edge that leaves it (the decision edge), where QD falls and CKO rises.
+CKO is the complement of QD, taken from the QD flip-flop's output node ``qdn_raw`` through a two-inverter taper
+(NMOS 0.5 um and PMOS 0.8 um, then four fingers of 2.0 um and 3.2 um in all) sized for the CLK pin of rodivo_tspc_div23_1, which is stage 2.
+QD is driven from CKO by a small inverter, so that no output load sits on the QD loop.
+
+=========  =========  =================================================================
+port       direction  function
+=========  =========  =================================================================
+CLK        input      clock, rising edge; driven through rodivo_inv_4 and rodivo_inv_16
+MC         input      mode: high divides by 4, low by 3; read at the decision edge
+Q          output     next Q = !(QD & (Q | MC))
+QN         output     !Q
+QD         output     Q one clock cycle later
+CKO        output     !QD, rises at every decision edge; the clock of stage 2
+VDD, VSS   supply     1.2 V core supply
+=========  =========  =================================================================
+
+The first node ``q_latch`` is charged while CLK is low through the CLK PMOS (2.6 um) from ``q_pu1``,
+which the QD PMOS (2.6 um, two fingers) and two stacks of the MC and Q PMOS (1.3 um each) pull up.
+It is discharged through the QD NMOS in series with Q (0.98 and 0.78 um) and, in a second stack, with MC (0.6 and 0.6 um).
+The precharge stage, the output latch and the Q and QN inverters are those of rodivo_tspc_div23_4.
+The QD flip-flop is sized for the four-state sequence at the input rate.
+Its input latch has a 1.3 um Q PMOS, a 1.4 um CLK PMOS and a 0.98 um NMOS, its precharge PMOS is 1.3 um against 0.59 um in the ÷2/3 cell,
+its evaluate NMOS are 0.98 um, its output PMOS is 2.6 um and its output NMOS are two stacks of 0.6 um.
+The feedback inverter is 1.5 um PMOS and 1.2 um NMOS, each in two fingers.
+
+The binding steps were found in ngspice runs of the extracted cell at ss at 3.52 GHz, clocked through the extracted rodivo_inv_4 and rodivo_inv_16,
+with the widths of single devices edited in copies of the netlist.
+With the ÷2/3 cell's QD flip-flop the cell divided by 3 but not by 4.
+Its precharge node ``d_eval`` reached only 0.87 V by the rising edge through the 0.59 um PMOS and sagged to 0.67 V while ``qdn_raw`` fell,
+so ``qdn_raw`` stopped at 0.33 V and the step from 11 to 01 took two cycles.
+With that PMOS at 1.3 um the cell divided by 5 in place of 4, because the step from 00 to 10 missed.
+In that step the QD flip-flop's output must rise in the clock-high half, the feedback inverter must pull ``qd_int`` low,
+and ``q_latch`` must charge through the QD and CLK PMOS in the clock-low half that follows, which the single 1.3 um QD PMOS could not do before the next edge.
+With the wider QD PMOS, QD flip-flop output PMOS and input latch the edited netlist counted no cycle of 2 or 5 with MC switching at 3.70 GHz at ss.
+The cell was drawn again with those widths, and the redrawn cell divides by 4 and by 3 with MC held at 3.52 GHz at ss and miscounts at 3.70 GHz.
+
+Layout notes
+~~~~~~~~~~~~
+
+The cell is 42 sites wide (20.16 um).
+From the left, it holds the CKO taper and the QD inverter, the QD flip-flop, the feedback inverter with the taper's first inverter beside it,
+the merged gate, the precharge stage, the output latch, and the QN and Q inverters.
+The QD loop is drawn in one run of columns, so ``qdn_raw`` needs no strap.
+``cko_b`` returns to the taper on a Metal2 strap at the height of track 10, above the QD flip-flop's jumpers.
+``qd_int`` reaches both merged-gate columns on track 4, and the two n contacts of ``q_latch`` under it are joined on Metal2 at the n landing,
+from which ``q_latch`` continues on track 7 to the CLK PMOS and the precharge gates.
+The wiring capacitance of the extracted netlist on the nodes of the QD loop is 2.33 fF on ``qdn_raw``, 2.89 fF on ``qd_int`` and 2.06 fF on ``q_latch``,
+against 2.75, 2.73 and 2.13 fF in rodivo_tspc_div23_4, summed from ``build/extracted/rodivo_tspc_div34_4.spice`` of this layout.
+That is four to six times the 0.5 fF a node of the plan's schematic study, and most of ``qd_int``'s share (0.93 fF) couples to CLK on the track beside it.
+
+Speed
+~~~~~
+
+The bench ``benches/div34.sp`` drives CLK from an ideal clk_in with 20 ps edges through extracted rodivo_inv_4 and rodivo_inv_16, as the core does.
+CKO drives the CLK pin of an extracted rodivo_tspc_div23_1 held in divide by 2, with 2 fF for its wire, and CLK carries 0.9 and 2.3 fF of wire after each inverter,
+the wire capacitances of the routed block less its pins.
+MC passes through a copy of the same buffer, so that it moves 0.33 to 0.41 periods after the cell's CLK edge at every corner,
+and it is high for 12 and low for 8 periods, which gives both decisions many times.
+The post script ``benches/div34_miscount.py`` counts the output cycles on Q and on CKO whose length differs from the one MC asks for,
+and ``benches/clock_transition.py`` prints the CLK transition at the cell's pin (20 to 80%, the worse of rise and fall).
+
+======================  ==========  ======  ===========  ============  ================  ========
+row                     frequency   corner  miscount Q   miscount CKO  CLK edge (ps)     status
+======================  ==========  ======  ===========  ============  ================  ========
+div34_speed             3.52 GHz    tt      0            0             24.2              met
+div34_speed             3.52 GHz    ss      0            0             36.9              met
+div34_speed             3.52 GHz    ff      0            0             17.4              met
+div34_speed_slow        3.20 GHz    tt      0            0                               met
+div34_speed_slow        3.20 GHz    ss      0            0                               met
+div34_speed_slow        3.20 GHz    ff      0            0                               met
+div34_speed_margin      3.84 GHz    ss      30           24                              missed
+======================  ==========  ======  ===========  ============  ================  ========
+
+The figures come from ``signoff sim signoff/rodivo.toml div34`` on the extracted cells of this layout, run on 2026-12-20.
+The run at 3.20 GHz is the bench's comparison 10% slower, and the stretch row stands in ``signoff/pending``.
+The CLK edge at ss is 36.9 ps against the 25 ps that rodivo_inv_16 is meant to give (the row div34_clk_edge), and stands in ``signoff/pending`` with its reason.
+
+The highest frequency with no miscount at ss is 3.650 GHz (3.675 GHz gives 16 on Q and 4 on CKO), from ``make div34-fmax`` in 25 MHz steps from 3.000 to 3.700 GHz.
+On the same bench, with the same buffer and CKO load (``make div23_4-buffer-fmax``), rodivo_tspc_div23_4 is clean up to 3.275 GHz and gives 8 at 3.300 GHz.
+The schematic of rodivo_tspc_div34_4 on the same bench is clean at 3.575 GHz and wrong from 3.600 GHz at ss.
+Near the limit the figure depends on where MC moves within the period.
+With MC moved 0.1 period earlier in copies of the deck the first wrong step at ss is 3.625 GHz, and with MC 0.1 period later it is 3.525 GHz.
+So the cell meets 3.52 GHz at ss by about 4% in frequency, and the stretch aim of 3.84 GHz is not met.
+What limits it is the four-stage path of the step from 00 to 10 (``d_eval``, ``qdn_raw``, ``qd_int`` and the charge of ``q_latch``)
+together with a clock edge of 35 to 37 ps at ss, where the plan's study assumed 24 ps.
+
+MC setup
+~~~~~~~~
+
+The bench ``benches/div34_mc.py`` checks the Liberty MC setup as the ÷2/3 cell's bench does, with the shared code in ``rodivo/mc_setup.py``.
+Each copy of the cell starts in 00 and divides in its old mode until it reaches state 01 before the fifteenth rising CLK edge, the decision edge,
+where a rising MC must send it to 00 (divide by 4) and a falling MC to 10 (divide by 3).
+
+==================  ======  =========  ==========  ======  ======
+row                 corner  setup      MC at       figure  status
+==================  ======  =========  ==========  ======  ======
+div34_mc_rise       tt      5.5 ps     setup       1       met
+div34_mc_rise_late  tt      5.5 ps     30% later   0       met
+div34_mc_fall       tt      64.1 ps    setup       1       met
+div34_mc_fall_late  tt      64.1 ps    30% later   0       met
+div34_mc_rise       ss      7.4 ps     setup       1       met
+div34_mc_rise_late  ss      7.4 ps     30% later   1       missed
+div34_mc_fall       ss      97.3 ps    setup       1       met
+div34_mc_fall_late  ss      97.3 ps    30% later   0       met
+div34_mc_rise       ff      7.4 ps     setup       1       met
+div34_mc_rise_late  ff      7.4 ps     30% later   0       met
+div34_mc_fall       ff      42.6 ps    setup       1       met
+div34_mc_fall_late  ff      42.6 ps    30% later   0       met
+==================  ======  =========  ==========  ======  ======
+
+The setups are the Liberty figures at 10 ps on CLK and MC, and the figures come from ``signoff sim signoff/rodivo.toml div34_mc`` at each corner on 2026-12-20.
+At ss the mode still changes with MC 2.2 ps before the decision edge and is kept with 1.8 ps, from a search of the MC time on the extracted cell
+(``rodivo.mc_setup.search_limit``), so MC 30% after the 7.4 ps setup still changes it.
+The row stands in ``signoff/pending``.
+At tt the same search places the change between 3.75 and 4.53 ps for a rising MC and between 54.5 and 55.3 ps for a falling MC,
+within 30% of the Liberty setups, and the unit test ``tests/test_div34_mc.py`` repeats that comparison.
+
 Flip-flop
 ---------
 
@@ -354,6 +493,11 @@ Inverters and buffer
 ``rodivo_inv_4`` is four such fingers (NMOS 2.96 um, PMOS 4.48 um), and ``rodivo_inv_8`` eight (NMOS 5.92 um, PMOS 8.96 um).
 Their output contacts are joined by Metal2 jumpers, which leaves the channel free for A.
 The two in series are the 7/8 core's input buffer, because stage 1 needs a sharper clock than rodivo_inv_1 and rodivo_inv_4 give it (see the prescaler page).
+``rodivo_inv_16`` is sixteen fingers (NMOS 11.84 um, PMOS 17.92 um), the last stage of the input buffer of the core in the reference's order after rodivo_inv_4,
+and it clocks the test path now.
+Its input presents 46.6 fF at ss, which rodivo_inv_4 drove with a 64 ps fall and a 103 ps rise in a study run at ss at 3.52 GHz on the extracted cells, so the last stage's edge follows its input.
+With rodivo_tspc_div34_4's CLK load it gives 34.9 ps rising and 36.9 ps falling at ss (the div34 bench), against the 25 ps it is meant to give.
+In study runs with its widths scaled in copies of the extracted netlist, 0.5 to 1.3 times its width gave 34.6 to 39.4 ps, so no size of the last stage alone reaches 25 ps behind rodivo_inv_4.
 ``rodivo_buf_4`` is an inverter of rodivo_inv_1's size driving the four-finger stage, for the core_out clock net.
 Its input capacitance is that of rodivo_inv_1, and the first stage runs at a fan-out of 4.
 
