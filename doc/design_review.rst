@@ -1,10 +1,10 @@
 Design review
 =============
 
-The first table carries the cases of the design review of the first plan, and the later tables the cases found by reading the plan and the specification
-and by the studies of the 7/8 core that followed.
-Each row below gives a failing case, its severity, the fix carried by the design and the test or run that covers it.
-A covering item that is not built yet says so, and the item stands in ``signoff/pending``.
+This page carries the cases of the plan's design review (Design review of the first plan) with their status in this repository, under the review's own numbers 1 to 27 and 37 to 54.
+Cases 28 to 36, 55 and 56 come from this project's build of the 7/8 core and its count bench.
+Each row gives a failing case, its severity, the fix carried by the design and the test or run that covers it, and its last column gives the status here.
+A covering test or run that is not built yet says so, and a row of the sign-off configuration that is not met stands in ``signoff/pending``.
 
 First review
 ------------
@@ -302,6 +302,149 @@ Case 29 was then studied on the extracted ÷2/3 cell.
      - The count rows at ss at 3.52 GHz stand in ``signoff/pending``, the div_sel margin rows are measured on the built block (div_sel_n moves 1.30 to 1.42 ns after the sampling edge at ss), and the C·V·f estimate takes every net of the block, the buffer's among them.
      - count bench; step ``lib`` printed by ``.ci/run``
      - yes
+
+Core in the reference's order
+-----------------------------
+
+The ÷2/3-first core missed its rows at ss at 3.52 GHz (cases 29 and 30), and the plan moved to the reference's order, a ÷3/4 stage followed by a ÷2 stage.
+Cases 37 and 38 come from the study on extracted cells that led to that move, cases 39 to 45 from the fifth review of the revised plan, and case 46 from a later study run (Design review of the first plan, "Fifth review").
+The study decks are not in this repository.
+Here the block still holds the ÷2/3-first core with its MC flip-flop. rodivo_tspc_div34_4 and rodivo_inv_16 are drawn and signed off, and they sit in the block's test path until the core in the reference's order takes them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 25 25 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - exists
+   * - 37
+     - In the ÷2/3-first order a rising MC after a ÷2 cycle has two input periods (568 ps at 3.52 GHz), and the loop takes 559 ps on extracted cells and 565 ps in the routed block, so no sizing can meet the 66 ps row. With 24 ps clock edges stage 1 divides at ss at 3.52 GHz, and ÷8 still reads 7.
+     - high
+     - The core is built in the reference's order, with MC = Q2 | div_sel from a NAND2. A rising MC then has three input periods and a falling MC four. In the study the loop took 584 ps, and the rising margin at ss at 3.20 GHz was 333 ps, against 74 to 78 ps for the previous order on the same deck.
+     - core bench rows core_mc_rise and core_mc_fall at ss at 3.52 GHz; locked rows ratio_000_margin and ratio_101_margin
+     - Open. The core in the reference's order will close it with its own MC margins. The present core's rising margin at ss is 57.4 ps at 3.20 GHz and has no figure at 3.52 GHz (core bench in the signoff run of 2026-12-20, Prescaler, "Loop timing"), and all four rows stand in ``signoff/pending``. Note that the routed block reads 57.4 ps at the point where the study's deck gave the previous order 74 to 78 ps.
+   * - 38
+     - The divider speed rows drive CLK from an ideal 20 ps source, so they pass at a point where the block's 31.8 ps edge stops stage 1 (case 29).
+     - high
+     - The speed benches drive CLK through the block's own input buffer, which ends in rodivo_inv_16 (two rodivo_inv_8 in parallel gave 24 ps at ss in the study). The core bench prints stage 1's clock edge.
+     - ÷3/4 speed rows with CLK through the buffer; the core bench's clock_transition_ps
+     - Partly. The ÷3/4 speed bench clocks the cell through extracted rodivo_inv_4 and rodivo_inv_16 and prints the edge it gives, and its rows at 3.52 GHz are met at tt, ss and ff (Cells, "Divide-by-3/4 cell"). The edge at ss is 36.9 ps, not the 24 ps of the study's two rodivo_inv_8, because rodivo_inv_4 drives the last stage's 47 fF input slowly, and the row div34_clk_edge stands in ``signoff/pending``. The div23 and div23_4 rows still drive CLK from an ideal 20 ps source, and the core bench's edge of the new core comes with the core in the reference's order.
+   * - 39
+     - In state 01 with MC low, stage 1's first node charges through the CLK, Q and MC PMOS in series, and Q's PMOS conducts only after Q has fallen. The ÷3 decision therefore has the clock-low half of one period (142 ps at 3.52 GHz), not the falling MC's four periods, and the plan had counted it under the MC setup.
+     - high
+     - The plan's timing-window table holds a row for the ÷3 decision (rodivo architecture, "Timing windows"). The ÷3/4 cell is sized for it with the block's clock edge, and its speed rows switch MC so that both decisions occur, with a stretch row at 3.84 GHz.
+     - ÷3/4 speed rows at tt, ss and ff; the core's ratio rows
+     - Partly. The ÷3/4 speed bench switches MC through both decisions and counts no wrong cycle at 3.52 GHz at tt, ss and ff, nor 10% slower, and the 3.84 GHz stretch row misses at ss (30 wrong cycles) and stands in ``signoff/pending`` (Cells, "Divide-by-3/4 cell"). The core's ratio rows are open until the core in the reference's order is built. The present ratio rows judge the ÷2/3-first core and have no figure at ss at 3.52 GHz (case 29).
+   * - 40
+     - The div_sel window was given from the core_out edge. The seven input periods run from the decision edge, and core_out comes about 630 ps after it, so about 0.5 ns of margin is left at 3.52 GHz rather than 1 ns.
+     - low
+     - The window is stated from the decision edge at which Q2 rises, with the launch delay and the counters' delay given apart.
+     - count bench at ss at 3.52 GHz (count_div_sel_setup, count_div_sel_hold)
+     - Open. The count bench takes the div_sel margins at the MC flip-flop's sampling CKO edge of the ÷2/3-first core and has no figure at ss at 3.52 GHz (``signoff/pending``, case 29). The count bench of the core in the reference's order will take them from the decision edge at which Q2 rises. Note that in the present block at ss, div_sel_n moves 1.30 to 1.42 ns after the CKO edge (signoff run of 2026-12-20, Prescaler, "Count bench"), and CKO follows the decision edge by 274 to 287 ps at 3.20 GHz (the run before the counters joined the block), which is later than the 630 ps and 850 ps that the review adds up.
+   * - 41
+     - The CI rows did not follow the measured bench rate of 154 s for 128 input periods. The count benches need about 14 minutes, the core bench about 6, and the own tests already took 7.
+     - medium
+     - The CI table is restated from the measured rate, to about 57 minutes. Codes 110 and 111 are counted in Icarus only, and a step that runs past its row is cut down before anything is added.
+     - step times printed by ``.ci/run``
+     - Partly. Codes 110 and 111 have no count row and are counted by ``make icarus`` only. ``make test`` under ``.ci/run`` prints each step's time and the count benches' summed run time. The last recorded two-core run took 3312 s, and its signoff step took 2193 s against the 33 minutes of the plan's rows, with up to three ngspice processes of another study on the machine (Characterisation, "Run time", second run). That run holds the ÷2/3-first core and seventeen cells, so the restated table stays open until a run with the core in the reference's order.
+   * - 42
+     - A deposited all-ones state takes fout from X to 1 at time zero, which a Verilog testbench counts as a rising edge, so a count from the second to the third rise reads the first full period (60 for 59).
+     - low
+     - Rising fout edges before clk_in first rises are not counted.
+     - Icarus count (``make icarus``); ``tests/test_icarus.py``
+     - Yes. The Icarus testbench counts a fout rise only after the first rising clk_in edge (``rodivo/icarus.py``), and ``make icarus`` read the plan's M from all 17 states of every code, all ones among them (Prescaler, "Icarus count"). A first version without that guard read 60 for 59 from 5 of the 17 states. The count is to be repeated on the core in the reference's order.
+   * - 43
+     - OpenSTA times the MC loop as a path of one input period (about -358 ps at ss at 3.52 GHz), so the plan's claim that every path closes was false, and a repair step of the flow could buffer the fixed group.
+     - medium
+     - CKO and core_out are generated clocks, MC and div_sel_n carry multicycle paths of 3 and 7, the flow leaves the group untouched, and every other path closes at ss at 3.52 GHz.
+     - block slack printed by ``make block`` at tt, ss and ff
+     - Open. The multicycle constraints of the core in the reference's order will close it. The flow already keeps every cell of the block (``platform/keep_netlist.tcl``, checked by ``tests/test_netlist.py``). The present constraints differ from the review's premise. They clock clk_in at 3.2 GHz rather than 3.52 GHz, give core_out a clock of its own rather than a generated one, and declare no clock on CKO, so stage 2 and the MC flip-flop are not timed at all. The worst setup slack at ss is -94 ps, on the test path, now clocked through rodivo_inv_4 and rodivo_inv_16 (``make block`` of 2026-12-20, pending row block:rodivo_core_ss_setup).
+   * - 44
+     - On the die a stopped dynamic stage drifts within microseconds, so a running-minus-stopped current taken there differs from the simulated one.
+     - low
+     - The die's figure is 2·(I(f) - I(f/2)), and the count bench computes it beside the running-minus-stopped figure at one point, where the two must agree within 10%.
+     - count bench current at tt at 3.20 GHz
+     - Open. The count bench gives only the running-minus-stopped idd_ma (1.187 mA at tt at 3.20 GHz, Prescaler, "Supply current") with its C·V·f comparison, and makes no half-rate run. The supply current by 2·(I(f) - I(f/2)) comes with the core in the reference's order. Note that the test path is clocked from clk_in, so its current also scales with f and stays in both figures (case 55).
+   * - 45
+     - In the reference's order the first release's ÷2/3 cell and NAND/OR would have left the prescaler, against the requirement that those cells build it, and the counters' clock phases were still given as 2 ns.
+     - low
+     - Stage 2 is rodivo_tspc_div23_1 held in ÷2, whose loop (584 ps) is shorter than one with a flip-flop (636 ps). The NAND/OR is among the counters' cells, and the phases are restated as up to 4T for the counters and 2T for stage 2.
+     - core bench; signoff's routed check
+     - Open for stage 2, which the present core holds in ÷3 with rodivo_tiehi (Core block, "Netlist"). The core in the reference's order will hold it in ÷2 with rodivo_tielo. The NAND/OR is already among the counters' cells, with 7 instances in this revision's mapping (Prescaler, "Counters"). No page of this project gives the counters' clock phases apart from the restatement of case 4 above.
+   * - 46
+     - In the ÷3/4 sequence the step from 11 to 01 needs the QD flip-flop's output, the feedback inverter and the first node's discharge through the QD and Q NMOS in series within one period. The best variants rewired from the ÷2/3 cell were right at ss at 3.20 GHz, and at 3.40 GHz with 24 ps edges, and every variant failed at 3.52 GHz with the first node still near 0.7 V at the edge that leaves 11.
+     - high
+     - rodivo_tspc_div34_4 is designed for that loop rather than rewired from the ÷2/3 cell, and the plan's timing-window table names the step. Should the cell stop short of 3.52 GHz, the reference's order still keeps the in-band MC margin at ss.
+     - ÷3/4 speed rows at tt, ss and ff; its highest clean frequency at ss on the Cells page
+     - Yes for the cell. rodivo_tspc_div34_4 is drawn for its own sequence and divides right at 3.52 GHz at tt, ss and ff on the speed bench, with a highest clean frequency of 3.650 GHz at ss against 3.275 GHz for rodivo_tspc_div23_4 on the same bench (Cells, "Divide-by-3/4 cell"). In the drawn cell the step from 00 to 10 bound before the step from 11 to 01, and the QD flip-flop's precharge PMOS, input latch and output PMOS and the QD PMOS of the merged gate were widened for it.
+
+Revised core
+------------
+
+These cases come from the sixth review of the plan, which worked the core in the reference's order and the study's cell sizes by hand and with a cycle model (Design review of the first plan, "Sixth review").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 25 25 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - exists
+   * - 47
+     - The ÷2/3 cell's layout kept 0.93 of its schematic speed, and the resized ÷3/4 schematic is right at ss at 3.52 GHz only with 0.5 fF on each internal node (wrong with 1 fF), so a drawn cell would land near 3.1 to 3.3 GHz unless its QD loop is drawn tighter. The plan had no decision for that outcome, and it quoted the present buffer's 30 ps as the block's edge.
+     - high
+     - The QD loop is drawn first, and its wiring is read from the extracted netlist before the core is built. rodivo_inv_16 is sized for a stage-1 edge of 25 ps or less at ss. If the cell still stops short, a sharper edge and then a QD loop without the feedback inverter are tried, and the rows stay pending with the measured frequency.
+     - ÷3/4 speed rows; its highest clean frequency at ss; the core bench's clock_transition_ps
+     - Partly. The QD loop was drawn in one run of columns, and the extracted netlist gives 2.33 fF of wiring on ``qdn_raw``, 2.89 fF on ``qd_int`` and 2.06 fF on ``q_latch``, four to six times the study's 0.5 fF. The cell was resized on the extracted netlist and still meets 3.52 GHz at ss, clean to 3.650 GHz, and its schematic on the same bench is clean to 3.575 GHz. rodivo_inv_16 gives 36.9 ps at ss rather than 25 ps, and no size of the last stage alone reaches 25 ps behind rodivo_inv_4, so the row div34_clk_edge stands in ``signoff/pending``. A QD loop without the feedback inverter was not tried, because the drawn cell met its binding row.
+   * - 48
+     - Multicycle paths of 3 and 7 without hold multipliers move the hold check to one capture period before the new setup edge. That gives about -330 ps on MC at ff and about -1.1 ns on div_sel_n, which the flow cannot repair inside the untouched group.
+     - high
+     - Multicycle paths are written by launching clock, with a setup multiplier of 3 and a hold multiplier of 2 from CKO, and of 7 and 6 from core_out.
+     - block slack printed by ``make block`` at tt, ss and ff
+     - Open. The constraints hold no multicycle path and no clock on CKO (case 43). The multicycle constraints by launching clock of the core in the reference's order will close it.
+   * - 49
+     - On the die, 2·(I(f) - I(f/2)) still holds the current of the on-chip clock source and its multiplexer, which also scales with f (about 0.13 mA at 3.2 GHz, 40% of the core's estimate).
+     - medium
+     - The clock source and its multiplexer have a supply pin of their own.
+     - current run of the second release
+     - Open. The die has no on-chip clock source yet (case 12, pending row review:clock_source), so nothing here covers it. The second release will close it with the source and multiplexer on their own supply pin and a current run through them.
+   * - 50
+     - Once the half-rate current run and 19 cells are counted, the CI rows no longer follow the measured rates, and each further library cell costs about 1.3 minutes on two cores.
+     - medium
+     - The code-000 runs at 2.95 and 3.52 GHz are shared by the core bench and the count rows, the rows are restated, and the study's new cells wait for a cut of characterisation.
+     - step times printed by ``.ci/run``
+     - Open. The core bench and the count benches run decks of their own (benches core and count of the sign-off configuration), and the library holds seventeen cells. It closes with a core bench of the core in the reference's order that shares the count rows' code-000 runs, and a CI run of the nineteen cells whose step times stay within the plan's rows.
+   * - 51
+     - The quoted loop (584 ps) was measured at 2.0 GHz and does not agree with the margins at 3.20 and 3.40 GHz, which imply 604 to 611 ps, and the plan did not say whether a margin includes the setup.
+     - low
+     - The loop is quoted at the frequency of each run, with about 240 ps of rising margin expected at 3.52 GHz. A margin runs from MC's crossing to the sampling edge, so the rows include the setup.
+     - core bench at two frequencies with the same clock edge
+     - Partly. The core bench takes each margin from MC's VDD/2 crossing to the decision edge at stage 1's CLK pin, so its rows include the setup, and the Prescaler page quotes the loop at the run's frequency (about 565 ps at ss at 3.20 GHz). ``tests/test_core_bench.py`` runs the same deck at 3.20 and 3.52 GHz at tt and requires the rising margin to grow by twice the change in period, which fits the ÷2/3-first core. With the core in the reference's order the test must ask for three times that change, and that run will close the case.
+   * - 52
+     - The test path's flip-flops, clocked by the test divider's output, had no clock in the constraints, so the claim that every path closes said nothing about them.
+     - medium
+     - The test divider's output carries a generated clock at its faster ratio, and a block check fails on an endpoint without a clock.
+     - block slack printed by ``make block``
+     - Open. The test path clock of the core in the reference's order will close it. Here the review's premise does not hold yet, because the test path's flip-flops are clocked by its buffered clk_in, not by the divider's output (Core block, "Netlist"). They are timed at 3.2 GHz and miss at ss by 114 ps (pending row block:rodivo_core_ss_setup). No check fails on an endpoint without a clock, and stage 2 and the MC flip-flop are such endpoints in the present block.
+   * - 53
+     - The plan's statement that every first-release cell is in the prescaler was false. Yosys maps the counters onto rodivo_tspc_dff_1 only, and the tie-high cell is only in the fault patch.
+     - low
+     - The statement is reworded. The ÷2/3 cell, the inverters and buf_4 are in the prescaler, the counters take what Yosys and ABC choose, and every other cell is in the test path.
+     - signoff's routed check
+     - Yes for this revision. The Core block page says that the prescaler and the test path between them use every cell drawn so far, and signoff's routed check passed on the block with the 7/8 core (Core block, "Schematic and sign-off", run of 2026-12-20). The counters' flip-flops are rodivo_tspc_dff_1 as the review found, but here rodivo_tiehi is also in the prescaler, where it holds stage 2 in ÷3. The routed check must pass again on the core in the reference's order.
+   * - 54
+     - The plan gave a dynamic node's short hold as the reason for semi-static counters, against its own figure of about 6.8 us to the 30% line.
+     - low
+     - The reason given is that the counters can be stopped and that the shift-register chain reuses the flip-flops.
+     - none
+     - Nothing to correct here, because no page of this project gives a reason for the semi-static flip-flops (Cells, "Flip-flop"). No test covers a reason. Note that the hold bench judges a lost state at a VDD/2 crossing (``benches/hold_measure.py``), not at the plan's 30% line.
 
 Count bench
 -----------
