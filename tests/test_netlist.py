@@ -15,7 +15,7 @@ FIXTURES = Path(__file__).resolve().parent / "fixtures"
 CELLS = ["rodivo_inv_1", "rodivo_inv_4", "rodivo_inv_8", "rodivo_buf_4", "rodivo_nandor_1", "rodivo_nand2_1",
          "rodivo_nor2_1", "rodivo_xnor2_1", "rodivo_tiehi",
          "rodivo_tielo", "rodivo_tap_1", "rodivo_fill_1", "rodivo_fill_2", "rodivo_tspc_dff_1", "rodivo_tspc_dff_2",
-         "rodivo_tspc_div23_1", "rodivo_tspc_div23_4"]
+         "rodivo_tspc_div23_1", "rodivo_tspc_div23_4", "rodivo_tspc_div34_4", "rodivo_inv_16"]
 SCHEMATIC = str(ROOT / "cells" / "{cell}.spice")
 LEF = str(ROOT / "lef" / "{cell}.lef")
 
@@ -36,15 +36,17 @@ def test_routed_netlist():
     assert module == "rodivo_core"
     assert ports == ["clk_in", "core_out", "div_out", "div_sel", "fout", "mc", "code[2]", "code[1]", "code[0]"]
     lines = [line for line in text.splitlines() if line and not line.startswith("*")]
-    assert [line for line in lines if not line.startswith("Xcount_")] == [
+    assert [line for line in lines if not line.startswith(("Xcount_", "Xcounter_"))] == [
         ".subckt rodivo_core clk_in core_out div_out div_sel fout mc code[2] code[1] code[0] VDD VSS",
-        "Xclk_buf clk_b clk VDD VSS rodivo_inv_4",
-        "Xclk_in_inv clk_in clk_b VDD VSS rodivo_inv_1",
+        "Xclk_buf clk_b clk VDD VSS rodivo_inv_16",
+        "Xclk_in_inv clk_in clk_b VDD VSS rodivo_inv_4",
         "Xcore_buf qd2 core_out VDD VSS rodivo_buf_4",
         "Xcore_clk_buf core_clk_b core_clk VDD VSS rodivo_inv_8",
         "Xcore_in_inv clk_in core_clk_b VDD VSS rodivo_inv_4",
         "Xcore_tie one VDD VSS rodivo_tiehi",
         "Xdivider clk mc div_q divider_QN_open divider_QD_open divider_QDN_open VDD VSS rodivo_tspc_div23_1",
+        "Xdivider34 clk mc divider34_Q_open divider34_QN_open divider34_QD_open divider34_CKO_open VDD VSS "
+        "rodivo_tspc_div34_4",
         "Xh_gate h_a qn2 div_sel_n h VDD VSS rodivo_nandor_1",
         "Xh_nand qn2 qdn2 h_a VDD VSS rodivo_nand2_1",
         "Xinvert sample tp_one zero sample_n VDD VSS rodivo_nandor_1",
@@ -61,7 +63,7 @@ def test_routed_netlist():
     # the counters as Yosys mapped them: each call has its cell's pins and the rails
     pins = {"rodivo_inv_1": 2, "rodivo_nand2_1": 3, "rodivo_nor2_1": 3, "rodivo_xnor2_1": 3, "rodivo_nandor_1": 4,
             "rodivo_tspc_dff_1": 4, "rodivo_tiehi": 1, "rodivo_tielo": 1}
-    counters = [line.split() for line in lines if line.startswith("Xcount_")]
+    counters = [line.split() for line in lines if line.startswith(("Xcount_", "Xcounter_"))]
     assert counters and all(words[-1] in pins and len(words) == pins[words[-1]] + 4 for words in counters)
     assert all(words[-3:-1] == ["VDD", "VSS"] for words in counters)
     assert sum(words[-1] == "rodivo_tspc_dff_1" for words in counters) == 7
@@ -76,7 +78,7 @@ def test_structural_netlist_kept():
     _m, _p, written = netlist.parse(structural)
     _m, _p, routed = netlist.parse((FIXTURES / "rodivo_core_final.v").read_text())
     connected = lambda instances: sorted((c, n, sorted((p, v) for p, v in pins.items() if v))
-                                         for c, n, pins in instances if c != "rodivo_counters" and not n.startswith("count_"))
+                                         for c, n, pins in instances if c != "rodivo_counters" and not n.startswith(("count_", "counter_")))
     assert connected(written) == connected(routed)
 
 
@@ -85,7 +87,7 @@ def test_unused_cell_reported_by_name(tmp_path):
     assert done.returncode == 0, done.stderr
     assert "library cells the block does not use: rodivo_inv_4 rodivo_inv_8 rodivo_buf_4 rodivo_nandor_1 rodivo_nand2_1 " \
            "rodivo_nor2_1 rodivo_xnor2_1 " \
-           "rodivo_tiehi rodivo_tielo rodivo_tspc_dff_1 rodivo_tspc_dff_2 rodivo_tspc_div23_4\n" in done.stdout
+           "rodivo_tiehi rodivo_tielo rodivo_tspc_dff_1 rodivo_tspc_dff_2 rodivo_tspc_div23_4 rodivo_tspc_div34_4 rodivo_inv_16\n" in done.stdout
     assert "physical only, not in the Verilog netlist: rodivo_tap_1 rodivo_fill_1 rodivo_fill_2" in done.stdout
 
 
