@@ -229,11 +229,18 @@ Hold with the clock stopped
 
 The hold bench ``benches/hold.sp`` clocks each TSPC cell into a known state, stops its clock high or low and leaves it for 100 us.
 Each flip-flop (rodivo_tspc_dff_1 and the MC flip-flop rodivo_tspc_dff_2) is tried storing 0 and storing 1 at each clock level.
-The divider starts in state 00 from its start nets and is stopped in states 10, 01 and 00 with MC high and in 10 and 01 with MC low.
-The post script ``benches/hold_measure.py`` counts each flip-flop's cases whose Q crosses VDD/2, and gives the divider's hold as the time from the last clock edge
-until the first of ``q_raw``, ``qdn_raw``, ``q_latch``, ``q_eval``, ``d_latch`` and ``d_eval`` crosses VDD/2.
-A case in which no node crosses is entered as 100 us, which is a lower bound.
-The run fails when a wave is missing, garbled or shorter than the hold, or when a node is not at its expected level 1 ns after the last edge.
+Each divider starts in state 00 from its start nets.
+rodivo_tspc_div23_1 and rodivo_tspc_div23_4 are stopped in states 10, 01 and 00 with MC high and in 10 and 01 with MC low,
+and rodivo_tspc_div34_4 in states 10, 11, 01 and 00 with MC high and in 10, 11 and 01 with MC low.
+
+A stored node counts as held while it stays within 30% of VDD of its own rail, above 0.7·VDD for a stored 1 and below 0.3·VDD for a stored 0.
+The post script ``benches/hold_measure.py`` counts each flip-flop's cases whose Q leaves that band,
+and gives each divider's hold as the time from the last clock edge until the first of ``q_raw``, ``qdn_raw``, ``q_latch``, ``q_eval``, ``d_latch`` and ``d_eval`` leaves it.
+The band is judged from 1 ns after the edge, so that a glitch of the edge itself is left to the speed benches.
+A node that is outside its band by then counts as lost from the time it last left it.
+A case in which every node stays in its band is entered as 100 us, which is a lower bound.
+The run fails when a wave is missing, garbled or shorter than the hold, or when a node never reaches its band after the last edge.
+The transient step is capped at 20 ns, because with a 100 ns cap ngspice stopped with a timestep too small in some runs where a divider flipped after losing its state.
 
 ===================  =============  =========================  =========================  =========================
 cell                 clock stopped  tt                         ss                         ff
@@ -242,25 +249,43 @@ rodivo_tspc_dff_1    low            kept for 100 us, 0 and 1   kept for 100 us, 
 rodivo_tspc_dff_1    high           kept for 100 us, 0 and 1   kept for 100 us, 0 and 1   kept for 100 us, 0 and 1
 rodivo_tspc_dff_2    low            kept for 100 us, 0 and 1   kept for 100 us, 0 and 1   kept for 100 us, 0 and 1
 rodivo_tspc_dff_2    high           kept for 100 us, 0 and 1   kept for 100 us, 0 and 1   kept for 100 us, 0 and 1
-rodivo_tspc_div23_1  low            68.4 us (q_latch, 01)      7.19 us (q_latch, 01)      89.8 us (q_latch, 01)
-rodivo_tspc_div23_1  high           17.5 us (d_latch, 00)      2.28 us (d_latch, 00)      22.6 us (d_latch, 00)
+rodivo_tspc_div23_1  low            28.1 us (qdn_raw, 01)      3.47 us (qdn_raw, 01)      26.5 us (qdn_raw, 01)
+rodivo_tspc_div23_1  high           0.17 ns (q_eval, 01)       997 ns (q_eval, 01)        0.10 ns (q_eval, 01)
+rodivo_tspc_div23_4  low            38.9 us (qdn_raw, 01)      5.06 us (qdn_raw, 01)      33.1 us (qdn_raw, 01)
+rodivo_tspc_div23_4  high           0.17 ns (q_eval, 01)       998 ns (q_eval, 01)        0.10 ns (q_eval, 01)
+rodivo_tspc_div34_4  low            36.4 us (qdn_raw, 11)      4.21 us (qdn_raw, 11)      33.1 us (qdn_raw, 11)
+rodivo_tspc_div34_4  high           11.0 us (q_eval, 01)       1.75 us (q_eval, 01)       8.43 us (q_eval, 01)
 ===================  =============  =========================  =========================  =========================
 
-The divider's tt and ss figures come from ``signoff sim`` on the bench at tt and at ss, on the extracted cells, and its ff figures from a signoff run of 2026-12-20.
-The flip-flop rows and the divider's least hold at each corner (17.5 us, 2.28 us and 22.6 us) were repeated by ``signoff run signoff/rodivo.toml`` on 2026-12-20 with the fourteen cells.
-With CLK stopped high, a first-stage node that floats at 0 (``q_latch`` in state 00 with MC high, ``d_latch`` in state 01) leaks up through the off CLK PMOS above it.
-At about 0.15 V it turns the evaluate NMOS on far enough to discharge the precharged node, so the state is lost well before any node leaks to VDD/2 by itself.
-With CLK stopped low, ``qdn_raw`` floats at 0 in state 01 and leaks up through the off PMOS of its output stage, and ``q_latch`` follows it through ``qd_int``.
-The precharged nodes start the hold 0.2 to 0.3 V below the rail, because the output stage couples its own edge back into them.
-The logic check steps the divider every 2 ns (``step_ns``), well inside the hold.
+Every figure comes from ``signoff sim signoff/rodivo.toml hold -j 2`` on the extracted cells of this layout, run on 2026-12-21.
+Each divider figure is the least over the cases at that clock level, and the node and state (Q, QD) in brackets are those of the case that sets it.
+The rows hold_div23 and hold_div23_4 therefore miss their 3 ns at tt and ff, and stand in ``signoff/pending``, while hold_div34_4 is met at every corner.
+
+With CLK stopped high in state 01 of a divide-by-2/3 cell, the fall of ``q_raw`` couples ``q_eval`` down through the output stage within 0.2 ns of the edge.
+``q_eval`` settles at 0.824 V at tt and 0.883 V at ff, 16 and 41 mV below its band, and stays there.
+At ss it settles 9 mV inside its band (0.765 V) and leaks out of it about 1 us later.
+The VDD/2 rule that the bench used before counted these cases as held.
+Because the node is lost at the edge and not by leakage, no step of the logic check is short enough, and the logic check steps these dividers every 2 ns (``step_ns``) as before.
+In rodivo_tspc_div34_4 the same nodes of the extracted cell stay at least 89 mV inside their bands at every corner,
+and the least hold is set by ``q_eval`` of state 01 with MC low, which leaks out of its band after 1.75 us at ss.
+Its logic check also steps it every 2 ns.
+
+From the schematics, which have no wiring capacitance, the coupling is stronger.
+``signoff sim signoff/rodivo.toml hold --schematic --corner ss`` on 2026-12-21 gives 0.12 ns for rodivo_tspc_div23_1, 0.16 ns for rodivo_tspc_div23_4 and 0.36 ns for rodivo_tspc_div34_4,
+each set by ``d_eval``, which the fall of ``qdn_raw`` couples to 0.70 V in state 01 of the divide-by-2/3 cells and to 0.754 V in state 11 of the divide-by-3/4 cell.
+
+With CLK stopped high, a first-stage node that floats at 0 (``q_latch`` in state 00 with MC high, ``d_latch`` in state 01) leaks up through the off CLK PMOS above it,
+turns the evaluate NMOS on and discharges the precharged node, which sets the other clock-high figures.
+With CLK stopped low, ``qdn_raw`` floats at 0 in state 01 (state 11 in rodivo_tspc_div34_4) and leaks up through the off PMOS of its output stage.
 
 The clock-low hold at ss was estimated by hand from the capacitance of ``qdn_raw`` in the extracted netlist (7.8 fF) and the leakage of its off PMOS
-in a DC run at ss (444 pA), which gives 9.5 us against 9.2 us in the bench (``tests/test_hold_bench.py``).
-The same estimate of the first crossing with CLK stopped high misses, because that node is discharged through the evaluate NMOS rather than by its own leakage,
-and it stands in ``signoff/pending``.
+in a DC run at ss, 497 pA on average between 0 V and the band's limit, which gives 5.1 us against 3.5 us in the bench (``tests/test_hold_bench.py``).
+The test holds the two within a factor of 2.
+The same estimate of the first exit with CLK stopped high gives 308 us against 996 ns, because ``q_eval`` starts the hold 9 mV inside its band
+and leaves it as ``q_latch`` rises, not by its own leakage from the rail, and it stands in ``signoff/pending``.
 
 A copy of the flip-flop without its keepers, made by the patch ``tests/faults/dff_1_no_keepers.patch`` and simulated from its schematic at ss,
-loses a stored 1 with CLK low 17.7 us after the edge, so the bench can fail.
+loses a stored 1 with CLK low 15.7 us after the edge, so the bench can fail.
 
 Layout notes
 ~~~~~~~~~~~~
@@ -309,7 +334,7 @@ The stretch row misses at ss and stands in ``signoff/pending``.
 The highest frequency with no miscount at ss is 3.625 GHz (3.650 GHz gives 7), against 3.875 GHz for rodivo_tspc_div23_1,
 from ``signoff sim`` runs of the bench on the same extracted cells at 25 MHz steps from 3.55 to 3.90 GHz.
 The study that sized the taper lost 50 MHz with it, so most of the 250 MHz lost here is the wiring of the strap and the taper's input.
-The hold with the clock stopped has not been run on the hold bench for this cell, and it stands in ``signoff/pending``.
+Its hold with the clock stopped is given with that of rodivo_tspc_div23_1 above.
 
 Divide-by-3/4 cell
 ------------------

@@ -444,7 +444,7 @@ These cases come from the sixth review of the plan, which worked the core in the
      - low
      - The reason given is that the counters can be stopped and that the shift-register chain reuses the flip-flops.
      - none
-     - Nothing to correct here, because no page of this project gives a reason for the semi-static flip-flops (Cells, "Flip-flop"). No test covers a reason. Note that the hold bench judges a lost state at a VDD/2 crossing (``benches/hold_measure.py``), not at the plan's 30% line.
+     - Nothing to correct here, because no page of this project gives a reason for the semi-static flip-flops (Cells, "Flip-flop"). No test covers a reason. The hold bench now judges a stored node by the plan's 30% line (``benches/hold_measure.py``). Under it the ÷2/3 cells lose state 01 with the clock stopped high within 0.2 ns at tt and ff, because the fall of ``q_raw`` couples ``q_eval`` just outside its band, and hold_div23 and hold_div23_4 stand in ``signoff/pending`` (Cells, "Hold with the clock stopped"). rodivo_tspc_div34_4 holds for 1.75 us at ss.
 
 Count bench
 -----------

@@ -1,3 +1,4 @@
+import fnmatch
 import importlib.util
 import os
 import shutil
@@ -36,8 +37,8 @@ CAPACITANCE = {
                      "bottom": 0.86306e-3, "isolation": 3.1915e-11, "gate_edge": 2.7474e-11},
 }
 
-# bias of the nets around a storage node in one bench case. Nets in `inner` are left to settle
-# between the devices around them, as in an off stack.
+# bias of the nets around a storage node in one bench case. Nets around the node that match `inner`
+# are left to settle between the devices around them, as in an off stack.
 HAND_MODELS = {
     ("div23_mc1_00_high", "d_latch"): {
         "stored": 1, "inner": [],
@@ -51,6 +52,11 @@ HAND_MODELS = {
         "stored": 0, "inner": ["d_pd3"],
         "bias": {"CLK": 0, "d_eval": VDD, "qd_int": VDD, "VDD": VDD, "VSS": 0},
     },
+    # the stacks below q_eval and below q_raw have no net names in the extracted netlist
+    ("div23_mc0_01_high", "q_eval"): {
+        "stored": 1, "inner": ["net_*"],
+        "bias": {"CLK": VDD, "q_latch": 0, "q_raw": 0, "VDD": VDD, "VSS": 0},
+    },
 }
 
 
@@ -59,10 +65,26 @@ def value(word):
     return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
 
 
-def prepare(folder, cells):
+def flip_flops_only(lines):
+    """The deck without its divider cases, whose waves the flip-flop tests do not read."""
+    kept, skipping = [], False
+    for line in lines:
+        words = line.lower().split()
+        if words and words[0] == "+" and skipping:
+            continue
+        skipping = bool(words) and words[0] == "wrdata" and words[1].startswith("hold_div")
+        if skipping or words and (words[0].startswith("xdiv") or line.lower().startswith(".ic v(xdiv")):
+            continue
+        kept.append(line)
+    return kept
+
+
+def prepare(folder, cells, dividers=True):
     """The hold deck at ss with its own copies of the cells, run by ngspice in one thread."""
     folder.mkdir(parents=True, exist_ok=True)
     lines = DECK.read_text().splitlines()
+    if not dividers:
+        lines = flip_flops_only(lines)
     supply = [index for index, line in enumerate(lines) if line.startswith(".param vdd=")]
     assert len(supply) == 1, "the deck must set vdd on one line"
     lines[supply[0]] = f".param vdd={VDD}"
@@ -78,16 +100,22 @@ def simulate(folder):
     environment = dict(os.environ, PDK="ihp-sg13g2")
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=300)
+                              capture_output=True, text=True, timeout=1200)
     except subprocess.TimeoutExpired:
-        pytest.fail(f"ngspice in {folder} took over 300 s")
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+        pytest.fail(f"ngspice in {folder} took over 1200 s")
+    if done.returncode:
+        pytest.fail(done.stdout[-2000:] + done.stderr[-2000:])
+
+
+def dff_lost(folder, wave=measure.DFF_FILE):
+    return len(measure.judge_dff(folder / wave))
 
 
 def figures(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     done = subprocess.run([sys.executable, str(SCRIPT)], env=environment, capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0, done.stderr
+    if done.returncode:
+        pytest.fail(done.stderr)
     return {name.strip(): float(number) for name, number in (line.split("=") for line in done.stdout.splitlines())}
 
 
@@ -98,11 +126,14 @@ def extracted(cell):
     return path
 
 
+DIVIDERS = ("rodivo_tspc_div23_1", "rodivo_tspc_div23_4", "rodivo_tspc_div34_4")
+
+
 @pytest.fixture(scope="module")
 def bench_run(tmp_path_factory):
     # the flip-flops run from their schematics here, so that the keeperless copies have their own originals beside them
     folder = tmp_path_factory.mktemp("hold")
-    prepare(folder, [FLIP_FLOP, MC_FLIP_FLOP, extracted("rodivo_tspc_div23_1")])
+    prepare(folder, [FLIP_FLOP, MC_FLIP_FLOP, *map(extracted, DIVIDERS)])
     simulate(folder)
     return folder
 
@@ -125,19 +156,19 @@ def keeperless(tmp_path, schematic, patch, keepers):
 def test_flip_flop_without_keepers_loses_its_state(bench_run, tmp_path):
     # the copy is simulated from its schematic, because the layout is drawn from the schematic
     patched = keeperless(tmp_path, FLIP_FLOP, NO_KEEPERS, ("XP4", "XP5", "XP6", "XN5"))
-    prepare(tmp_path / "run", [patched, MC_FLIP_FLOP, extracted("rodivo_tspc_div23_1")])
+    prepare(tmp_path / "run", [patched, MC_FLIP_FLOP], dividers=False)
     simulate(tmp_path / "run")
 
-    assert figures(tmp_path / "run")["dff_lost"] >= 1
+    assert dff_lost(tmp_path / "run") >= 1
     assert figures(bench_run)["dff_lost"] == 0
 
 
 def test_mc_flip_flop_without_keepers_loses_its_state(bench_run, tmp_path):
     patched = keeperless(tmp_path, MC_FLIP_FLOP, MC_NO_KEEPERS, ("XP4", "XP9", "XP5", "XP6", "XN5"))
-    prepare(tmp_path / "run", [FLIP_FLOP, patched, extracted("rodivo_tspc_div23_1")])
+    prepare(tmp_path / "run", [FLIP_FLOP, patched], dividers=False)
     simulate(tmp_path / "run")
 
-    assert figures(tmp_path / "run")["dff_2_lost"] >= 1
+    assert dff_lost(tmp_path / "run", measure.DFF_2_FILE) >= 1
     assert figures(bench_run)["dff_2_lost"] == 0
 
 
@@ -174,8 +205,11 @@ def node_capacitance(devices, wiring, node):
 
 
 def node_leakage(devices, node, model, folder):
-    """Net current that drives the node from its stored rail toward VDD/2, at 25 points over that half of the rail."""
-    nets = {node, *model["inner"]}
+    """Net current that drives the node out of its band, at 25 points from its stored rail to the band's limit."""
+    around = {net for device in devices if node in (device["d"], device["g"], device["s"])
+              for net in (device["d"], device["g"], device["s"])}
+    inner = {net for net in around - {node} if any(fnmatch.fnmatchcase(net, pattern) for pattern in model["inner"])}
+    nets = {node, *inner}
     chosen = [device for device in devices if nets & {device["d"], device["g"], device["s"]}]
     lines = ["leakage of one floating node", f".lib {MODELS}/cornerMOSlv.lib mos_ss", ".temp 125",
              f"VNODE node 0 {VDD}"]
@@ -185,7 +219,7 @@ def node_leakage(devices, node, model, folder):
         for net in (device["d"], device["g"], device["s"], device["b"]):
             if net == node:
                 terminals.append("node")
-            elif net in model["inner"]:
+            elif net in inner:
                 terminals.append(f"inner_{net}")
             elif net in model["bias"]:
                 terminals.append(f"bias_{net}")
@@ -195,8 +229,9 @@ def node_leakage(devices, node, model, folder):
         sizes = " ".join(f"{key}={size}" for key, size in device["sizes"].items())
         lines.append(f"{device['name']} {' '.join(terminals)} {device['model']} {sizes}")
     lines += [f"V_{net} bias_{net} 0 {model['bias'][net]}" for net in sorted(biased)]
-    low = VDD / 2 if model["stored"] else 0.0
-    lines += [".control", f"dc VNODE {low} {low + VDD / 2} {VDD / 48}", "wrdata leakage.txt i(VNODE)", ".endc", ".end"]
+    band = measure.BAND * VDD
+    low = VDD - band if model["stored"] else 0.0
+    lines += [".control", f"dc VNODE {low} {low + band} {band / 24}", "wrdata leakage.txt i(VNODE)", ".endc", ".end"]
 
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
@@ -207,7 +242,8 @@ def node_leakage(devices, node, model, folder):
 
     rows = [[float(word) for word in line.split()] for line in (folder / "leakage.txt").read_text().splitlines()
             if line.strip()]
-    assert len(rows) == 25, f"the leakage sweep has {len(rows)} points, not 25"
+    if len(rows) != 25:
+        pytest.fail(f"the leakage sweep has {len(rows)} points, not 25")
     # i(VNODE) is positive where the devices drive current into the node, which would raise it
     return [-row[1] if model["stored"] else row[1] for row in rows]
 
@@ -222,34 +258,41 @@ def hand_estimate(case, node, folder):
     return sum(parts.values()), parts, current
 
 
-def measured_crossing(folder, case, node):
-    found = {name: crossings for name, _, crossings in measure.div23_crossings(folder / measure.DIV23_FILE)}
-    return found[case][node]
+def divider_exits(folder):
+    return measure.divider_exits(folder / "hold_div23.txt", measure.DIV23_CASES, measure.div23_levels)
+
+
+def measured_exit(folder, case, node):
+    return {name: exits for name, _, exits in divider_exits(folder)}[case][node]
 
 
 def compare(case, node, measured, folder):
     capacitance, parts, current = hand_estimate(case, node, folder)
     described = ", ".join(f"{part} {farad * 1e15:.2f} fF" for part, farad in parts.items())
     if current <= 0:
-        pytest.fail(f"{node} of {case}: the devices around it hold it at its rail (mean {current:.3g} A toward "
-                    f"VDD/2 over {capacitance * 1e15:.2f} fF: {described}), yet it crosses VDD/2 "
+        pytest.fail(f"{node} of {case}: the devices around it hold it at its rail (mean {current:.3g} A out of "
+                    f"its band over {capacitance * 1e15:.2f} fF: {described}), yet it leaves its band "
                     f"{measured * 1e9:.0f} ns after the last edge in the bench")
-    estimate = capacitance * (VDD / 2) / current
+    estimate = capacitance * measure.BAND * VDD / current
     ratio = estimate / measured
     assert 0.5 <= ratio <= 2, (f"{node} of {case}: hand estimate {estimate * 1e9:.0f} ns "
                                f"({capacitance * 1e15:.2f} fF: {described}; {current:.3g} A) against "
                                f"{measured * 1e9:.0f} ns in the bench")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the first crossing follows the evaluate NMOS turning on, not the leak itself")
-def test_hand_estimate_of_the_first_crossing(bench_run, tmp_path):
-    first = min((crossing, case, node) for case, _, found in measure.div23_crossings(bench_run / measure.DIV23_FILE)
-                for node, crossing in found.items() if crossing is not None)
-    assert first[0] * 1e9 == pytest.approx(figures(bench_run)["div23_hold_ns"], rel=1e-4)
+# only the estimate's own miss counts, so that a bench run that fails is reported as a failure
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: the first exit at ss is q_eval of state 01 with CLK high, which the fall "
+                   "of q_raw couples to just inside its band at the edge, so it leaves from that level and not from the rail")
+def test_hand_estimate_of_the_first_exit(bench_run, tmp_path):
+    first = min((time, case, node) for case, _, exits in divider_exits(bench_run)
+                for node, time in exits.items() if time is not None)
+    if first[0] * 1e9 != pytest.approx(figures(bench_run)["div23_hold_ns"], rel=1e-4):
+        pytest.fail(f"the first exit, {first[0] * 1e9:.6g} ns, is not the bench's div23_hold_ns")
     compare(first[1], first[2], first[0], tmp_path / "leakage")
 
 
 def test_hand_estimate_of_the_clock_low_leak(bench_run, tmp_path):
-    measured = measured_crossing(bench_run, "div23_mc0_01_low", "qdn_raw")
+    measured = measured_exit(bench_run, "div23_mc0_01_low", "qdn_raw")
     assert measured is not None
     compare("div23_mc0_01_low", "qdn_raw", measured, tmp_path / "leakage")
