@@ -16,7 +16,10 @@ The prescaler is described on its own page.
 The nine cells of its 7/8 core are placed as one fixed, abutted group before global placement, and every other cell is placed by the flow.
 The counters are RTL, which ``make block`` maps onto the library with Yosys and flattens into the structural netlist, so their cells are named ``count_N``.
 
-In the divider test path, clk_in is buffered by its own rodivo_inv_1 and rodivo_inv_4, and the buffered clock (clk) drives a ÷2/3 cell and two flip-flops that resample its Q.
+In the divider test path, clk_in is buffered by its own rodivo_inv_4 and rodivo_inv_16, a copy of the input buffer of the core in the reference's order,
+and the buffered clock (clk) drives a ÷2/3 cell and two flip-flops that resample its Q.
+The ÷3/4 cell rodivo_tspc_div34_4 runs beside the ÷2/3 cell on the same clock and mc with its outputs open, until the core in the reference's order takes it.
+It carries a keep attribute for Yosys, and the flow's eliminate_dead_logic is among the commands that ``platform/keep_netlist.tcl`` turns off, because both would remove a cell whose outputs drive nothing.
 The ÷2/3 cell divides by 3 while mc is high and by 2 while it is low.
 The NAND/OR cell between the flip-flops has B held high by rodivo_tiehi and C held low by rodivo_tielo, so it inverts.
 
@@ -33,9 +36,10 @@ h_gate        rodivo_nandor_1       A = h_a, B = qn2, C = div_sel_n, Y = h
 core_tie      rodivo_tiehi          H = one
 core_buf      rodivo_buf_4          A = qd2, Y = core_out
 count_N       counters, mapped      CLK = core_out; code, fout, div_sel, div_sel_n
-clk_in_inv    rodivo_inv_1          A = clk_in, Y = clk_b
-clk_buf       rodivo_inv_4          A = clk_b, Y = clk
+clk_in_inv    rodivo_inv_4          A = clk_in, Y = clk_b
+clk_buf       rodivo_inv_16         A = clk_b, Y = clk
 divider       rodivo_tspc_div23_1   CLK = clk, MC = mc, Q = div_q
+divider34     rodivo_tspc_div34_4   CLK = clk, MC = mc, outputs open
 resample      rodivo_tspc_dff_1     CLK = clk, D = div_q, Q = sample
 invert        rodivo_nandor_1       A = sample, B = tp_one, C = zero, Y = sample_n
 retime        rodivo_tspc_dff_2     CLK = clk, D = sample_n, Q = div_out
@@ -72,7 +76,7 @@ The overlay is built from the LEF and GDS that ``make cells`` has just written, 
 The flow's tie repair is turned off, because the block's netlist places its own tie cells, one a held input, and the repair would replace them.
 
 The block is its structural netlist as written, so synthesis only copies it.
-The library has no buffer, and the TSPC paths are sized by hand, so ``platform/keep_netlist.tcl`` replaces the commands that would add, remove or resize cells (repair_design, repair_timing, clock_tree_synthesis, repair_clock_inverters, buffer_ports and remove_buffers) with a printed note before each flow stage.
+The library has no buffer, and the TSPC paths are sized by hand, so ``platform/keep_netlist.tcl`` replaces the commands that would add, remove or resize cells (repair_design, repair_timing, clock_tree_synthesis, repair_clock_inverters, buffer_ports, remove_buffers and eliminate_dead_logic) with a printed note before each flow stage.
 Global placement is not timing driven for the same reason.
 The flow's post-route netlist therefore has exactly the instances of the structural one, which ``tests/test_netlist.py`` checks on a copy of the flow's output.
 
@@ -95,14 +99,14 @@ CKO is not declared as a clock, because the core's decision edges are not period
 The core bench judges that loop by its measured margins instead (see the prescaler page).
 
 ``make block`` prints the worst slack with the flow's extracted parasitics at tt, ss and ff (``block/core/corner_slack.tcl`` in OpenSTA).
-The figures below are from ``make block`` on 2026-12-20 with the prescaler in the block.
+The figures below are from ``make block`` on 2026-12-20 with the prescaler in the block and the test path clocked through rodivo_inv_4 and rodivo_inv_16.
 
 ======  ==================  =================  ==========================================================
 corner  worst setup (ps)    worst hold (ps)    critical path
 ======  ==================  =================  ==========================================================
-tt      +48                 +105               the test path's divider Q to resample D
-ss      -114                +181               the test path's divider Q to resample D, and resample through invert to retime D
-ff      +133                +62
+tt      +54                 +106               resample through invert to retime D
+ss      -94                 +182               the test path's divider Q to resample D, and resample through invert to retime D
+ff      +138                +62
 ======  ==================  =================  ==========================================================
 
 At ss both register paths of the test path miss 3.2 GHz, against a 312.5 ps period.
