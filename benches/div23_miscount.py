@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from rodivo.waves import BenchError, level_at, read_columns, rising_edges
+from rodivo.waves import BenchError, clock_edges, level_at, read_columns, rising_edges
 
 WAVE_FILE = "div23_wave.txt"
 COLUMNS = 4
@@ -76,22 +76,12 @@ def least_miscount(clock_edges, output_edges, mode_high, **settings):
 
 def judge(path, fin):
     times, clock, output, mode = read_waves(path)
-    bottom, top = min(clock), max(clock)
-    if top - bottom <= 0:
-        raise BenchError("CLK never moves")
-    low, high = bottom + 0.3 * (top - bottom), bottom + 0.7 * (top - bottom)
-
-    clock_edges = rising_edges(times, clock, low, high)
-    if len(clock_edges) < 3:
-        raise BenchError("CLK has fewer than 3 rising edges")
-    period = (clock_edges[-1] - clock_edges[0]) / (len(clock_edges) - 1)
+    edges, low, high, period = clock_edges(times, clock, fin, PERIOD_TOLERANCE)
     fin_measured = 1 / period
-    if abs(period * fin - 1) > PERIOD_TOLERANCE:
-        raise BenchError(f"CLK runs at {fin_measured:.6g} Hz, not at fin = {fin:.6g} Hz")
 
     output_edges = rising_edges(times, output, low, high)
     middle = (low + high) / 2
-    miscount = least_miscount(clock_edges, output_edges, lambda time: level_at(times, mode, time) > middle)
+    miscount = least_miscount(edges, output_edges, lambda time: level_at(times, mode, time) > middle)
     return fin_measured, miscount
 
 

@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from rodivo.waves import BenchError, environment_number, environment_value, level_at, read_columns, rising_edges
+from rodivo.waves import BenchError, clock_edges, environment_number, environment_value, level_at, read_columns, rising_edges
 
 WAVE_FILE = "div34_wave.txt"
 NAMES = ("time", "clk", "q", "cko", "mc")
@@ -113,18 +113,8 @@ def least_miscount(clock_edges, output_edges, mode_high, decision, **settings):
 
 
 def judge(waves, fin):
-    times, clock = waves["time"], waves["clk"]
-    bottom, top = min(clock), max(clock)
-    if top - bottom <= 0:
-        raise BenchError("CLK never moves")
-    low, high = bottom + 0.3 * (top - bottom), bottom + 0.7 * (top - bottom)
-
-    clock_edges = rising_edges(times, clock, low, high)
-    if len(clock_edges) < 3:
-        raise BenchError("CLK has fewer than 3 rising edges")
-    period = (clock_edges[-1] - clock_edges[0]) / (len(clock_edges) - 1)
-    if abs(period * fin - 1) > PERIOD_TOLERANCE:
-        raise BenchError(f"CLK runs at {1 / period:.6g} Hz, not at fin = {fin:.6g} Hz")
+    times = waves["time"]
+    edges, low, high, period = clock_edges(times, waves["clk"], fin, PERIOD_TOLERANCE)
 
     middle = (low + high) / 2
     mode_high = lambda time: level_at(times, waves["mc"], time) > middle
@@ -132,7 +122,7 @@ def judge(waves, fin):
     for output, decision in DECISIONS.items():
         output_edges = rising_edges(times, waves[output], low, high)
         try:
-            count = least_miscount(clock_edges, output_edges, mode_high, decision)
+            count = least_miscount(edges, output_edges, mode_high, decision)
         except BenchError as error:
             raise BenchError(f"{output.upper()}: {error}") from None
         figures["miscount" if output == "q" else f"{output}_miscount"] = count

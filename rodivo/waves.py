@@ -69,6 +69,25 @@ def rising_edges(times, values, low, high):
     return edges
 
 
+
+def clock_edges(times, clock, fin, tolerance):
+    """Rising edges of a clock between 30% and 70% of its own swing, with those levels and the mean period.
+
+    The clock must run within the tolerance of 1/fin, because a deck whose clock is off judges nothing.
+    """
+    bottom, top = min(clock), max(clock)
+    if top - bottom <= 0:
+        raise BenchError("CLK never moves")
+    low, high = bottom + 0.3 * (top - bottom), bottom + 0.7 * (top - bottom)
+
+    edges = rising_edges(times, clock, low, high)
+    if len(edges) < 3:
+        raise BenchError("CLK has fewer than 3 rising edges")
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    if abs(period * fin - 1) > tolerance:
+        raise BenchError(f"CLK runs at {1 / period:.6g} Hz, not at fin = {fin:.6g} Hz")
+    return edges, low, high, period
+
 def crossings(times, values, level):
     """Every crossing of a level, linearly interpolated, as (time, True for a rise)."""
     found = []
