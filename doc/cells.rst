@@ -523,6 +523,14 @@ and it clocks the test path now.
 Its input presents 46.6 fF at ss, which rodivo_inv_4 drove with a 64 ps fall and a 103 ps rise in a study run at ss at 3.52 GHz on the extracted cells, so the last stage's edge follows its input.
 With rodivo_tspc_div34_4's CLK load it gives 34.9 ps rising and 36.9 ps falling at ss (the div34 bench), against the 25 ps it is meant to give.
 In study runs with its widths scaled in copies of the extracted netlist, 0.5 to 1.3 times its width gave 34.6 to 39.4 ps, so no size of the last stage alone reaches 25 ps behind rodivo_inv_4.
+
+=========  =========  ===============================================================
+port       direction  function
+=========  =========  ===============================================================
+A          input      input, 46.6 to 50.5 fF (ss to ff), driven by rodivo_inv_4
+Y          output     !A, the CLK of stage 1 (and of the test path's dividers now)
+VDD, VSS   supply     1.2 V core supply
+=========  =========  ===============================================================
 ``rodivo_buf_4`` is an inverter of rodivo_inv_1's size driving the four-finger stage, for the core_out clock net.
 Its input capacitance is that of rodivo_inv_1, and the first stage runs at a fan-out of 4.
 
