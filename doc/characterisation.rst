@@ -126,6 +126,29 @@ cut_div_sel fault, inside signoff           3 min                               
 total                                       about 57 min         2627 s                3312 s
 ==========================================  ===================  ====================  ==============================
 
+A third run (2026-12-21, commit "Core block page follows the test path's new buffer and the divide-by-3/4 cell") holds the nineteen cells,
+the ÷3/4 speed and MC setup benches and the hold bench under the 30% rule.
+It ran on all eight cores of the machine with no other simulation beside it, so it is not comparable with the two-core runs above.
+
+==========================================  ==============================
+step                                        third run, eight cores
+==========================================  ==============================
+packages, environment                       4 s and 29 s
+cells, views, extraction                    5 s
+characterisation, 3 corners                 264 s (19 cells, 8 workers)
+block and Icarus count                      57 s
+own tests                                   949 s
+signoff, every check and bench              1135 s
+count benches, inside signoff               25 runs, 2532 s summed
+cut_div_sel fault, inside signoff           167 s
+total                                       2448 s
+==========================================  ==============================
+
+The own tests grew from 433 s to 949 s, of which about 7 minutes are the hold bench at ss that ``tests/test_hold_bench.py`` runs for its hand estimates,
+since the bench holds a step of at most 20 ns over its 100 us to keep ngspice from stopping where a divider flips after losing its state,
+and about 2 minutes are the search of the ÷3/4 cell's MC setup in ``tests/test_div34_mc.py``.
+No two-core run has been made with these benches, and the restated CI table waits for the core in the reference's order (design review case 50).
+
 The plan's signoff row is the sum of its rows for the drawn and model checks (11 min), the core bench (7 min), the count benches and the fault.
 The own tests run the core bench twice at tt for the comparison of its rising MC margin at two frequencies, which the plan's row did not hold, and the count bench once at tt.
 signoff's step holds the core bench, ten runs of the extracted block at 128 input periods.
