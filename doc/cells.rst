@@ -599,7 +599,7 @@ Pin access
 
 Every signal pin holds at least one Via1 landing centred on a Metal2 track that a router can reach, and two are the goal.
 The pin access report, generated from the LEF views by ``rodivo.access`` (``make access``), lists each pin with its Metal2 tracks and is checked in CI against the committed copy.
-All 44 signal pins of the seventeen cells have an access point, and 34 have only one, which the report lists as weak and ``signoff/pending`` carries against the goal.
+All 52 signal pins of the nineteen cells have an access point, and 38 have only one, which the report lists as weak and ``signoff/pending`` carries against the goal.
 The cells' own Metal2 jumpers sit between the routing tracks, so each one closes two tracks, which is why most pins are weak.
 
 OpenROAD's own pin access on the flip-flop of the first routed block (instance ``resample``) was read from its database by ``rodivo/access_points.py``

@@ -420,7 +420,7 @@ These cases come from the sixth review of the plan, which worked the core in the
      - medium
      - The code-000 runs at 2.95 and 3.52 GHz are shared by the core bench and the count rows, the rows are restated, and the study's new cells wait for a cut of characterisation.
      - step times printed by ``.ci/run``
-     - Open. The core bench and the count benches run decks of their own (benches core and count of the sign-off configuration), and the library holds seventeen cells. It closes with a core bench of the core in the reference's order that shares the count rows' code-000 runs, and a CI run of the nineteen cells whose step times stay within the plan's rows.
+     - Open. The core bench and the count benches run decks of their own (benches core and count of the sign-off configuration), and the library holds nineteen cells, whose CI run on eight cores took 2448 s (Characterisation, "Run time", third run). It closes with a core bench of the core in the reference's order that shares the count rows' code-000 runs, and a CI run of the nineteen cells whose step times stay within the plan's rows.
    * - 51
      - The quoted loop (584 ps) was measured at 2.0 GHz and does not agree with the margins at 3.20 and 3.40 GHz, which imply 604 to 611 ps, and the plan did not say whether a margin includes the setup.
      - low
