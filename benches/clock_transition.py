@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from rodivo.waves import BenchError, crossings, environment_number, environment_value, read_columns
+from rodivo.waves import BenchError, crossings, edge_transition, environment_number, environment_value, read_columns
 
 LOWER, UPPER = 0.2, 0.8
 SETTLE_PERIODS = 4
@@ -17,8 +17,6 @@ def edge_times(times, values, vdd, rising):
     Both levels must be passed between the VDD/2 crossings on either side, or the edge has no time.
     """
     start, end = (LOWER, UPPER) if rising else (UPPER, LOWER)
-    starts = [time for time, up in crossings(times, values, start * vdd) if up == rising]
-    ends = [time for time, up in crossings(times, values, end * vdd) if up == rising]
     middles = crossings(times, values, vdd / 2)
     found = []
     for index, (middle, up) in enumerate(middles):
@@ -26,9 +24,7 @@ def edge_times(times, values, vdd, rising):
             continue
         earlier = middles[index - 1][0] if index > 0 else -math.inf
         later = middles[index + 1][0] if index + 1 < len(middles) else math.inf
-        before = [time for time in starts if earlier < time <= middle]
-        after = [time for time in ends if middle <= time < later]
-        found.append((middle, after[0] - before[-1] if before and after else None))
+        found.append((middle, edge_transition(times, values, middle, rising, start * vdd, end * vdd, earlier, later)))
     return found
 
 

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 from rodivo import liberty
-from rodivo.waves import (BenchError, corner_library, environment_number, environment_value, level_at, read_columns,
-                          rising_edges)
+from rodivo.waves import (BenchError, corner_library, edge_transition, environment_number, environment_value, level_at,
+                          read_columns, rising_edges)
 
 WAVE_FILE = "core_wave.txt"
 NAMES = ("time", "clk_in", "core_clk", "cko", "mc", "h", "core_out", "div_sel_n")
@@ -46,11 +46,10 @@ def clock_edges(times, values, vdd):
 def transition(times, values, at, sense, vdd, lower=0.2, upper=0.8):
     """The 20 to 80% time of the edge that crosses VDD/2 at time `at`."""
     start, end = (lower, upper) if sense == "rise" else (upper, lower)
-    before = [time for time in crossings(times, values, start * vdd, sense) if time <= at]
-    after = [time for time in crossings(times, values, end * vdd, sense) if time >= at]
-    if not before or not after:
+    width = edge_transition(times, values, at, sense == "rise", start * vdd, end * vdd)
+    if width is None:
         raise BenchError(f"the {sense} edge at {at * 1e9:.4f} ns does not pass {lower:.0%} and {upper:.0%} of VDD")
-    return after[0] - before[-1]
+    return width
 
 
 # Liberty

@@ -1,5 +1,4 @@
 import argparse
-import bisect
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,6 +7,7 @@ from typing import Callable
 from rodivo import liberty
 from rodivo.characterize import spice
 from rodivo.waves import BenchError, command_paths, corner_library, crossings, environment_number, read_columns
+from rodivo.waves import level_at as interpolated
 
 # a slow clock, so that every MC ramp fits in the low half period ahead of the decision edge
 FREQUENCY = 1.0e9
@@ -267,10 +267,7 @@ def read_waves(path, cases=CASES):
 def level_at(times, values, time):
     if not times[0] <= time <= times[-1]:
         raise BenchError(f"the wave file ends at {times[-1] * 1e9:.3f} ns, before {time * 1e9:.3f} ns")
-    index = min(max(bisect.bisect_left(times, time), 1), len(times) - 1)
-    start, end = times[index - 1], times[index]
-    share = (time - start) / (end - start)
-    return values[index - 1] + share * (values[index] - values[index - 1])
+    return interpolated(times, values, time)
 
 
 def logic(voltage, vdd):

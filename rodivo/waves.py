@@ -99,6 +99,16 @@ def crossings(times, values, level):
     return found
 
 
+
+def edge_transition(times, values, at, rising, start, end, earlier=-math.inf, later=math.inf):
+    """Time from the start level to the end level of the edge of one sense that crosses its middle at `at`.
+
+    Only crossings between earlier and later count, and None means that the edge does not pass both levels there.
+    """
+    before = [time for time, up in crossings(times, values, start) if up == rising and earlier < time <= at]
+    after = [time for time, up in crossings(times, values, end) if up == rising and at <= time < later]
+    return after[0] - before[-1] if before and after else None
+
 def level_at(times, values, time):
     """The level at a time, linearly interpolated; the end values stand beyond the ends."""
     index = min(max(bisect.bisect_left(times, time), 1), len(times) - 1)
