@@ -147,6 +147,8 @@ total                                       2448 s
 The own tests grew from 433 s to 949 s, of which about 7 minutes are the hold bench at ss that ``tests/test_hold_bench.py`` runs for its hand estimates,
 since the bench holds a step of at most 20 ns over its 100 us to keep ngspice from stopping where a divider flips after losing its state,
 and about 2 minutes are the search of the ÷3/4 cell's MC setup in ``tests/test_div34_mc.py``.
+Since that run the hold test keeps only the flip-flops and the cases of rodivo_tspc_div23_1, which its hand estimates read,
+and ``tests/test_hold_bench.py`` took 108 s in a pytest run of that file alone, so the next CI run's own tests are expected to be about five minutes shorter.
 No two-core run has been made with these benches, and the restated CI table waits for the core in the reference's order (design review case 50).
 
 The plan's signoff row is the sum of its rows for the drawn and model checks (11 min), the core bench (7 min), the count benches and the fault.

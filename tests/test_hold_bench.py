@@ -4,7 +4,6 @@ import os
 import shutil
 import statistics
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -65,26 +64,33 @@ def value(word):
     return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
 
 
-def flip_flops_only(lines):
-    """The deck without its divider cases, whose waves the flip-flop tests do not read."""
+def without_dividers(lines, kept_cases=()):
+    """The deck without the divider cases whose instance names do not start with one of kept_cases.
+
+    The cases of rodivo_tspc_div23_1 start with xdiv_, and their waves go to hold_div23.txt.
+    """
+    kept_waves = {"hold_div23.txt"} if "xdiv_" in kept_cases else set()
     kept, skipping = [], False
     for line in lines:
         words = line.lower().split()
         if words and words[0] == "+" and skipping:
             continue
-        skipping = bool(words) and words[0] == "wrdata" and words[1].startswith("hold_div")
-        if skipping or words and (words[0].startswith("xdiv") or line.lower().startswith(".ic v(xdiv")):
+        skipping = bool(words) and words[0] == "wrdata" and words[1].startswith("hold_div") and words[1] not in kept_waves
+        if skipping:
+            continue
+        name = words[0] if words and words[0].startswith("xdiv") else ""
+        if line.lower().startswith(".ic v(xdiv"):
+            name = words[1].removeprefix("v(")
+        if name and not name.startswith(tuple(kept_cases)):
             continue
         kept.append(line)
     return kept
 
 
-def prepare(folder, cells, dividers=True):
-    """The hold deck at ss with its own copies of the cells, run by ngspice in one thread."""
+def prepare(folder, cells, kept_cases=()):
+    """The hold deck at ss with its own copies of the cells and only the divider cases kept, run by ngspice in one thread."""
     folder.mkdir(parents=True, exist_ok=True)
-    lines = DECK.read_text().splitlines()
-    if not dividers:
-        lines = flip_flops_only(lines)
+    lines = without_dividers(DECK.read_text().splitlines(), kept_cases)
     supply = [index for index, line in enumerate(lines) if line.startswith(".param vdd=")]
     assert len(supply) == 1, "the deck must set vdd on one line"
     lines[supply[0]] = f".param vdd={VDD}"
@@ -111,14 +117,6 @@ def dff_lost(folder, wave=measure.DFF_FILE):
     return len(measure.judge_dff(folder / wave))
 
 
-def figures(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    done = subprocess.run([sys.executable, str(SCRIPT)], env=environment, capture_output=True, text=True, timeout=60)
-    if done.returncode:
-        pytest.fail(done.stderr)
-    return {name.strip(): float(number) for name, number in (line.split("=") for line in done.stdout.splitlines())}
-
-
 def extracted(cell):
     path = EXTRACTED / f"{cell}.spice"
     if not path.is_file():
@@ -126,14 +124,12 @@ def extracted(cell):
     return path
 
 
-DIVIDERS = ("rodivo_tspc_div23_1", "rodivo_tspc_div23_4", "rodivo_tspc_div34_4")
-
-
 @pytest.fixture(scope="module")
 def bench_run(tmp_path_factory):
-    # the flip-flops run from their schematics here, so that the keeperless copies have their own originals beside them
+    # the flip-flops run from their schematics here, so that the keeperless copies have their own originals beside them.
+    # Only the cases of rodivo_tspc_div23_1 are kept, which the hand estimates read; signoff runs the whole deck.
     folder = tmp_path_factory.mktemp("hold")
-    prepare(folder, [FLIP_FLOP, MC_FLIP_FLOP, *map(extracted, DIVIDERS)])
+    prepare(folder, [FLIP_FLOP, MC_FLIP_FLOP, extracted("rodivo_tspc_div23_1")], kept_cases=("xdiv_",))
     simulate(folder)
     return folder
 
@@ -156,20 +152,20 @@ def keeperless(tmp_path, schematic, patch, keepers):
 def test_flip_flop_without_keepers_loses_its_state(bench_run, tmp_path):
     # the copy is simulated from its schematic, because the layout is drawn from the schematic
     patched = keeperless(tmp_path, FLIP_FLOP, NO_KEEPERS, ("XP4", "XP5", "XP6", "XN5"))
-    prepare(tmp_path / "run", [patched, MC_FLIP_FLOP], dividers=False)
+    prepare(tmp_path / "run", [patched, MC_FLIP_FLOP])
     simulate(tmp_path / "run")
 
     assert dff_lost(tmp_path / "run") >= 1
-    assert figures(bench_run)["dff_lost"] == 0
+    assert dff_lost(bench_run) == 0
 
 
 def test_mc_flip_flop_without_keepers_loses_its_state(bench_run, tmp_path):
     patched = keeperless(tmp_path, MC_FLIP_FLOP, MC_NO_KEEPERS, ("XP4", "XP9", "XP5", "XP6", "XN5"))
-    prepare(tmp_path / "run", [FLIP_FLOP, patched], dividers=False)
+    prepare(tmp_path / "run", [FLIP_FLOP, patched])
     simulate(tmp_path / "run")
 
     assert dff_lost(tmp_path / "run", measure.DFF_2_FILE) >= 1
-    assert figures(bench_run)["dff_2_lost"] == 0
+    assert dff_lost(bench_run, measure.DFF_2_FILE) == 0
 
 
 # hand estimate of the divider's hold
@@ -287,7 +283,10 @@ def compare(case, node, measured, folder):
 def test_hand_estimate_of_the_first_exit(bench_run, tmp_path):
     first = min((time, case, node) for case, _, exits in divider_exits(bench_run)
                 for node, time in exits.items() if time is not None)
-    if first[0] * 1e9 != pytest.approx(figures(bench_run)["div23_hold_ns"], rel=1e-4):
+    holds = measure.judge_divider(bench_run / "hold_div23.txt", measure.DIV23_CASES, measure.div23_levels)
+    lines, _ = measure.report([], [], {figure: holds for figure, *_ in measure.DIVIDERS})
+    reported = float(next(line for line in lines if line.startswith("div23_hold_ns")).split("=")[1])
+    if first[0] * 1e9 != pytest.approx(reported, rel=1e-4):
         pytest.fail(f"the first exit, {first[0] * 1e9:.6g} ns, is not the bench's div23_hold_ns")
     compare(first[1], first[2], first[0], tmp_path / "leakage")
 
