@@ -1,6 +1,6 @@
 7/8 core of rodivo_core at code 000, its modulus from the counters
 * every output period holds three divide-by-8 and five divide-by-7 core cycles, so both MC edges
-* and h's hardest case come in each; div_sel_n is the counters' net at the NAND/OR's C input
+* come in each; div_sel_n is the counters' net at the input B of the NAND2 that drives stage 1's MC
 .param vdd=1.2 fin=3.52e9
 .param period={1/fin}
 .param edge=20p
@@ -25,10 +25,12 @@ CFOUT fout 0 5f
 
 .tran 10p {periods*period}
 
+* the measure finds each decision edge from stage 1's xstage1_qdn_raw (QD inverted), because CKO can lag
+* it by more than a period at ss
 .control
 set wr_singlescale
 run
-wrdata core_wave.txt v(clk_in) v(xdut.core_clk) v(xdut.cko) v(xdut.mc_core) v(xdut.h) v(core_out) v(xdut.div_sel_n)
+wrdata core_wave.txt v(clk_in) v(xdut.core_clk) v(xdut.cko) v(xdut.xstage1_qdn_raw) v(xdut.mc_core) v(core_out) v(xdut.div_sel_n)
 .endc
 
 .end

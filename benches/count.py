@@ -15,8 +15,8 @@ DECK_FILE = "count"
 STOPPED_FILE = "count_stopped"
 WAVE_FILE = "count_wave.txt"
 STOPPED_WAVE_FILE = "count_stopped_wave.txt"
-NAMES = ("time", "clk_in", "cko", "qn2", "qd2", "div_sel_n", "fout", "idd")
-FLIP_FLOP = "rodivo_tspc_dff_2"
+NAMES = ("time", "clk_in", "core_clk", "stage1_qdn", "q2", "mc_core", "div_sel_n", "fout", "idd")
+STAGE_ONE = "rodivo_tspc_div34_4"
 EDGE = 20e-12
 # against a 10 ps step, 25 ps moved fout's crossing by 8 ps and the div_sel margins by 3 ps at tt, and
 # ran 28% faster
@@ -46,14 +46,18 @@ NODES_A_FILE = 60
 # start state
 
 def registers(state):
-    """Each register of the block at a count start: instance, kind, Q, QD and the level of its clock."""
-    core_out = state.qd2
+    """Each register of the block at a count start: instance, kind, Q, QD and the level of its clock.
+
+    clk_in is low at the start, so stage 1 and the test path rest with their clocks low. Stage 2 is
+    clocked by CKO, the complement of stage 1's QD, and the counters by core_out, which follows Q2.
+    """
+    core_out = state.q2
     cko = 1 - state.qd
     found = [
         ("stage1", "divider", state.q, state.qd, 0),
         ("stage2", "divider", state.q2, state.qd2, cko),
-        ("mc_ff", "flip_flop", state.mc, None, cko),
         ("divider", "divider", 0, 0, 0),
+        ("divider23_4", "divider", 0, 0, 0),
         ("resample", "flip_flop", 0, None, 0),
         ("retime", "flip_flop", 0, None, 0),
     ]
@@ -67,6 +71,7 @@ def storage_levels(kind, q, qd, clock):
 
     With the clock low the precharged nodes are high and the output latch holds. With the clock high
     every stage drives its node from the one before, so each is set to the level that state gives it.
+    The divide-by-2/3 and divide-by-3/4 cells share these node names and levels.
     """
     if kind == "flip_flop":
         levels = {"store": 1 - q}
@@ -125,7 +130,8 @@ def deck(header, netlist, state, code, fin, stop, running=True, nets=()):
         "set wr_singlescale",
         "run",
         "let idd = -i(VDD)",
-        f"wrdata {wave} v(clk_in) v(xdut.cko) v(xdut.qn2) v(xdut.qd2) v(xdut.div_sel_n) v(fout) idd",
+        f"wrdata {wave} v(clk_in) v(xdut.core_clk) v(xdut.xstage1_qdn_raw) v(xdut.q2) v(xdut.mc_core) "
+        "v(xdut.div_sel_n) v(fout) idd",
         *(f"wrdata {NODE_FILE.format(index)} " + " ".join(node_vectors(nets[start:start + NODES_A_FILE]))
           for index, start in enumerate(range(0, len(nets), NODES_A_FILE))),
         ".endc",
@@ -153,40 +159,68 @@ def average(times, values, start, stop):
 
 
 def largest_setup(path):
-    """The largest setup of the MC flip-flop's D on CLK in a Liberty view, in seconds."""
+    """The largest setup of stage 1's MC on CLK in a Liberty view, in seconds."""
     library = liberty.read(path)
     unit = liberty.time_unit(library)
-    timings = [timing for timing in library.find("cell", FLIP_FLOP).find("pin", "D").all("timing")
+    timings = [timing for timing in library.find("cell", STAGE_ONE).find("pin", "MC").all("timing")
                if timing.get("related_pin") == "CLK" and timing.get("timing_type") == "setup_rising"]
     if len(timings) != 1:
-        raise BenchError(f"{path}: pin D of {FLIP_FLOP} has {len(timings)} setup_rising groups on CLK, not one")
+        raise BenchError(f"{path}: pin MC of {STAGE_ONE} has {len(timings)} setup_rising groups on CLK, not one")
     values = [value for sense in ("rise", "fall")
               for row in liberty.table(timings[0].find(f"{sense}_constraint"), library).values for value in row]
     return max(values) * unit
 
 
-def div_sel_margins(waves, vdd, setup):
-    """Setup and hold of div_sel_n at the CKO edges where stage 2 leaves 10, in seconds.
+def sampling_edges(waves, vdd, period):
+    """The decision edges at which stage 1 samples div_sel, those with Q2 low before them.
 
-    At those decision edges h follows div_sel, and the MC flip-flop takes it. The setup runs from
-    div_sel_n's last crossing before an edge to that edge less the flip-flop's setup, the hold from the
-    edge to the next crossing. Either is None where div_sel_n does not move on that side of an edge,
-    as at codes 101 and above, whose S is reloaded before it reaches zero.
+    A decision edge is the rising core_clk edge after which stage 1's qdn_raw rises, as QD falls.
+    CKO lags that edge by about 290 ps at ss, more than a period at 3.52 GHz, so it cannot mark it.
+    """
+    times = waves["time"]
+    clock = rising_edges(times, waves["core_clk"], LOW * vdd, HIGH * vdd)
+    samples = []
+    for rise in rising_edges(times, waves["stage1_qdn"], LOW * vdd, HIGH * vdd):
+        index = bisect.bisect_left(clock, rise) - 1
+        if index < 0 or rise - clock[index] > period:
+            raise BenchError(f"stage 1's qdn_raw rises at {rise * 1e9:.4f} ns, "
+                             "more than a period after the last core_clk edge")
+        if level_at(times, waves["q2"], clock[index]) < vdd / 2:
+            samples.append(clock[index])
+    if not samples:
+        raise BenchError("Q2 never rises at a decision edge")
+    return samples
+
+
+def div_sel_margins(waves, vdd, setup, period):
+    """Setup and hold of div_sel_n at the decision edges where Q2 rises, in seconds.
+
+    Q2 is low before those edges, so mc_core is the complement of div_sel_n there. The setup runs to
+    the edge less stage 1's setup, from mc_core's last crossing after div_sel_n's last crossing, or
+    from div_sel_n's own crossing where the NAND2 already held mc_core at the new level. An mc_core
+    that has not followed div_sel_n by the edge is timed from the crossing that brings it there, so
+    its setup reads negative. The hold runs from the edge to div_sel_n's next crossing. Either is None
+    where div_sel_n does not move on that side of an edge, as at codes 101 and above, whose S is
+    reloaded before it reaches zero.
     """
     times = waves["time"]
     changes = [time for time, _rising in crossings(times, waves["div_sel_n"], vdd / 2)]
-    samples = []
-    for edge in rising_edges(times, waves["cko"], LOW * vdd, HIGH * vdd):
-        before = edge - 1e-12
-        if level_at(times, waves["qn2"], before) < vdd / 2 and level_at(times, waves["qd2"], before) < vdd / 2:
-            samples.append(edge)
-    if not samples:
-        raise BenchError("stage 2 never leaves 10 at a CKO edge")
+    moves = [time for time, _rising in crossings(times, waves["mc_core"], vdd / 2)]
     setups, holds = [], []
-    for edge in samples:
+    for edge in sampling_edges(waves, vdd, period):
         index = bisect.bisect_left(changes, edge)
         if index > 0:
-            setups.append(edge - setup - changes[index - 1])
+            change = changes[index - 1]
+            selected = level_at(times, waves["div_sel_n"], edge) < vdd / 2
+            if (level_at(times, waves["mc_core"], edge) > vdd / 2) == selected:
+                inside = [time for time in moves if change < time < edge]
+                start = inside[-1] if inside else change
+            else:
+                late = [time for time in moves if time >= edge]
+                if not late:
+                    raise BenchError(f"mc_core never follows div_sel_n after the decision edge at {edge * 1e9:.4f} ns")
+                start = late[0]
+            setups.append(edge - setup - start)
         if index < len(changes):
             holds.append(changes[index] - edge)
     return min(setups, default=None), min(holds, default=None)
@@ -211,7 +245,7 @@ def judge(waves, fin, vdd, setup, skip=0):
         "m": bisect.bisect_right(inputs, second) - bisect.bisect_right(inputs, first),
         "idd_running_ma": average(times, waves["idd"], first, second) * 1e3,
     }
-    for name, margin in zip(("div_sel_setup_ps", "div_sel_hold_ps"), div_sel_margins(waves, vdd, setup)):
+    for name, margin in zip(("div_sel_setup_ps", "div_sel_hold_ps"), div_sel_margins(waves, vdd, setup, period)):
         if margin is not None:
             figures[name] = margin * 1e12
     return figures, (first, second)

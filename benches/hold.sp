@@ -44,7 +44,7 @@ XDFF_1_LOW ck2l d1 q_1_low qn_1_low vdd vss rodivo_tspc_dff_1
 XDFF_0_HIGH ck2h d0 q_0_high qn_0_high vdd vss rodivo_tspc_dff_1
 XDFF_1_HIGH ck2h d1 q_1_high qn_1_high vdd vss rodivo_tspc_dff_1
 
-* MC flip-flop cases, whose first-node keeper is clocked
+* rodivo_tspc_dff_2 cases, whose first-node keeper is clocked
 XDFF2_0_LOW ck2l d0 q2_0_low qn2_0_low vdd vss rodivo_tspc_dff_2
 XDFF2_1_LOW ck2l d1 q2_1_low qn2_1_low vdd vss rodivo_tspc_dff_2
 XDFF2_0_HIGH ck2h d0 q2_0_high qn2_0_high vdd vss rodivo_tspc_dff_2

@@ -13,44 +13,44 @@ Netlist
 -------
 
 The prescaler is described on its own page.
-The nine cells of its 7/8 core are placed as one fixed, abutted group before global placement, and every other cell is placed by the flow.
-The counters are RTL, which ``make block`` maps onto the library with Yosys and flattens into the structural netlist, so their cells are named ``count_N``.
+The seven cells of its 7/8 core are placed as one fixed, abutted group before global placement, and every other cell is placed by the flow.
+The counters are RTL, which ``make block`` maps onto the library with Yosys and flattens into the structural netlist, so their flip-flops are named ``counter_p0`` to ``counter_s3`` and their gates ``count_N``.
 
-In the divider test path, clk_in is buffered by its own rodivo_inv_4 and rodivo_inv_16, a copy of the input buffer of the core in the reference's order,
+In the divider test path, clk_in is buffered by its own rodivo_inv_4 and rodivo_inv_16, a copy of the core's input buffer,
 and the buffered clock (clk) drives a ÷2/3 cell and two flip-flops that resample its Q.
-The ÷3/4 cell rodivo_tspc_div34_4 runs beside the ÷2/3 cell on the same clock and mc with its outputs open, until the core in the reference's order takes it.
+rodivo_tspc_div23_4 runs beside the ÷2/3 cell on the same clock and mc with its outputs open.
 It carries a keep attribute for Yosys, and the flow's eliminate_dead_logic is among the commands that ``platform/keep_netlist.tcl`` turns off, because both would remove a cell whose outputs drive nothing.
 The ÷2/3 cell divides by 3 while mc is high and by 2 while it is low.
 The NAND/OR cell between the flip-flops has B held high by rodivo_tiehi and C held low by rodivo_tielo, so it inverts.
+The second flip-flop's QN drives div_out through rodivo_inv_8.
 
-============  ====================  ========================================================
-instance      cell                  connections
-============  ====================  ========================================================
-core_in_inv   rodivo_inv_4          A = clk_in, Y = core_clk_b
-core_clk_buf  rodivo_inv_8          A = core_clk_b, Y = core_clk
-stage1        rodivo_tspc_div23_4   CLK = core_clk, MC = mc_core, CKO = cko
-stage2        rodivo_tspc_div23_1   CLK = cko, MC = one, QN = qn2, QD = qd2, QDN = qdn2
-mc_ff         rodivo_tspc_dff_2     CLK = cko, D = h, Q = mc_core
-h_nand        rodivo_nand2_1        A = qn2, B = qdn2, Y = h_a
-h_gate        rodivo_nandor_1       A = h_a, B = qn2, C = div_sel_n, Y = h
-core_tie      rodivo_tiehi          H = one
-core_buf      rodivo_buf_4          A = qd2, Y = core_out
-count_N       counters, mapped      CLK = core_out; code, fout, div_sel, div_sel_n
-clk_in_inv    rodivo_inv_4          A = clk_in, Y = clk_b
-clk_buf       rodivo_inv_16         A = clk_b, Y = clk
-divider       rodivo_tspc_div23_1   CLK = clk, MC = mc, Q = div_q
-divider34     rodivo_tspc_div34_4   CLK = clk, MC = mc, outputs open
-resample      rodivo_tspc_dff_1     CLK = clk, D = div_q, Q = sample
-invert        rodivo_nandor_1       A = sample, B = tp_one, C = zero, Y = sample_n
-retime        rodivo_tspc_dff_2     CLK = clk, D = sample_n, Q = div_out
-tie_high      rodivo_tiehi          H = tp_one
-tie_low       rodivo_tielo          L = zero
-============  ====================  ========================================================
+======================  ====================  ========================================================
+instance                cell                  connections
+======================  ====================  ========================================================
+core_in_inv             rodivo_inv_4          A = clk_in, Y = core_clk_b
+core_clk_buf            rodivo_inv_16         A = core_clk_b, Y = core_clk
+stage1                  rodivo_tspc_div34_4   CLK = core_clk, MC = mc_core, CKO = cko
+stage2                  rodivo_tspc_div23_1   CLK = cko, MC = zero_core, Q = q2, QN = qn2
+core_tie                rodivo_tielo          L = zero_core
+mc_nand                 rodivo_nand2_1        A = qn2, B = div_sel_n, Y = mc_core
+core_buf                rodivo_buf_4          A = q2, Y = core_out
+counter_*, count_N      counters, mapped      CLK = core_out; code, fout, div_sel, div_sel_n
+clk_in_inv              rodivo_inv_4          A = clk_in, Y = clk_b
+clk_buf                 rodivo_inv_16         A = clk_b, Y = clk
+divider                 rodivo_tspc_div23_1   CLK = clk, MC = mc, Q = div_q
+divider23_4             rodivo_tspc_div23_4   CLK = clk, MC = mc, outputs open
+resample                rodivo_tspc_dff_1     CLK = clk, D = div_q, Q = sample
+invert                  rodivo_nandor_1       A = sample, B = tp_one, C = zero, Y = sample_n
+retime                  rodivo_tspc_dff_2     CLK = clk, D = sample_n, QN = retimed_n
+out_drive               rodivo_inv_8          A = retimed_n, Y = div_out
+tie_high                rodivo_tiehi          H = tp_one
+tie_low                 rodivo_tielo          L = zero
+======================  ====================  ========================================================
 
 The ports are those of the prescaler page, with mc and div_out of the test path.
 
 The structural netlist is ``block/core/rodivo_core.v``, with the counters' RTL in ``block/core/counters.v``, and ``block/core/rodivo_core_rtl.v`` is the same function written as registers, the block's Verilog view.
-Stage 2, the MC flip-flop and the counters are written there as stepping at the clk_in edge where stage 1's qd falls, because a register on CKO would see the wire's first value at time zero as an edge.
+Stage 2 and the counters are written there as stepping at the clk_in edge where stage 1's qd falls, because a register on CKO or core_out would see the wire's first value at time zero as an edge.
 
 Platform overlay
 ----------------
@@ -84,7 +84,7 @@ Floorplan
 ---------
 
 The die is 62.40 x 60.48 um and the core 52.80 x 50.40 um, ten rows of 110 sites.
-The 7/8 core fills the lower left of rows 0 to 2, from the left end caps on.
+The 7/8 core fills the lower left of rows 0 and 1, from the left end caps on.
 The signal pins are placed by the flow on Metal3 at the die edge, and VDD and VSS are the Metal4 straps, which reach the top and bottom edges.
 The placement density is 0.40, and the seed is fixed (OR_SEED = 1).
 
@@ -95,23 +95,22 @@ The constraints give clk_in a 312.5 ps period (3.2 GHz) with 10 ps of uncertaint
 mc and code have no timing to clk_in, because they are set from outside the die and held while the dividers count.
 fout, core_out, div_sel and div_out go to test pads, where their frequency is measured and no register captures them, so they have no timing either.
 The counters are timed with core_out as a clock of seven input periods (2.19 ns), the shortest core cycle, apart from clk_in.
-CKO is not declared as a clock, because the core's decision edges are not periodic, so stage 2 and the MC flip-flop are not timed by OpenSTA.
+CKO is not declared as a clock, because the core's decision edges are not periodic, so stage 2 and the NAND2 into stage 1's MC are not timed by OpenSTA.
 The core bench judges that loop by its measured margins instead (see the prescaler page).
 
 ``make block`` prints the worst slack with the flow's extracted parasitics at tt, ss and ff (``block/core/corner_slack.tcl`` in OpenSTA).
-The figures below are from ``make block`` on 2026-12-20 with the prescaler in the block and the test path clocked through rodivo_inv_4 and rodivo_inv_16.
+The figures below are from ``make block`` on 2026-12-21 on this netlist.
 
-======  ==================  =================  ==========================================================
-corner  worst setup (ps)    worst hold (ps)    critical path
-======  ==================  =================  ==========================================================
-tt      +54                 +106               resample through invert to retime D
-ss      -94                 +182               the test path's divider Q to resample D, and resample through invert to retime D
-ff      +138                +62
-======  ==================  =================  ==========================================================
+======  ==================  =================
+corner  worst setup (ps)    worst hold (ps)
+======  ==================  =================
+tt      +58                 +90
+ss      -87                 +154
+ff      +141                +52
+======  ==================  =================
 
-At ss both register paths of the test path miss 3.2 GHz, against a 312.5 ps period.
+At ss the setup miss is on the test path, whose flip-flops are clocked by the buffered clk_in, so that each of its register paths has one 312.5 ps period.
 This stands in the pending list.
-The prescaler's own paths do not resample a ÷2/3 output at the input rate.
 
 Schematic and sign-off
 ----------------------
@@ -124,25 +123,18 @@ The converter names the library cells that the netlist does not use, and lists t
 rodivo_core is a ``[[cell]]`` with ``row = false``, so signoff runs drc, lvs, pex and lef on it, and it is the ``[routed]`` block.
 The abstract LEF is written by the flow's generate_abstract step.
 The counters have no reset, so no start state holds the extracted block to its register model through a vector sequence.
-Its logic is therefore judged by the count bench of the extracted block (``bench = "count"`` in the configuration), which is not built yet and stands in the pending list, and meanwhile by the Icarus count of the post-route netlist.
+Its logic is therefore judged by the count bench of the extracted block (``bench = "count"`` in the configuration) and by the Icarus count of the post-route netlist.
 
-``signoff run signoff/rodivo.toml`` on 2026-12-20 gave these results for the block with the 7/8 core, at tt, ss and ff.
+The sign-off checks of the block are not yet run on this core.
 
 ==========  ===========================================================
 check       result
 ==========  ===========================================================
-routed      all fifteen row cells used as drawn, DRC clean, 209 devices match
-drc         no violation
-lvs         209 devices and 7 ports match
-pex         163.9 fF of wiring
-lef         7 pins, 43.20 x 45.36 um, every piece of metal under a PIN or OBS
-original    differs from all the kit's cells
-logic       96 steps agree with the register model on div_out and on core_out, at every corner
 ==========  ===========================================================
 
 Flow time
 ---------
 
 On two cores the flow took 54 s from the netlist to the abstract LEF with the five central cells (``taskset -c 6,7 make block``),
-62 s in the CI run of 2026-12-20 with the fourteen cells, and 53 s on four cores with the 7/8 core (``make block``), against the 5 minutes that CI allows it.
+and 62 s in the CI run of 2026-12-20 with the fourteen cells, against the 5 minutes that CI allows it.
 CI prints the figure on the line ``step block flow``.

@@ -1,10 +1,9 @@
 Cells
 =====
 
-The twelve cells of the first release, the three that the 7/8 core adds (rodivo_nand2_1, rodivo_tspc_div23_4 and rodivo_inv_8),
-the two that the counters need (rodivo_nor2_1 and rodivo_xnor2_1) and the two of the core in the reference's order (rodivo_tspc_div34_4 and rodivo_inv_16)
-are drawn on the 5.04 um template and signed off by ``signoff run signoff/rodivo.toml``.
-The core also changes rodivo_tspc_dff_2 into its MC flip-flop and widens the NAND/OR's C input.
+The nineteen cells of the library are drawn on the 5.04 um template and signed off by ``signoff run signoff/rodivo.toml``.
+The 7/8 core is built from rodivo_inv_4, rodivo_inv_16, rodivo_tspc_div34_4, rodivo_tspc_div23_1, rodivo_tielo, rodivo_nand2_1 and rodivo_buf_4,
+and the block page lists the instances of the block with their cells.
 Each cell has a schematic in ``cells/``, written from its circuit, a LEF view in ``lef/``, Liberty views at tt, ss and ff in ``lib/``
 and a Verilog model in ``verilog/`` whose specify block is written from the typical Liberty view.
 The layout generator takes every device width and length from the schematic, so the two cannot drift apart.
@@ -15,7 +14,7 @@ cell                     function                                    width (um) 
 =======================  ==========================================  ==========  ===========  =======
 rodivo_inv_1             Y = !A                                      1.44        7.2576       2
 rodivo_inv_4             Y = !A, four fingers                        2.88        14.515       2
-rodivo_inv_8             Y = !A, eight fingers, the core's clock     4.80        24.192       2
+rodivo_inv_8             Y = !A, eight fingers, drives div_out       4.80        24.192       2
 rodivo_buf_4             Y = A, inv_1 driving a four-finger stage    3.84        19.354       4
 rodivo_nandor_1          Y = !(A & (B | C)), every NMOS 0.98 um      2.88        14.515       6
 rodivo_nand2_1           Y = !(A & B)                                2.40        12.096       4
@@ -24,8 +23,9 @@ rodivo_xnor2_1           Y = !(A ^ B), a NAND2 and an OAI21          4.32       
 rodivo_tiehi             H = 1                                       1.92        9.6768       2
 rodivo_tielo             L = 0                                       1.92        9.6768       2
 rodivo_tspc_dff_1        Q, QN = D at the rising CLK, semi-static     7.20        36.288       17
-rodivo_tspc_dff_2        MC flip-flop: double output drive, wider     9.12        45.965       20
-                         input stack, clocked first-node keeper
+rodivo_tspc_dff_2        Q, QN = D at the rising CLK, double         9.12        45.965       20
+                         output drive, wider input stack,
+                         clocked first-node keeper
 rodivo_tspc_div23_1      divides CLK by 3 while MC is high, by 2      16.32       82.253       38
 rodivo_tspc_div23_4      rodivo_tspc_div23_1 with CKO = !QD           19.68       99.187       40
 rodivo_tspc_div34_4      divides CLK by 4 while MC is high, by 3      20.16       101.61       43
@@ -43,7 +43,7 @@ Data sheet
 ----------
 
 The figures below are read from the Liberty views that ``make lib`` wrote in its run of 2026-12-20 with the fourteen cells at three corners
-(``python -m rodivo.characterize`` on 8 workers, 131 s), for rodivo_inv_8 and the widened rodivo_nandor_1 from its run with the fifteen cells (4 workers, 322 s),
+(``python -m rodivo.characterize`` on 8 workers, 131 s), for rodivo_inv_8 and rodivo_nandor_1 from its run with the fifteen cells (4 workers, 322 s),
 and for rodivo_tspc_div34_4 and rodivo_inv_16 from its run with the nineteen cells (4 workers, 485 s).
 Delays are given at an input slew of 0.03 ns with 2 fF on every output, as the rise and fall of the output.
 
@@ -228,7 +228,7 @@ Hold with the clock stopped
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The hold bench ``benches/hold.sp`` clocks each TSPC cell into a known state, stops its clock high or low and leaves it for 100 us.
-Each flip-flop (rodivo_tspc_dff_1 and the MC flip-flop rodivo_tspc_dff_2) is tried storing 0 and storing 1 at each clock level.
+Each flip-flop (rodivo_tspc_dff_1 and rodivo_tspc_dff_2) is tried storing 0 and storing 1 at each clock level.
 Each divider starts in state 00 from its start nets.
 rodivo_tspc_div23_1 and rodivo_tspc_div23_4 are stopped in states 10, 01 and 00 with MC high and in 10 and 01 with MC low,
 and rodivo_tspc_div34_4 in states 10, 11, 01 and 00 with MC high and in 10, 11 and 01 with MC low.
@@ -264,8 +264,8 @@ The rows hold_div23 and hold_div23_4 therefore miss their 3 ns at tt and ff, and
 With CLK stopped high in state 01 of a divide-by-2/3 cell, the fall of ``q_raw`` couples ``q_eval`` down through the output stage within 0.2 ns of the edge.
 ``q_eval`` settles at 0.824 V at tt and 0.883 V at ff, 16 and 41 mV below its band, and stays there.
 At ss it settles 9 mV inside its band (0.765 V) and leaks out of it about 1 us later.
-The VDD/2 rule that the bench used before counted these cases as held.
-Because the node is lost at the edge and not by leakage, no step of the logic check is short enough, and the logic check steps these dividers every 2 ns (``step_ns``) as before.
+A rule at VDD/2 would count these cases as held.
+Because the node is lost at the edge and not by leakage, no step of the logic check is short enough, and the logic check steps these dividers every 2 ns (``step_ns``).
 In rodivo_tspc_div34_4 the same nodes of the extracted cell stay at least 89 mV inside their bands at every corner,
 and the least hold is set by ``q_eval`` of state 01 with MC low, which leaks out of its band after 1.75 us at ss.
 Its logic check also steps it every 2 ns.
@@ -304,7 +304,8 @@ The Q and QN pins are stretched past the jumpers of their own nets to a Metal2 t
 Divide-by-2/3 cell with CKO
 ---------------------------
 
-``rodivo_tspc_div23_4`` is rodivo_tspc_div23_1 with the output CKO, the complement of QD, which clocks stage 2 and the MC flip-flop of the 7/8 core.
+``rodivo_tspc_div23_4`` is rodivo_tspc_div23_1 with the output CKO, the complement of QD, sized to clock a following rodivo_tspc_div23_1 and rodivo_tspc_dff_2.
+In the block it runs in the divider test path beside rodivo_tspc_div23_1, on the same clock and mc, with its outputs open.
 CKO is driven from the QD flip-flop's output node ``qdn_raw`` through a two-inverter taper:
 the first inverter has an NMOS of 0.5 um and a PMOS of 0.8 um, and the second is four fingers, 2.0 um of NMOS and 3.2 um of PMOS in all.
 The taper is drawn in fourteen columns at the cell's left end, and ``qdn_raw`` reaches it from the QD flip-flop on a Metal2 strap at the height of track 10,
@@ -339,7 +340,7 @@ Its hold with the clock stopped is given with that of rodivo_tspc_div23_1 above.
 Divide-by-3/4 cell
 ------------------
 
-``rodivo_tspc_div34_4`` is stage 1 of the 7/8 core in the reference's order.
+``rodivo_tspc_div34_4`` is stage 1 of the 7/8 core.
 It is a gated TSPC divider with two flip-flops, next Q = !(QD & (Q | MC)) and next QD = Q at the rising CLK edge.
 With MC high it divides by 4 through the states (Q, QD) = 00, 10, 11, 01, and with MC low by 3 through 10, 11, 01.
 MC is read only in state 01, at the edge that leaves it (the decision edge), where QD falls and CKO rises.
@@ -490,20 +491,21 @@ rodivo_tspc_dff_1        36.29        219.4 / 259.4                  331.3 / 392
 sg13g2_dfrbpq_1          48.99        259.7 / 246.9                  387.9 / 375.0                  177.5 / 172.0
 =======================  ===========  =============================  =============================  =============================
 
-MC flip-flop
-------------
+Flip-flop with double drive
+---------------------------
 
-``rodivo_tspc_dff_2`` is the 7/8 core's MC flip-flop, which registers h on CKO.
-It is rodivo_tspc_dff_1 with three changes.
+``rodivo_tspc_dff_2`` is the retime flip-flop of the divider test path, whose QN drives div_out through rodivo_inv_8.
+It differs from rodivo_tspc_dff_1 in three ways.
 Its Q and QN buffers are two fingers each (NMOS 1.48 um, PMOS 2.24 um), for twice the output drive.
 Both PMOS of the input stack are 1.2 um wide instead of 0.6 um, because a falling D charges the first-stage node through that stack while CLK is low.
 The first-stage keeper has a series PMOS on clk_b, the complement of CLK from a local inverter (NMOS 0.2 um, PMOS 0.3 um),
 so the keeper is off while CLK is low, when the input stage drives the node itself.
 Its other keepers are those of rodivo_tspc_dff_1.
 
-The falling-D setup at ss, which the core's h margin needs below 100 ps, is 94.4 ps at 0.07 ns on clock and data in the slow view (121.7 ps for rodivo_tspc_dff_1).
+The cell is meant to keep the falling-D setup at ss below 100 ps.
+It is 94.4 ps at 0.07 ns on clock and data in the slow view (121.7 ps for rodivo_tspc_dff_1).
 The table of that constraint in the slow view runs from 50.4 ps (0.01 ns on both pins) to 185.0 ps (0.3 ns on both),
-so the h path must reach D with an edge of about 0.07 ns or faster for the setup to stay below 100 ps.
+so D must arrive with an edge of about 0.07 ns or faster for the setup to stay below 100 ps.
 The wider stack and the clock inverter raise the CLK capacitance from 4.97 to 7.30 fF and the D capacitance from 2.00 to 2.55 fF at tt.
 
 The QN pin lies on channel track 7, because the rail column of the second finger closes track 10.
@@ -517,9 +519,10 @@ Inverters and buffer
 ``rodivo_inv_1`` has a 0.74 um NMOS and a 1.12 um PMOS.
 ``rodivo_inv_4`` is four such fingers (NMOS 2.96 um, PMOS 4.48 um), and ``rodivo_inv_8`` eight (NMOS 5.92 um, PMOS 8.96 um).
 Their output contacts are joined by Metal2 jumpers, which leaves the channel free for A.
-The two in series are the 7/8 core's input buffer, because stage 1 needs a sharper clock than rodivo_inv_1 and rodivo_inv_4 give it (see the prescaler page).
-``rodivo_inv_16`` is sixteen fingers (NMOS 11.84 um, PMOS 17.92 um), the last stage of the input buffer of the core in the reference's order after rodivo_inv_4,
-and it clocks the test path now.
+rodivo_inv_8 drives div_out from the QN of the test path's retime flip-flop.
+rodivo_inv_4 followed by rodivo_inv_16 is the 7/8 core's input buffer, because stage 1 needs a sharper clock than rodivo_inv_1 and rodivo_inv_4 give it (see the prescaler page),
+and the divider test path has its own copy of that buffer.
+``rodivo_inv_16`` is sixteen fingers (NMOS 11.84 um, PMOS 17.92 um).
 Its input presents 46.6 fF at ss, which rodivo_inv_4 drove with a 64 ps fall and a 103 ps rise in a study run at ss at 3.52 GHz on the extracted cells, so the last stage's edge follows its input.
 With rodivo_tspc_div34_4's CLK load it gives 34.9 ps rising and 36.9 ps falling at ss (the div34 bench), against the 25 ps it is meant to give.
 In study runs with its widths scaled in copies of the extracted netlist, 0.5 to 1.3 times its width gave 34.6 to 39.4 ps, so no size of the last stage alone reaches 25 ps behind rodivo_inv_4.
@@ -528,21 +531,24 @@ In study runs with its widths scaled in copies of the extracted netlist, 0.5 to 
 port       direction  function
 =========  =========  ===============================================================
 A          input      input, 46.6 to 50.5 fF (ss to ff), driven by rodivo_inv_4
-Y          output     !A, the CLK of stage 1 (and of the test path's dividers now)
+Y          output     !A, stage 1's CLK (core_clk) or the test path's clock
 VDD, VSS   supply     1.2 V core supply
 =========  =========  ===============================================================
-``rodivo_buf_4`` is an inverter of rodivo_inv_1's size driving the four-finger stage, for the core_out clock net.
+
+``rodivo_buf_4`` is an inverter of rodivo_inv_1's size driving the four-finger stage.
+It drives core_out, the counters' clock, from stage 2's Q.
 Its input capacitance is that of rodivo_inv_1, and the first stage runs at a fan-out of 4.
 
 NAND/OR cell
 ------------
 
 ``rodivo_nandor_1`` gives Y = !(A & (B | C)).
-It forms h in the 7/8 core, whose hardest edge is a fall through A and C in series as stage 2 enters 10 with div_sel low.
+It is sized for a fast fall of Y through A and C in series.
 Every NMOS is therefore 0.98 um, the widest single device that the NMOS band holds, and A and B have 1.3 um PMOS.
-C changes only with div_sel, so its PMOS, in series with B's, stays at 0.5 um.
+C is meant for a slowly changing select input, so its PMOS, in series with B's, stays at 0.5 um.
 The cell is six sites wide, so that A and B reach Metal2 on tracks of their own.
-In an earlier build of the core with the five-site cell, the router left two Metal2 spacing errors beside the h gates.
+With five sites, the router left two Metal2 spacing errors beside the cell in a routed build of the block.
+In the block it is the inverter between the test path's two flip-flops (B held high, C held low), and Yosys also maps part of the counters onto it.
 
 =====  ========  ==========================  ==========================  ==========================
 input  cap (fF)  tt rise / fall (ps)         ss rise / fall (ps)         ff rise / fall (ps)
@@ -553,14 +559,15 @@ C      2.36      86.7 / 36.5                 132.1 / 52.9                57.8 / 
 =====  ========  ==========================  ==========================  ==========================
 
 The delays are those of Y from each input at an input slew of 0.03 ns and 2 fF, from the Liberty views of the run with the fifteen cells, and the capacitance is that of the typical view.
-Y falls from C (36.5 ps at tt) as fast as from B, now that their NMOS are equal, through A's NMOS in series.
+Y falls from C (36.5 ps at tt) through A's NMOS in series as fast as from B, because their NMOS are equal.
 Y rises slowly from B and C (87 to 90 ps at tt), because that pull-up is the B and C PMOS in series and C's PMOS is the narrow one.
 A rising Y from A alone takes 29 ps.
 
 NAND2
 -----
 
-``rodivo_nand2_1`` gives Y = !(A & B), for the core's h logic (A and B from QN2 and QDN2).
+``rodivo_nand2_1`` gives Y = !(A & B).
+In the 7/8 core it forms stage 1's MC from QN2 on A and div_sel_n on B, and Yosys also maps part of the counters onto it.
 Its NMOS are 0.98 um each in series, A next to Y, and its PMOS 1.2 um each in parallel.
 Y's NMOS contact is joined to the output wire by a Metal2 jumper at the cell's left end, and the cell is five sites wide,
 so that Y keeps a Metal2 track of its own beside the one A needs.

@@ -2,7 +2,7 @@ Design review
 =============
 
 This page carries the cases of the plan's design review (Design review of the first plan) with their status in this repository, under the review's own numbers 1 to 27 and 37 to 54.
-Cases 28 to 36, 55 and 56 come from this project's build of the 7/8 core and its count bench.
+Cases 28 to 36 and 55 to 57 come from this project's build of the 7/8 core and its count bench.
 Each row gives a failing case, its severity, the fix carried by the design and the test or run that covers it, and its last column gives the status here.
 A covering test or run that is not built yet says so, and a row of the sign-off configuration that is not met stands in ``signoff/pending``.
 
@@ -48,13 +48,13 @@ First review
      - high
      - The cut_div_sel patch ties NAND/OR input C to rodivo_tiehi, which gives m = 56 for every code and corner.
      - [[fault]] cut_div_sel, failing spec:ratio_000
-     - yes; the patched block reads m = 56 at tt, ss and ff
+     - Patch yes, run not yet. The patch ties the NAND2's B input to rodivo_tiehi, so that MC follows Q2 and every core cycle divides by 7 (m = 56), and the patched block is not yet run on this core.
    * - 6
      - With no reset every counter flip-flop starts at X in four-state simulation, and one ngspice start state leaves the any-state claim untested.
      - medium
      - The Icarus bench deposits states from fixed seeds and from all ones and counts from the second fout edge. One ngspice count starts from stage 2 at 11 and S = 15.
      - own Icarus test; bench count_worst_start at tt
-     - yes; from (Q, QD, Q2, QD2, MC, P, S) = (1, 1, 1, 1, 1, 7, 15) the block reads 59 between its second and third rising fout edges at tt at code 000
+     - Icarus yes, every code right from 17 forced states each (``make icarus`` on the block built on 2026-12-21). count_worst_start starts from (Q, QD, Q2, QD2, P, S) = (0, 0, 1, 0, 7, 8) and is not yet run on this core.
    * - 7
      - Two ff groups that name each other's internal state give OpenSTA warning 1130, and a statetable stops Yosys.
      - medium
@@ -113,7 +113,7 @@ Case 13 was then simulated, and the prescaler page holds the run and the rules t
      - high
      - Confirmed by a study run of two extracted ÷2/3 cells and a NAND/OR stand-in: with stage 2 clocked from stage-1 Q the core reads 9 for ÷8 and 8 for ÷7 at ss from 2.8 to 3.1 GHz, yet counts right at 3.52 GHz, because MC arrives 616 to 676 ps after launch against a 568 ps window and both edges are taken a cycle late. Clocking from QN fails ÷8 at 3.52 GHz because the cell's QN inverter cannot drive a second CLK pin. Stage 2 must be clocked by a driver sized for a ÷2/3 CLK load and the MC path budgeted with it, for both edges (prescaler rules).
      - core bench (``core``) rows of both ratios at 2.95, 3.20 and 3.52 GHz at tt, ss and ff, and its MC margin rows; every count row at its own channel frequency (count bench)
-     - core bench yes: both ratios exact at 2.95 and 3.20 GHz at every corner and at 3.52 GHz at tt and ff; at ss at 3.52 GHz stage 1 fails (case 29); count bench not built
+     - The core bench and the count bench are built, and neither is yet run on this core.
    * - 14
      - A bench that doubled the clock period by mistake would pass every speed row, and the Icarus comparison cannot see it because m is the same at any working frequency. idd_ma has no comparison at all.
      - high
@@ -153,7 +153,7 @@ These cases come from a reading of the revised 7/8 core, in which stage 2 is clo
      - medium
      - rodivo_tspc_div23_4 is held to the ÷2/3 speed rows itself, with CKO loaded by the CLK pins it drives.
      - div23 rows on rodivo_tspc_div23_4 at tt and ss
-     - yes (bench ``div23_4``); the 3.52 GHz row is met at every corner, and the cell's highest clean frequency at ss is 3.625 GHz, so the 3.84 GHz stretch row misses at ss
+     - Yes. Stage 1 is rodivo_tspc_div34_4, whose ÷3/4 speed rows load CKO with stage 2's CLK pin and are met at 3.52 GHz at tt, ss and ff (Cells, "Divide-by-3/4 cell"). rodivo_tspc_div23_4, in the test path, keeps its own rows (bench ``div23_4``), and its 3.84 GHz stretch row misses at ss.
    * - 18
      - MC margins taken from clk_in include the input buffer, about 100 ps at ss, and read the margin low at ss and the hold high at ff.
      - medium
@@ -171,7 +171,7 @@ These cases come from a reading of the revised 7/8 core, in which stage 2 is clo
      - low
      - The rising row asks for 66 ps and the falling one for 200 ps.
      - core bench rows core_mc_rise and core_mc_fall at ss at 3.52 GHz
-     - yes; both miss at ss at 3.52 GHz with the rest of that point (case 29)
+     - Yes for the limits. The rows are not yet run on this core.
 
 MC flip-flop
 ------------
@@ -194,19 +194,19 @@ Cases 21 to 23 come from that study, and cases 24 to 27 from a reading of the pl
      - high
      - MC comes from a flip-flop on CKO that registers h, the MC of the state after next.
      - core bench rows; div23 rows on rodivo_tspc_div23_4
-     - yes; the rising margin is 217 ps at tt at 3.52 GHz and 57.4 ps at ss at 3.20 GHz, and the ss row at 3.52 GHz misses (case 29)
+     - Superseded. This core has no MC flip-flop, and its rising MC has three input periods (case 57). The core bench is not yet run on this core.
    * - 22
      - Counters clocked on stage-2 Q move div_sel after the MC flip-flop's sampling edge at ss and before it at ff.
      - high
      - core_out is stage-2 QD, so div_sel moves about 850 ps after the sampling edge.
      - count bench div_sel margin rows at ss and ff
-     - ff yes (setup 1736.9 ps, hold 574.5 ps at 2.95 GHz); ss at 3.52 GHz has no figure because stage 1 stops there (case 29); the ss hold across the band is 1299 to 1418 ps
+     - In this core stage 1 samples div_sel at the decision edge where Q2 rises, and the counters move it only after the core_out rise that this edge produces, so the count bench's div_sel hold rows cover the race. They are not yet run on this core.
    * - 23
      - h falls as stage 2 enters 10 with div_sel low and arrived 105 ps before the CKO edge with the first sizes, too late for the flip-flop's first stage.
      - high
      - The NAND2 and NAND/OR are sized for h's falling edge (the NAND/OR's C NMOS is 0.98 um, like A and B) and the flip-flop's input stack is widened.
      - core bench h margin row core_h
-     - yes; the least h margin is a falling h, 131.5 ps at ss at 3.20 GHz and 260.5 ps at tt at 3.52 GHz; the ss row at 3.52 GHz misses (case 29)
+     - Does not arise. This core has no h, and its MC comes from rodivo_nand2_1.
    * - 24
      - 5 x 5 setup and hold tables for four sequential cells at three corners need about 1,200 bisections, 15 minutes on two cores.
      - high
@@ -224,13 +224,13 @@ Cases 21 to 23 come from that study, and cases 24 to 27 from a reading of the pl
      - medium
      - Icarus counts between the second and third rising fout edges, count runs last M + 12 cycles, and one run starts from the slowest state.
      - Icarus bench (``make icarus``); bench count_worst_start
-     - Icarus yes, every code right from 17 forced states each; the cycle model (``tests/test_cycle.py``) gives the M column from the second full period from all 4,096 states and the first wrong from 2,888 at code 000; count_worst_start reads 59 at tt
+     - Icarus yes, every code right from 17 forced states each (``make icarus`` on the block built on 2026-12-21). The cycle model (``tests/test_cycle.py``) gives the M column from the second full period from all 2,048 states and the first wrong from 1,472 at code 000. count_worst_start is not yet run on this core.
    * - 27
      - The h row needs rodivo_tspc_dff_2's falling-D setup at ss below 100 ps, but its first-node keeper fights the input stack.
      - medium
      - Both PMOS of the input stack are widened and the first-node keeper is clocked, off while CLK is low.
      - dff_2 setup in its Liberty view at ss; core bench h row
-     - yes; the setup is 94.4 ps at ss at 0.07 ns slews in the slow view (``make lib``), and the core bench reads the setup from that view at the measured transitions
+     - Yes for the cell, whose falling-D setup is 94.4 ps at ss at 0.07 ns slews in the slow view (``make lib``). There is no h row, because this core has no h.
 
 Core in the block
 -----------------
@@ -253,25 +253,25 @@ Case 29 was then studied on the extracted ÷2/3 cell.
      - high
      - The core's input buffer is rodivo_inv_4 and the new rodivo_inv_8, which give 31.8 ps edges at ss.
      - core bench ratio rows at 2.95 and 3.20 GHz at ss
-     - yes; both ratios are exact at 2.95 and 3.20 GHz at every corner
+     - Superseded. The input buffer is rodivo_inv_4 and rodivo_inv_16, and the core bench's ratios and clock_transition_ps are not yet run on this core.
    * - 29
      - Stage 1 sets the core's limit through its clock edge. The extracted rodivo_tspc_div23_4 on its own bench divides right at ss at 3.52 GHz only with 20 ps clock edges (0 to 100%), miscounts 4 cycles with 40 ps and 13 to 19 with 55 to 90 ps, and the block cannot give it a 20 ps edge. At ss at 3.52 GHz the core does not count, and every core row at that point fails. The cell's speed rows use ideal edges, so they pass at the same point.
      - high
      - Not fixed. Stronger buffers did not help: with the devices of the extracted block's buffer multiplied to drive 4 then 16, and 6 then 24, the core still failed at ss at 3.52 GHz. In the cell, the QD stage's pull-down (XN10, XN11) widened to 0.98 um raised the extracted cell's clean limit at ss from 3.52 to 3.76 GHz with 20 ps edges and from about 3.3 to 3.44 GHz with 60 ps edges, which is not enough, and was not taken. The core bench prints stage 1's CLK transition (``clock_transition_ps``).
      - core bench rows at ss at 3.52 GHz, in ``signoff/pending``; a max_transition on the ÷2/3 CLK pins and a speed bench at the block's edge are not built
-     - no
+     - Open until the core bench runs on this core. Stage 1 is rodivo_tspc_div34_4, whose speed rows, clocked through the block's input buffer, are met at 3.52 GHz at tt, ss and ff (case 46).
    * - 30
      - The rising MC loop takes about 565 ps at ss from the decision edge (274 to 287 ps to CKO, 281 to 283 ps through the MC flip-flop), against 444 to 459 ps in the study. Even with a working stage 1 the rising margin at ss at 3.52 GHz would be about 3 ps against its 66 ps row, and at 3.20 GHz it is 57.4 ps.
      - high
      - Not fixed. The loop's parts are to be compared with the study's, beginning with the MC flip-flop's keepers, which the study's dynamic flip-flop did not have.
      - core bench rising margin at ss; a keeperless copy of rodivo_tspc_dff_2 in the core bench is not built
-     - no
+     - Superseded by case 57. This core has no MC flip-flop, its rising MC has three input periods, and its margin is not yet run on this core.
    * - 31
      - clk_in now drives rodivo_inv_4's input, about four times rodivo_inv_1's, and the benches drive it from an ideal source at 50% duty, so no row sees the source's load, edge or duty.
      - medium
      - The core bench takes the duty as a parameter. At ss at 3.20 GHz, with clk_in high for 45% and for 55% of the period, both ratios were exact and the rising MC margin was 64.7 and 55.4 ps (``signoff sim signoff/rodivo.toml core --corner ss --at fin=3.2e9 --at duty=0.45``, and 0.55, on the block before the counters joined it, with div_sel_n on a pin). The on-chip source of case 12 must still be sized for rodivo_inv_4's input.
      - core bench at other duty (run by hand); a run through the clock source's driver (second release)
-     - duty yes, source no
+     - Duty not yet run on this core, source no.
    * - 32
      - Timings taken at VDD/2 read CKO's runt pulses of case 28 as full edges, so only the ratio rows caught that failure.
      - medium
@@ -283,25 +283,25 @@ Case 29 was then studied on the extracted ÷2/3 cell.
      - medium
      - Every settled cycle is judged by the level of div_sel_n at the CKO edge that starts it, except within one input period of a move, and div_sel_n now moves both ways twice in every output period, driven by the counters at code 000. An h that has not reached the level the MC flip-flop took is timed from the crossing that brings it there, which gives a negative margin, or fails the run if it never comes.
      - ``tests/test_core_measure.py``: a wrong cycle right after each move, and h past the sampling edge
-     - yes
+     - Yes for the cycles, each judged by div_sel_n at the decision edge where Q2 rises, with none left out near a move (``tests/test_core_measure.py``). This core has no h.
    * - 34
      - The test path's ÷2/3 cell keeps rodivo_inv_1 and rodivo_inv_4, the buffer of case 28, so on the die it would show the buffer's limit rather than the cell's.
      - medium
      - Not fixed. Its edge at ss is to be taken from the extracted block and the path run at ss at 3.20 and 3.52 GHz.
      - a speed run of the test path in the block
-     - no
+     - Buffer yes, rodivo_inv_4 and rodivo_inv_16 (Core block, "Netlist"). The path's speed run in the block is not made.
    * - 35
      - Nothing checks h's hold at the MC flip-flop, which steps on the same CKO edge as stage 2, and the h margin was not measured with C's NMOS at its old 0.42 um.
      - low
      - The core bench prints h's hold margin against the D hold of rodivo_tspc_dff_2 in the same corner's Liberty (``h_hold_ps``). The specification gives no row for it.
      - core bench figure; ``tests/test_core_measure.py`` against a hand calculation
-     - printed only
+     - Does not arise. This core has no h and no MC flip-flop.
    * - 36
      - The count bench inherits case 29 in its 3.52 GHz margin rows at ss, core_out now comes later than the 850 ps estimate of case 22, and rodivo_inv_8 adds to the supply current and the characterisation time.
      - low
      - The count rows at ss at 3.52 GHz stand in ``signoff/pending``, the div_sel margin rows are measured on the built block (div_sel_n moves 1.30 to 1.42 ns after the sampling edge at ss), and the C·V·f estimate takes every net of the block, the buffer's among them.
      - count bench; step ``lib`` printed by ``.ci/run``
-     - yes
+     - Bench yes, not yet run on this core.
 
 Core in the reference's order
 -----------------------------
@@ -309,7 +309,7 @@ Core in the reference's order
 The ÷2/3-first core missed its rows at ss at 3.52 GHz (cases 29 and 30), and the plan moved to the reference's order, a ÷3/4 stage followed by a ÷2 stage.
 Cases 37 and 38 come from the study on extracted cells that led to that move, cases 39 to 45 from the fifth review of the revised plan, and case 46 from a later study run (Design review of the first plan, "Fifth review").
 The study decks are not in this repository.
-Here the block still holds the ÷2/3-first core with its MC flip-flop. rodivo_tspc_div34_4 and rodivo_inv_16 are drawn and signed off, and they sit in the block's test path until the core in the reference's order takes them.
+The block holds the core in the reference's order, and rodivo_tspc_div23_4 sits in its test path.
 
 .. list-table::
    :header-rows: 1
@@ -326,55 +326,55 @@ Here the block still holds the ÷2/3-first core with its MC flip-flop. rodivo_ts
      - high
      - The core is built in the reference's order, with MC = Q2 | div_sel from a NAND2. A rising MC then has three input periods and a falling MC four. In the study the loop took 584 ps, and the rising margin at ss at 3.20 GHz was 333 ps, against 74 to 78 ps for the previous order on the same deck.
      - core bench rows core_mc_rise and core_mc_fall at ss at 3.52 GHz; locked rows ratio_000_margin and ratio_101_margin
-     - Open. The core in the reference's order will close it with its own MC margins. The present core's rising margin at ss is 57.4 ps at 3.20 GHz and has no figure at 3.52 GHz (core bench in the signoff run of 2026-12-20, Prescaler, "Loop timing"), and all four rows stand in ``signoff/pending``. Note that the routed block reads 57.4 ps at the point where the study's deck gave the previous order 74 to 78 ps.
+     - Built. The core is in the reference's order, with MC = Q2 | div_sel from rodivo_nand2_1 (Prescaler, "7/8 core"), and its MC margin rows are not yet run on this core.
    * - 38
      - The divider speed rows drive CLK from an ideal 20 ps source, so they pass at a point where the block's 31.8 ps edge stops stage 1 (case 29).
      - high
      - The speed benches drive CLK through the block's own input buffer, which ends in rodivo_inv_16 (two rodivo_inv_8 in parallel gave 24 ps at ss in the study). The core bench prints stage 1's clock edge.
      - ÷3/4 speed rows with CLK through the buffer; the core bench's clock_transition_ps
-     - Partly. The ÷3/4 speed bench clocks the cell through extracted rodivo_inv_4 and rodivo_inv_16 and prints the edge it gives, and its rows at 3.52 GHz are met at tt, ss and ff (Cells, "Divide-by-3/4 cell"). The edge at ss is 36.9 ps, not the 24 ps of the study's two rodivo_inv_8, because rodivo_inv_4 drives the last stage's 47 fF input slowly, and the row div34_clk_edge stands in ``signoff/pending``. The div23 and div23_4 rows still drive CLK from an ideal 20 ps source, and the core bench's edge of the new core comes with the core in the reference's order.
+     - Partly. The ÷3/4 speed bench clocks the cell through extracted rodivo_inv_4 and rodivo_inv_16 and prints the edge it gives, and its rows at 3.52 GHz are met at tt, ss and ff (Cells, "Divide-by-3/4 cell"). The edge at ss is 36.9 ps, not the 24 ps of the study's two rodivo_inv_8, because rodivo_inv_4 drives the last stage's 47 fF input slowly, and the row div34_clk_edge stands in ``signoff/pending``. The div23 and div23_4 rows still drive CLK from an ideal 20 ps source, and the core bench's clock_transition_ps is not yet run on this core.
    * - 39
      - In state 01 with MC low, stage 1's first node charges through the CLK, Q and MC PMOS in series, and Q's PMOS conducts only after Q has fallen. The ÷3 decision therefore has the clock-low half of one period (142 ps at 3.52 GHz), not the falling MC's four periods, and the plan had counted it under the MC setup.
      - high
      - The plan's timing-window table holds a row for the ÷3 decision (rodivo architecture, "Timing windows"). The ÷3/4 cell is sized for it with the block's clock edge, and its speed rows switch MC so that both decisions occur, with a stretch row at 3.84 GHz.
      - ÷3/4 speed rows at tt, ss and ff; the core's ratio rows
-     - Partly. The ÷3/4 speed bench switches MC through both decisions and counts no wrong cycle at 3.52 GHz at tt, ss and ff, nor 10% slower, and the 3.84 GHz stretch row misses at ss (30 wrong cycles) and stands in ``signoff/pending`` (Cells, "Divide-by-3/4 cell"). The core's ratio rows are open until the core in the reference's order is built. The present ratio rows judge the ÷2/3-first core and have no figure at ss at 3.52 GHz (case 29).
+     - Partly. The ÷3/4 speed bench switches MC through both decisions and counts no wrong cycle at 3.52 GHz at tt, ss and ff, nor 10% slower, and the 3.84 GHz stretch row misses at ss (30 wrong cycles) and stands in ``signoff/pending`` (Cells, "Divide-by-3/4 cell"). The core's ratio rows are not yet run on this core.
    * - 40
      - The div_sel window was given from the core_out edge. The seven input periods run from the decision edge, and core_out comes about 630 ps after it, so about 0.5 ns of margin is left at 3.52 GHz rather than 1 ns.
      - low
      - The window is stated from the decision edge at which Q2 rises, with the launch delay and the counters' delay given apart.
      - count bench at ss at 3.52 GHz (count_div_sel_setup, count_div_sel_hold)
-     - Open. The count bench takes the div_sel margins at the MC flip-flop's sampling CKO edge of the ÷2/3-first core and has no figure at ss at 3.52 GHz (``signoff/pending``, case 29). The count bench of the core in the reference's order will take them from the decision edge at which Q2 rises. Note that in the present block at ss, div_sel_n moves 1.30 to 1.42 ns after the CKO edge (signoff run of 2026-12-20, Prescaler, "Count bench"), and CKO follows the decision edge by 274 to 287 ps at 3.20 GHz (the run before the counters joined the block), which is later than the 630 ps and 850 ps that the review adds up.
+     - Partly. The count bench takes the div_sel setup at the decision edges where Q2 rises, from MC's crossing to the edge less stage 1's MC setup in the corner's Liberty view, and the hold from that edge to div_sel_n's next crossing (Prescaler, "Count bench"). It gives the launch and counter delays only as their sum, the hold, and it is not yet run on this core.
    * - 41
      - The CI rows did not follow the measured bench rate of 154 s for 128 input periods. The count benches need about 14 minutes, the core bench about 6, and the own tests already took 7.
      - medium
      - The CI table is restated from the measured rate, to about 57 minutes. Codes 110 and 111 are counted in Icarus only, and a step that runs past its row is cut down before anything is added.
      - step times printed by ``.ci/run``
-     - Partly. Codes 110 and 111 have no count row and are counted by ``make icarus`` only. ``make test`` under ``.ci/run`` prints each step's time and the count benches' summed run time. The last recorded two-core run took 3312 s, and its signoff step took 2193 s against the 33 minutes of the plan's rows, with up to three ngspice processes of another study on the machine (Characterisation, "Run time", second run). That run holds the ÷2/3-first core and seventeen cells, so the restated table stays open until a run with the core in the reference's order.
+     - Partly. Codes 110 and 111 have no count row and are counted by ``make icarus`` only. ``make test`` under ``.ci/run`` prints each step's time and the count benches' summed run time. The last recorded two-core run took 3312 s, and its signoff step took 2193 s against the 33 minutes of the plan's rows, with up to three ngspice processes of another study on the machine (Characterisation, "Run time", second run). That run holds the ÷2/3-first core and seventeen cells, so the restated table stays open until a CI run on this core.
    * - 42
      - A deposited all-ones state takes fout from X to 1 at time zero, which a Verilog testbench counts as a rising edge, so a count from the second to the third rise reads the first full period (60 for 59).
      - low
      - Rising fout edges before clk_in first rises are not counted.
      - Icarus count (``make icarus``); ``tests/test_icarus.py``
-     - Yes. The Icarus testbench counts a fout rise only after the first rising clk_in edge (``rodivo/icarus.py``), and ``make icarus`` read the plan's M from all 17 states of every code, all ones among them (Prescaler, "Icarus count"). A first version without that guard read 60 for 59 from 5 of the 17 states. The count is to be repeated on the core in the reference's order.
+     - Yes. The Icarus testbench counts a fout rise only after the first rising clk_in edge (``rodivo/icarus.py``), and ``make icarus`` on the block built on 2026-12-21 read the plan's M from all 17 states of every code, all ones among them (Prescaler, "Icarus count"). A first version without that guard read 60 for 59 from 5 of the 17 states.
    * - 43
      - OpenSTA times the MC loop as a path of one input period (about -358 ps at ss at 3.52 GHz), so the plan's claim that every path closes was false, and a repair step of the flow could buffer the fixed group.
      - medium
      - CKO and core_out are generated clocks, MC and div_sel_n carry multicycle paths of 3 and 7, the flow leaves the group untouched, and every other path closes at ss at 3.52 GHz.
      - block slack printed by ``make block`` at tt, ss and ff
-     - Open. The multicycle constraints of the core in the reference's order will close it. The flow already keeps every cell of the block (``platform/keep_netlist.tcl``, checked by ``tests/test_netlist.py``). The present constraints differ from the review's premise. They clock clk_in at 3.2 GHz rather than 3.52 GHz, give core_out a clock of its own rather than a generated one, and declare no clock on CKO, so stage 2 and the MC flip-flop are not timed at all. The worst setup slack at ss is -94 ps, on the test path, now clocked through rodivo_inv_4 and rodivo_inv_16 (``make block`` of 2026-12-20, pending row block:rodivo_core_ss_setup).
+     - Open. The constraints hold no multicycle path. The flow keeps every cell of the block (``platform/keep_netlist.tcl``, checked by ``tests/test_netlist.py``). The constraints differ from the review's premise. They clock clk_in at 3.2 GHz rather than 3.52 GHz, give core_out a clock of its own rather than a generated one, and declare no clock on CKO, so stage 2 and the NAND2 into stage 1's MC are not timed at all. The worst setup slack at ss is -87 ps, on the test path (``make block`` of 2026-12-21, pending row block:rodivo_core_ss_setup).
    * - 44
      - On the die a stopped dynamic stage drifts within microseconds, so a running-minus-stopped current taken there differs from the simulated one.
      - low
      - The die's figure is 2·(I(f) - I(f/2)), and the count bench computes it beside the running-minus-stopped figure at one point, where the two must agree within 10%.
      - count bench current at tt at 3.20 GHz
-     - Open. The count bench gives only the running-minus-stopped idd_ma (1.187 mA at tt at 3.20 GHz, Prescaler, "Supply current") with its C·V·f comparison, and makes no half-rate run. The supply current by 2·(I(f) - I(f/2)) comes with the core in the reference's order. Note that the test path is clocked from clk_in, so its current also scales with f and stays in both figures (case 55).
+     - Open. The count bench gives only the running-minus-stopped idd_ma with its C·V·f comparison, makes no half-rate run, and is not yet run on this core. Note that the test path is clocked from clk_in, so its current also scales with f and stays in both figures (case 55).
    * - 45
      - In the reference's order the first release's ÷2/3 cell and NAND/OR would have left the prescaler, against the requirement that those cells build it, and the counters' clock phases were still given as 2 ns.
      - low
      - Stage 2 is rodivo_tspc_div23_1 held in ÷2, whose loop (584 ps) is shorter than one with a flip-flop (636 ps). The NAND/OR is among the counters' cells, and the phases are restated as up to 4T for the counters and 2T for stage 2.
      - core bench; signoff's routed check
-     - Open for stage 2, which the present core holds in ÷3 with rodivo_tiehi (Core block, "Netlist"). The core in the reference's order will hold it in ÷2 with rodivo_tielo. The NAND/OR is already among the counters' cells, with 7 instances in this revision's mapping (Prescaler, "Counters"). No page of this project gives the counters' clock phases apart from the restatement of case 4 above.
+     - Yes for stage 2, rodivo_tspc_div23_1 held in ÷2 by rodivo_tielo (Core block, "Netlist"). The NAND/OR is among the counters' cells, with 5 instances in the mapping of ``make block`` of 2026-12-21 (Prescaler, "Counters"). No page of this project gives the counters' clock phases apart from the restatement of case 4 above.
    * - 46
      - In the ÷3/4 sequence the step from 11 to 01 needs the QD flip-flop's output, the feedback inverter and the first node's discharge through the QD and Q NMOS in series within one period. The best variants rewired from the ÷2/3 cell were right at ss at 3.20 GHz, and at 3.40 GHz with 24 ps edges, and every variant failed at 3.52 GHz with the first node still near 0.7 V at the edge that leaves 11.
      - high
@@ -408,7 +408,7 @@ These cases come from the sixth review of the plan, which worked the core in the
      - high
      - Multicycle paths are written by launching clock, with a setup multiplier of 3 and a hold multiplier of 2 from CKO, and of 7 and 6 from core_out.
      - block slack printed by ``make block`` at tt, ss and ff
-     - Open. The constraints hold no multicycle path and no clock on CKO (case 43). The multicycle constraints by launching clock of the core in the reference's order will close it.
+     - Open. The constraints hold no multicycle path and no clock on CKO (case 43), and no multicycle constraint by launching clock is written for this core.
    * - 49
      - On the die, 2·(I(f) - I(f/2)) still holds the current of the on-chip clock source and its multiplexer, which also scales with f (about 0.13 mA at 3.2 GHz, 40% of the core's estimate).
      - medium
@@ -420,25 +420,25 @@ These cases come from the sixth review of the plan, which worked the core in the
      - medium
      - The code-000 runs at 2.95 and 3.52 GHz are shared by the core bench and the count rows, the rows are restated, and the study's new cells wait for a cut of characterisation.
      - step times printed by ``.ci/run``
-     - Open. The core bench and the count benches run decks of their own (benches core and count of the sign-off configuration), and the library holds nineteen cells, whose CI run on eight cores took 2448 s (Characterisation, "Run time", third run). It closes with a core bench of the core in the reference's order that shares the count rows' code-000 runs, and a CI run of the nineteen cells whose step times stay within the plan's rows.
+     - Open. The core bench and the count benches run decks of their own (benches core and count of the sign-off configuration), and the library holds nineteen cells, whose CI run on eight cores took 2448 s (Characterisation, "Run time", third run). It closes with a core bench that shares the count rows' code-000 runs, and a CI run of the nineteen cells whose step times stay within the plan's rows.
    * - 51
      - The quoted loop (584 ps) was measured at 2.0 GHz and does not agree with the margins at 3.20 and 3.40 GHz, which imply 604 to 611 ps, and the plan did not say whether a margin includes the setup.
      - low
      - The loop is quoted at the frequency of each run, with about 240 ps of rising margin expected at 3.52 GHz. A margin runs from MC's crossing to the sampling edge, so the rows include the setup.
      - core bench at two frequencies with the same clock edge
-     - Partly. The core bench takes each margin from MC's VDD/2 crossing to the decision edge at stage 1's CLK pin, so its rows include the setup, and the Prescaler page quotes the loop at the run's frequency (about 565 ps at ss at 3.20 GHz). ``tests/test_core_bench.py`` runs the same deck at 3.20 and 3.52 GHz at tt and requires the rising margin to grow by twice the change in period, which fits the ÷2/3-first core. With the core in the reference's order the test must ask for three times that change, and that run will close the case.
+     - Partly. The core bench takes each margin from MC's VDD/2 crossing to the decision edge at stage 1's CLK pin, so its rows include the setup. ``tests/test_core_bench.py`` runs the same deck at 3.20 and 3.52 GHz at tt and requires the rising margin to grow by three times the change in period. Neither is yet run on this core, so the loop is not yet quoted.
    * - 52
      - The test path's flip-flops, clocked by the test divider's output, had no clock in the constraints, so the claim that every path closes said nothing about them.
      - medium
      - The test divider's output carries a generated clock at its faster ratio, and a block check fails on an endpoint without a clock.
      - block slack printed by ``make block``
-     - Open. The test path clock of the core in the reference's order will close it. Here the review's premise does not hold yet, because the test path's flip-flops are clocked by its buffered clk_in, not by the divider's output (Core block, "Netlist"). They are timed at 3.2 GHz and miss at ss by 114 ps (pending row block:rodivo_core_ss_setup). No check fails on an endpoint without a clock, and stage 2 and the MC flip-flop are such endpoints in the present block.
+     - Open. The test path's flip-flops are clocked by its buffered clk_in, not by the divider's output (Core block, "Netlist"), so the review's premise does not hold. They are timed at 3.2 GHz and miss at ss by 87 ps (``make block`` of 2026-12-21, pending row block:rodivo_core_ss_setup). No check fails on an endpoint without a clock, and stage 2 is such an endpoint.
    * - 53
      - The plan's statement that every first-release cell is in the prescaler was false. Yosys maps the counters onto rodivo_tspc_dff_1 only, and the tie-high cell is only in the fault patch.
      - low
      - The statement is reworded. The ÷2/3 cell, the inverters and buf_4 are in the prescaler, the counters take what Yosys and ABC choose, and every other cell is in the test path.
      - signoff's routed check
-     - Yes for this revision. The Core block page says that the prescaler and the test path between them use every cell drawn so far, and signoff's routed check passed on the block with the 7/8 core (Core block, "Schematic and sign-off", run of 2026-12-20). The counters' flip-flops are rodivo_tspc_dff_1 as the review found, but here rodivo_tiehi is also in the prescaler, where it holds stage 2 in ÷3. The routed check must pass again on the core in the reference's order.
+     - Partly. The Core block page says that the prescaler and the test path between them use every cell drawn so far, and the counters' flip-flops are rodivo_tspc_dff_1 as the review found. rodivo_tiehi is in the test path, and signoff's routed check is not yet run on this core.
    * - 54
      - The plan gave a dynamic node's short hold as the reason for semi-static counters, against its own figure of about 6.8 us to the 30% line.
      - low
@@ -473,3 +473,9 @@ These cases were found while the count bench was built and run on the block.
      - The div_sel margin rows are taken at code 000, where div_sel_n moves twice in every output period. The bench prints no margin where div_sel_n does not move on that side of a sampling edge, so a row at such a point fails as not measured.
      - spec rows count_div_sel_setup, count_div_sel_hold and their fast-corner rows; ``tests/test_count_measure.py``
      - yes
+   * - 57
+     - The ÷2/3-first core with an MC flip-flop gave a rising MC two input periods and miscounted at ss at 3.20 GHz, cold or mismatched.
+     - high
+     - The reference's order gives a rising MC three input periods.
+     - ratio_101_cold, ratio_000_cold, ratio_000_mismatch
+     - open

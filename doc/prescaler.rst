@@ -10,9 +10,9 @@ port       direction  function
 clk_in     input      prescaler input, 2.95 to 3.20 GHz, rail to rail
 code[2:0]  input      channel code, static while counting
 fout       output     f_in / M, the P counter's MSB
-core_out   output     the 7/8 core's output, stage-2 QD, for test
+core_out   output     the 7/8 core's output, stage-2 Q, for test
 div_sel    output     the modulus control, for test
-mc         input      mode of the divider test path's ÷2/3 cell
+mc         input      mode of the divider test path's ÷2/3 cells
 div_out    output     the divider test path's output, for test
 VDD, VSS   supply     1.2 V
 =========  =========  ===================================================
@@ -20,16 +20,29 @@ VDD, VSS   supply     1.2 V
 7/8 core
 --------
 
-Stage 1 is rodivo_tspc_div23_4 at the input rate.
-At its decision edge, the rising CLK edge that leaves state 01, its CKO output rises and clocks stage 2 and the MC flip-flop.
-Stage 2 is rodivo_tspc_div23_1 held in ÷3 by rodivo_tiehi.
-The MC flip-flop (rodivo_tspc_dff_2) registers h, the MC of the state after next, and drives stage 1's MC:
+Stage 1 is rodivo_tspc_div34_4 at the input rate, clocked by clk_in through rodivo_inv_4 and rodivo_inv_16 (net core_clk).
+Its two flip-flops step at each rising CLK edge as
 
-    h = !((Q2 | QD2) & (QN2 | div_sel_n))
+    next Q = !(QD & (Q | MC)),  next QD = Q
 
-h is formed by rodivo_nand2_1 from QN2 and QDN2 and by rodivo_nandor_1 with A from the NAND2, B = QN2 and C = div_sel_n.
-core_out is stage-2 QD through rodivo_buf_4.
-Each core cycle spans three stage-1 cycles, of 3, 2 and 3 input periods while div_sel_n is low (÷8) and of 2, 2 and 3 while it is high (÷7).
+so that (Q, QD) runs 00, 10, 11, 01 while MC is high (÷4), and MC low skips 00 (÷3).
+The decision edge is the rising core_clk edge that leaves 01, where QD falls and CKO, its complement, rises.
+CKO clocks stage 2, rodivo_tspc_div23_1 held in ÷2 by rodivo_tielo on its MC, so that stage-2 Q (net q2) toggles at every decision edge.
+rodivo_nand2_1 forms stage 1's MC (net mc_core) from stage 2's QN and the counters' div_sel_n:
+
+    MC = !(QN2 & div_sel_n) = Q2 | div_sel
+
+core_out is Q2 through rodivo_buf_4.
+
+A core cycle runs from one rise of Q2 to the next and spans two stage-1 cycles.
+Q2 is still low at the decision edge where it rises, so stage 1 takes MC = div_sel there, and the stage-1 cycle that starts at that edge divides by 4 while div_sel is high and by 3 while it is low.
+At the next decision edge Q2 is high and holds MC high, so the second stage-1 cycle divides by 4.
+A core cycle is therefore 4 + 4 input periods (÷8) while div_sel is high at its first decision edge and 3 + 4 (÷7) while it is low.
+
+MC moves only after a decision edge, by the delay of CKO, stage 2 and the NAND2, and the decision edge that must see it comes one stage-1 cycle later.
+A rising MC is launched at a decision edge that starts a ÷3 cycle, so it has three input periods (852 ps at 3.52 GHz).
+A falling MC is launched as Q2 falls at the start of a ÷4 cycle and has four (1,136 ps).
+Stage 1 looks at MC only at its decision edges, so the loop needs no register of its own.
 
 .. list-table::
    :header-rows: 1
@@ -38,52 +51,43 @@ Each core cycle spans three stage-1 cycles, of 3, 2 and 3 input periods while di
      - cell
      - function
    * - core_in_inv, core_clk_buf
-     - rodivo_inv_4, rodivo_inv_8
+     - rodivo_inv_4, rodivo_inv_16
      - input buffer, clk_in to stage 1's CLK (core_clk)
    * - stage1
-     - rodivo_tspc_div23_4
-     - ÷2/3 at the input rate, CKO to stage 2 and the MC flip-flop
+     - rodivo_tspc_div34_4
+     - ÷3/4 at the input rate, CKO to stage 2
    * - stage2, core_tie
-     - rodivo_tspc_div23_1, rodivo_tiehi
-     - ÷3 on CKO
-   * - h_nand, h_gate
-     - rodivo_nand2_1, rodivo_nandor_1
-     - h from QN2, QDN2 and div_sel_n
-   * - mc_ff
-     - rodivo_tspc_dff_2
-     - MC flip-flop on CKO, h to stage 1's MC (mc_core)
+     - rodivo_tspc_div23_1, rodivo_tielo
+     - ÷2 on CKO
+   * - mc_nand
+     - rodivo_nand2_1
+     - stage 1's MC (mc_core) from QN2 and div_sel_n
    * - core_buf
      - rodivo_buf_4
-     - stage-2 QD to core_out
-
-The input buffer is rodivo_inv_4 and rodivo_inv_8, not rodivo_inv_1 and rodivo_inv_4.
-With the smaller pair, stage 1's CLK had 53 to 57 ps edges (20 to 80%) at ss, its QD flip-flop pulled qdn_raw down only to about 0.25 V after the 10 to 01 edge, and CKO's low pulses shrank to runts of 119 to 174 ps that reached only 0.13 to 0.29 V.
-The MC flip-flop then missed h, and ÷8 read 7 and 10 at ss at 2.95 GHz.
-With rodivo_inv_4 and rodivo_inv_8 the edges are 31.8 ps at ss and the core counts right across the band at every corner (design review case 28).
-
-The NAND/OR's C input has an NMOS of 0.98 um, like A and B, because h falls through A and C as stage 2 enters 10 with div_sel low, with two input periods to the sampling edge.
+     - Q2 to core_out
 
 Counters
 --------
 
-The counters are written as RTL in ``block/core/counters.v`` and stepped by core_out, stage-2 QD through rodivo_buf_4.
+The counters are written as RTL in ``block/core/counters.v`` and stepped by core_out, which is Q2 through rodivo_buf_4.
 P is a free-running 3-bit down counter, and fout is its MSB.
 On the core_out edge at which P is zero, S loads code + 3, and otherwise it counts down and holds at zero.
-div_sel is high while S is not zero, and div_sel_n, its complement, drives the NAND/OR's C input.
+div_sel is high while S is not zero, and div_sel_n, its complement, drives the NAND2's B input.
+Stage 1 takes div_sel at the decision edge where Q2 rises, and the counters step only at the core_out rise that this edge produces, so the counters' state after one core_out rise sets the modulus of the next core cycle.
 Each core cycle divides by 8 while div_sel is high, which gives M = 56 + code + 3 for codes 000 to 101 and 64 for 110 and 111, whose S never reaches zero within the eight P cycles.
 There is no reset.
 
 ``make block`` maps the counters onto the library with Yosys (``block/core/map.tcl``) and flattens them into the structural netlist of the core before the flow.
 Their flip-flops are rodivo_tspc_dff_1, and ABC chooses the gates among the library's combinational cells.
-The mapping of this revision holds 7 flip-flops, 11 NOR2, 8 NAND2, 4 XNOR2, 7 NAND/OR and 10 inverters, besides the core's own cells (the Yosys statistics in ``build/block/rodivo_core_mapped.stat``).
+In the mapping of ``make block`` of 2026-12-21 the counters hold 7 flip-flops, 11 NOR2, 7 NAND2, 4 XNOR2, 5 NAND/OR and 9 inverters (the Yosys statistics in ``build/block/rodivo_core_mapped.stat``, less the cells of the core and the test path).
 OpenSTA times the counters with core_out as a clock of seven input periods, the shortest core cycle.
 
 Icarus count
 ------------
 
 ``make icarus`` simulates the post-route netlist with the library's Verilog models and their specify delays, from the typical Liberty view, in Icarus Verilog.
-A four-state simulation cannot start a counter that has no reset, so the testbench forces a power-up state onto every flip-flop and ÷2/3 register, from 16 fixed seeds and from all ones, and counts clk_in rising edges between the second and third rising fout edges after clk_in first rises.
-The first full period can still be wrong, because the MC flip-flop samples div_sel one core cycle late (design review case 26).
+A four-state simulation cannot start a counter that has no reset, so the testbench forces a power-up state onto every flip-flop and divider register, from 16 fixed seeds and from all ones, and counts clk_in rising edges between the second and third rising fout edges after clk_in first rises.
+The count skips the first full period, which can be wrong after power-up (see "Cycle model" below).
 Each code runs at its channel frequency, and codes 110 and 111 at 3.20 GHz.
 
 Icarus moves a model's output behind an edge-sensitive path delay only when a clock edge changes its register.
@@ -103,19 +107,20 @@ code        M of the plan       read
 111         64                  64
 ==========  ==================  ====
 
-Every one of the 17 states of every code read the plan's M (``make icarus`` on the block of this revision).
-A first version that counted fout's settling to its start as its first rising edge read 60 for 59 from 5 of the 17 states, the first full period after power-up.
+Every one of the 17 states of every code read the plan's M (``make icarus`` on the block built on 2026-12-21 from this netlist).
 
 Cycle model
 -----------
 
-``rodivo/cycle.py`` steps the core, the MC flip-flop and the counters once per clk_in edge, as the register model does.
-The counters move only at a decision edge where stage-2 QD rises (Q2 high and QD2 low before it), because core_out, their clock, is QD2 through rodivo_buf_4.
-From every one of the 4,096 power-up states (2^5 register bits, 8 values of P, 16 of S) and for every code, the second full fout period is the plan's M (``tests/test_cycle.py``).
-The first full period is wrong from 2,888 states at code 000, as in the design review's cycle model, and from all ones at code 000 it reads 60, then 59.
+``rodivo/cycle.py`` steps stage 1, stage 2 and the counters once per clk_in edge, as the register model does.
+Stage 1 takes MC = Q2 | div_sel as it stood before the edge, stage 2 toggles at each decision edge, and the counters step only at a decision edge where Q2 rises, because core_out, their clock, is Q2 through rodivo_buf_4.
+From every one of the 2,048 power-up states (2^4 register bits, 8 values of P, 16 of S) and for every code, the second full fout period is the plan's M (``tests/test_cycle.py``).
+The first full period is wrong from 1,472 states at code 000, where it reads 60, because a power-up S that has not run down by P's first wrap makes the first core cycle of that period divide by 8.
+From all ones at code 000 it reads 60, then 59.
 
-The Icarus count needs no such change.
-Its testbench forces each register to its start and lets the models' own edge-triggered blocks step them from the first rising clk_in edge, so no register moves on a level.
+The slowest state to settle is (Q, QD, Q2, QD2, P, S) = (0, 0, 1, 0, 7, 8).
+It reaches its third rising fout edge after 183 to 192 input periods across the codes (183 at code 000).
+It ties with every QD2 and every S from 8 up, because QD2 drives nothing and any such S holds div_sel high until P first wraps.
 
 Count bench
 -----------
@@ -123,62 +128,57 @@ Count bench
 The count bench (``benches/count.py``, bench ``count`` of the signoff configuration) runs the extracted rodivo_core in ngspice at one code and input frequency.
 clk_in comes from an ideal rail-to-rail source with 20 ps edges, the code pins and the test path's mc are tied to the rails, and each output port carries 5 fF.
 
-A run starts from the state that the cycle model gives one core cycle before a rising fout edge.
-``cycle.count_start`` takes the last settled state at least 8 input cycles before that edge in which stage-1 QD is high and stage-2 QD is low, so that CKO and core_out are low.
+A run starts from ``cycle.count_start``, a settled state at least 8 input cycles before a rising fout edge in which stage-1 QD is high and Q2 is low, so that CKO and core_out are low.
 With clk_in low at the start every register of the core and the counters rests in its clock-low phase, and ``.ic`` sets its storage nodes.
 
 ===========================  =======================================  ==========================================
 register                     clock low                                clock high
 ===========================  =======================================  ==========================================
-÷2/3 cell                    q_raw = Q, qdn_raw = !QD, q_eval and     as with the clock low, and q_eval = !Q,
+÷2/3 and ÷3/4 cells          q_raw = Q, qdn_raw = !QD, q_eval and     as with the clock low, and q_eval = !Q,
                              d_eval high                              q_latch = Q, d_eval = QD, d_latch = !QD
 flip-flop                    store = !Q, eval high                    store = !Q, eval = Q, latch = !Q
 ===========================  =======================================  ==========================================
 
 The test path's registers start at zero.
-A run lasts until the model's second rising fout edge and six input periods more, which is M + 14 or M + 15 input periods, because fout rises after the clk_in edge at which the model raises it by the delay through stage 1, stage 2, core_out's buffer and the P counter, which was 0.54 ns at ff and 1.31 ns at ss in the runs of the table below.
+A run lasts until the model's second rising fout edge and six input periods more, because fout rises later than the clk_in edge at which the model raises it, by the delay through stage 1, stage 2, core_out's buffer and the P counter.
 The bench counts the clk_in rising edges after the first rising fout edge up to the second and prints that number as ``m``.
-It fails when clk_in's measured period is more than 1% off 1/fin or when fout rises fewer than twice.
+It fails when clk_in's measured period is more than 1% off 1/fin, when fout rises fewer than twice, or when Q2 never rises at a decision edge.
 
-The div_sel margins are taken at the CKO edges at which stage 2 leaves 10, because h then equals div_sel and the MC flip-flop takes it.
-The setup runs from div_sel_n's last VDD/2 crossing before such an edge to that edge less the largest D setup of rodivo_tspc_dff_2 in the Liberty view of the corner (119.8 ps at tt, 185.0 ps at ss and 61.2 ps at ff), and the hold from the edge to div_sel_n's next crossing.
-The delay of the NAND/OR from div_sel_n to h lies inside the setup.
+The div_sel margins are taken at the decision edges where Q2 rises, because Q2 was low before them and stage 1 takes MC = div_sel there.
+The setup runs from MC's VDD/2 crossing after div_sel_n's last one to the decision edge at stage 1's CLK pin, less the largest MC setup of rodivo_tspc_div34_4 in the Liberty view of the corner.
+Where the NAND2 already held MC at the new level, it runs from div_sel_n's own crossing.
+An MC that has not followed div_sel_n by the edge is timed from the crossing that brings it there, so its setup reads negative, and one that never follows fails the run.
+The hold runs from the decision edge to div_sel_n's next crossing.
 div_sel_n moves at codes 000 to 100 only, because from code 101 up S is reloaded before it reaches zero (design review case 56), so the margin rows are taken at code 000.
-The counters move div_sel_n right after the very edge that samples it, so the hold is the delay through core_out and the counters, and the hold, the setup and the flip-flop's setup add up to a core cycle, which ``tests/test_count_bench.py`` checks on a run at tt.
 
-The figures below come from ``signoff run signoff/rodivo.toml`` in ``.ci/run`` on a clean clone of 2026-12-20 (commit "Count bench at a 25 ps step, count step time after signoff, pending rows for the count results and the cells of the core in the reference's order").
+The counters move div_sel_n after the core_out rise that the sampling edge itself produces, so the hold is the delay through CKO, stage 2, core_out's buffer and the counters.
+At code 000 the least setup follows the S that reaches zero.
+MC then falls as Q2 falls at the next decision edge, and the sampling edge comes four input periods after it, so the setup and stage 1's MC setup add up to four periods less the delay from a decision edge to MC.
+``tests/test_count_bench.py`` runs the bench at code 000 at 2.95 GHz at tt and requires the hold to lie between one and four input periods and that sum between three and four.
+
+The locked rows ratio_000 to ratio_101 count each code at its channel frequency at tt, ss and ff, and ratio_000_margin and ratio_101_margin count codes 000 and 101 at 3.52 GHz.
+Three further rows count at 3.20 GHz at ss.
+ratio_101_cold and ratio_000_cold count codes 101 and 000 with the temperature at -40 C, because the slow corner pairs slow transistors with 125 C only.
+ratio_000_mismatch counts code 000 on 8 samples of the kit's mismatch models, and every sample must read 59.
+The div_sel margin rows ask for 200 ps of setup and of hold at code 000, at ss at 3.52 GHz and at ff at 2.95 GHz.
+``tests/test_count_bench.py`` also compares m with the Icarus count at code 000 at tt.
+
+The count bench is not yet run on this core.
 
 ====  =========  ====  ===========  ===========  ===========
 code  f_in       M     m at tt      m at ss      m at ff
 ====  =========  ====  ===========  ===========  ===========
-000   2.95 GHz   59    59           59           59
-001   3.00 GHz   60    60           60           60
-010   3.05 GHz   61    61           61           61
-011   3.10 GHz   62    62           62           62
-100   3.15 GHz   63    63           63           63
-101   3.20 GHz   64    64           64           64
-000   3.52 GHz   59    59           no result    59
-101   3.52 GHz   64    64           no result    64
 ====  =========  ====  ===========  ===========  ===========
 
-At ss at 3.52 GHz stage 1 stops after two CKO edges, so fout rises once (code 101) or never (code 000) in the run, and both margin rows stand in ``signoff/pending`` (design review case 29).
-The Icarus count of the same codes reads the same m, and ``tests/test_count_bench.py`` compares the two at code 000 at tt.
+The div_sel margins are not yet run on this core.
 
 ========  =========  ==============  =============
 corner    f_in       div_sel setup   div_sel hold
 ========  =========  ==============  =============
-tt        2.95 GHz   1371.6 ps       881.0 ps
-tt        3.52 GHz   984.4 ps        882.7 ps
-ss        2.95 GHz   738.0 ps        1417.6 ps
-ss        3.15 GHz   540.1 ps        1299.2 ps
-ss        3.52 GHz   no result       no result
-ff        2.95 GHz   1736.9 ps       574.5 ps
 ========  =========  ==============  =============
 
-The margins at ss at 3.00 to 3.10 GHz lie between the 2.95 and 3.15 GHz figures (689.4, 644.1 and 599.6 ps of setup).
-
-The slowest state to settle, (Q, QD, Q2, QD2, MC, P, S) = (1, 1, 1, 1, 1, 7, 15), is counted by the bench ``count_worst_start`` at tt at code 000.
-It runs to the model's third rising fout edge at cycle 185 and six periods more, and reads 59 between its second and third rising fout edges.
+The bench ``count_worst_start`` counts the slowest state to settle at code 000 at 2.95 GHz at tt.
+It runs to the model's third rising fout edge at cycle 183 and six periods more, and counts between its second and third rising fout edges.
 
 Supply current
 --------------
@@ -190,193 +190,60 @@ Every net that the supply charges contributes its capacitance times its upward v
 The capacitance is the extracted wiring capacitance, the oxide capacitance of the gates on the net, and the zero-bias junction capacitance of the drains and sources on it, from the kit's PSP model cards.
 clk_in, mc and the code pins are left out, because the deck's sources charge them, and the 5 fF on each output is added.
 The spec row count_supply_estimate holds the ratio of the two between 1/1.5 and 1.5 at tt.
+The estimate counts each coupling capacitance on both of its nets and takes the junctions at zero bias, which both overstate the charge.
+
+The supply current is not yet run on this core.
 
 ======  ==========  ===========  ================  ==========
 corner  idd_ma      stopped      C·V·f estimate    ratio
 ======  ==========  ===========  ================  ==========
-tt      1.187 mA    7.9 nA       1.530 mA          0.776
-ss      0.884 mA    46.6 nA      1.186 mA          0.745
-ff      1.360 mA    14.0 nA      1.700 mA          0.800
 ======  ==========  ===========  ================  ==========
 
-The estimate counts each coupling capacitance on both of its nets and takes the junctions at zero bias, which both overstate the charge, and it lies 25 to 34% above the simulated current.
-The reference's ECL prescaler draws 70 mA from 1.8 V in a 0.18 um SiGe BiCMOS process ("A SiGe 6 Modulus Prescaler for a 60 GHz Frequency Synthesizer", Section 5), 59 times the 1.19 mA from 1.2 V here at 3.20 GHz at tt, and the stretch row asks for 7 mA or less.
-Note that idd_ma holds the divider test path's current too, because its clock runs from clk_in and stops with it.
-Of the estimate's 1.53 mA at tt, 0.62 mA is on the test path's nets (design review case 55), which leaves about 0.9 mA of estimate, or about 0.7 mA at the ratio of 0.78, for the prescaler alone.
+The reference's ECL prescaler draws 70 mA from 1.8 V in a 0.18 um SiGe BiCMOS process ("A SiGe 6 Modulus Prescaler for a 60 GHz Frequency Synthesizer", Section 5), and the stretch row asks for 7 mA or less from 1.2 V at 3.20 GHz.
+Note that idd_ma holds the divider test path's current too, because its clock runs from clk_in and stops with it (design review case 55).
 
 Placement
 ---------
 
-The nine cells of the core are placed as one fixed, abutted group at the lower left of the core area, just inside the end caps, by ``block/core/place_core.tcl`` before global placement.
-Row 0 holds the input buffer and stage 1, whose CKO is at its left end.
-Row 1 holds stage 2, mirrored so that QN2 is at its left above CKO, and its tie cell.
-Row 2 holds the NAND2, the NAND/OR, the MC flip-flop (D beside h, Q above stage 1's MC) and core_out's buffer.
+The seven cells of the core are placed as one fixed, abutted group at the lower left of the core area, just inside the end caps, by ``block/core/place_core.tcl`` before global placement.
+Row 0 holds core_in_inv, core_clk_buf and stage 1, whose CKO is at its left end.
+Row 1 holds stage 2 in its row's orientation, with its CLK pin straight above CKO, then mc_nand beside stage 2's QN, core_buf and core_tie.
 The counters, the divider test path and its own input buffer are placed by the flow.
 
 Loop timing
 -----------
 
 The core bench (``benches/core.sp`` and ``benches/core_measure.py``) runs the extracted rodivo_core at code 000 for 128 input periods.
-It replaces the study decks behind the plan's table of arrangements, which were kept outside the repository.
-At code 000 every output period holds three ÷8 and five ÷7 core cycles, so both MC edges and h's hardest case come in each, with div_sel_n driven by the counters (design review case 25).
-The block starts from its DC operating point, from which the counters give eleven ÷8 cycles before S is first loaded.
+At code 000 every output period holds three ÷8 and five ÷7 core cycles, so both MC edges come in each, with div_sel_n driven by the counters (design review case 25).
+The block starts from its DC operating point.
 The measure counts stage-1 CLK edges between rising core_out edges from 16 periods after the start.
-Each cycle is judged against the modulus that div_sel_n gave it at the CKO edge that starts it (÷8 while low, ÷7 while high), because the MC flip-flop takes div_sel for the whole core cycle at that edge.
-A cycle whose CKO edge lies within one input period of a move of div_sel_n is left out.
+Each cycle is judged against the modulus that div_sel_n gave it at the decision edge where Q2 rises, the one before the CKO edge that core_out follows (÷8 while div_sel_n is low, ÷7 while it is high), and the cycles of the wrong length are printed as ``miscounts``.
+A core_out that stops rising counts its open cycle, so a core that stops dividing fails its rows.
 Every MC time is taken at stage 1's CLK pin (core_clk).
 The rising and falling MC margins run from MC's VDD/2 crossing to the next decision edge, and the MC hold from the decision edge before it.
-The h margin runs from h's last VDD/2 crossing before each sampling CKO edge to that edge less the D setup of rodivo_tspc_dff_2 in the Liberty view of the same corner, interpolated at the measured CKO and h transitions.
-An h that has not reached the level the MC flip-flop took by the sampling edge is timed from the crossing that brings it there, so its margin is negative.
-A clk_in period more than 1% off 1/fin, fewer than four settled cycles in either mode, an h that never reaches that level, or a transition outside the Liberty index fails the run.
-The bench also prints stage 1's worst CLK transition (20 to 80%), CKO's least low width at VDD/2 and the highest level its low pulses reach, and h's hold margin against the D hold in the same Liberty view. The specification gives no limit for these, so they carry no row.
+A clk_in period more than 1% off 1/fin, fewer than four settled cycles in either mode, or a probed net that never swings from 30 to 70% of VDD fails the run.
+The bench also prints the delay from clk_in to core_clk, stage 1's worst CLK transition (20 to 80%), CKO's least low width at VDD/2 and the highest level its low pulses reach.
+The specification gives no limit for these, so they carry no row.
 
-The figures below come from the core bench in ``signoff run signoff/rodivo.toml`` on the block of this revision (run of 2026-12-20 with the counters in the block); ``make core-sim`` prints the same.
+The rows core_m8_min, core_m8_max, core_m7_min and core_m7_max ask for exact ratios at 2.95, 3.20 and 3.52 GHz at every corner.
+core_mc_rise and core_mc_fall ask for 66 and 200 ps at ss at 3.52 GHz, core_mc_hold for 100 ps at ff at 2.95 GHz, and the stretch row core_ratios_margin for no miscount at ss at 3.84 GHz.
+``tests/test_core_bench.py`` runs the same deck at 3.20 and 3.52 GHz at tt and requires both ratios exact and the rising MC margin to grow by three times the change in period, within 10%, because the loop's own delay stays while its window of three input periods grows.
 
-.. list-table::
-   :header-rows: 1
+The core bench is not yet run on this core.
 
-   * - corner
-     - f_in (GHz)
-     - ÷8, ÷7 read
-     - rising MC margin (ps)
-     - falling MC margin (ps)
-     - MC hold (ps)
-     - h margin (ps)
-   * - ss
-     - 2.95
-     - 8, 7
-     - 114.6
-     - 420.8
-     - 562.0
-     - 182.3
-   * - ss
-     - 3.20
-     - 8, 7
-     - 57.4
-     - 336.6
-     - 558.0
-     - 131.5
-   * - ss
-     - 3.52
-     - no result
-     -
-     -
-     -
-     -
-   * - tt
-     - 2.95
-     - 8, 7
-     - 326.5
-     - 637.4
-     - 351.2
-     - 368.7
-   * - tt
-     - 3.20
-     - 8, 7
-     - 273.1
-     - 558.2
-     - 351.8
-     - 316.5
-   * - tt
-     - 3.52
-     - 8, 7
-     - 216.7
-     - 473.9
-     - 351.3
-     - 260.5
-   * - ff
-     - 2.95
-     - 8, 7
-     - 445.9
-     - 765.4
-     - 231.9
-     - 478.5
-   * - ff
-     - 3.20
-     - 8, 7
-     - 392.5
-     - 686.1
-     - 232.3
-     - 425.8
-   * - ff
-     - 3.52
-     - 8, 7
-     - 335.7
-     - 601.3
-     - 232.3
-     - 368.4
+======  ==========  ===========  =========================  =========================  ============
+corner  f_in (GHz)  ÷8, ÷7 read  rising MC margin (ps)      falling MC margin (ps)     MC hold (ps)
+======  ==========  ===========  =========================  =========================  ============
+======  ==========  ===========  =========================  =========================  ============
 
-CKO's low pulses reach within 0.03 V of VSS at every point, and the transitions are 20 to 80% of the rising edge.
+The clock figures of the core bench are not yet run on this core.
 
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - f_in (GHz)
-     - core_clk after clk_in (ps)
-     - core_clk transition (ps)
-     - CKO low width (ps)
-     - h hold margin (ps)
-   * - ss
-     - 2.95
-     - 71.3
-     - 31.8
-     - 317.7
-     - 353.4
-   * - ss
-     - 3.20
-     - 71.0
-     - 31.7
-     - 256.3
-     - 352.6
-   * - tt
-     - 2.95
-     - 46.5
-     - 21.6
-     - 336.7
-     - 216.8
-   * - tt
-     - 3.20
-     - 46.5
-     - 21.6
-     - 310.6
-     - 217.0
-   * - tt
-     - 3.52
-     - 46.5
-     - 21.6
-     - 281.9
-     - 217.3
-   * - ff
-     - 2.95
-     - 32.7
-     - 15.7
-     - 337.8
-     - 139.8
-   * - ff
-     - 3.20
-     - 32.7
-     - 15.7
-     - 311.0
-     - 140.1
-   * - ff
-     - 3.52
-     - 32.7
-     - 15.7
-     - 282.4
-     - 140.5
-
-At ss at 3.20 GHz (in the run before the counters joined the block), the decision edge reaches CKO after 274 to 287 ps and CKO reaches MC after 281 to 283 ps (rising) or 308 to 311 ps (falling), so a rising MC arrives about 565 ps after the edge that launched it.
-Its window is two input periods, 678 ps at 2.95 GHz, 625 ps at 3.20 GHz and 568 ps at 3.52 GHz.
-The least h margin is always a falling h, with two periods to the edge that samples it.
+======  ==========  ==========================  ==========================  ===================
+corner  f_in (GHz)  core_clk after clk_in (ps)  core_clk transition (ps)    CKO low width (ps)
+======  ==========  ==========================  ==========================  ===================
+======  ==========  ==========================  ==========================  ===================
 
 Misses at the slow corner
 -------------------------
 
-At 3.52 GHz at ss the core does not count: core_out gives fewer than four settled cycles in one of the two moduli, so the run gives no figure and every row at that point fails.
-The cause is stage 1 itself.
-The extracted rodivo_tspc_div23_4 on its own bench divides correctly at ss at 3.52 GHz only with ideal clock edges of 20 ps (0 to 100%).
-It miscounts 4 output cycles with 40 ps edges and 18 to 19 with 55 to 90 ps edges, while at 2.95 GHz it is right with 90 ps edges.
-With rodivo_inv_8 the block's clock has 31.8 ps edges (20 to 80%) at ss, about 50 ps from 0 to 100%, and stronger buffers tried on the extracted block did not make stage 1 count at that point.
-The rising MC margin at ss at 3.20 GHz (57.4 ps) is also below the 66 ps that the row asks at 3.52 GHz, so the loop itself is about 70 ps short at the margin frequency.
-These rows stand in ``signoff/pending`` (design review case 29).
+The rows at ss at 3.52 GHz are not yet run on this core.

@@ -56,9 +56,9 @@ def measure(folder, fin):
     return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
 
 
-def test_rising_mc_margin_grows_by_twice_the_period(tmp_path, extracted):
-    # the rising MC has two input periods from the decision edge that launched it, so a slower clock
-    # adds twice its period change to the margin while the loop's own delay stays
+def test_rising_mc_margin_grows_by_three_times_the_period(tmp_path, extracted):
+    # the rising MC has three input periods from the decision edge that launched it, so a slower clock
+    # adds three times its period change to the margin while the loop's own delay stays
     frequencies = (3.52e9, 3.20e9)
     runs = [start_bench(tmp_path / f"fin_{index}", extracted, fin) for index, fin in enumerate(frequencies)]
     for run in runs:
@@ -68,6 +68,7 @@ def test_rising_mc_margin_grows_by_twice_the_period(tmp_path, extracted):
 
     for figures in (fast, slow):
         assert (figures["m8_min"], figures["m8_max"], figures["m7_min"], figures["m7_max"]) == (8, 8, 7, 7)
-    expected = 2 * (1 / frequencies[1] - 1 / frequencies[0]) * 1e12
+        assert figures["miscounts"] == 0
+    expected = 3 * (1 / frequencies[1] - 1 / frequencies[0]) * 1e12
     grown = slow["mc_rise_margin_ps"] - fast["mc_rise_margin_ps"]
     assert grown == pytest.approx(expected, rel=0.10)

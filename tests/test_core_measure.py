@@ -12,33 +12,42 @@ sys.path.insert(0, str(ROOT / "benches"))
 import core_measure  # noqa: E402
 from rodivo.waves import BenchError  # noqa: E402
 
-LIBERTY = ROOT / "tests" / "cases" / "core_setup.lib"
 VDD = 1.2
 STEP = 2e-12
+SIGNALS = ("clk_in", "core_clk", "cko", "stage1_qdn", "mc", "core_out", "div_sel_n")
 
 
 @dataclass
 class Core:
-    """Ideal waves of a 7/8 core whose every delay is set by hand."""
+    """Ideal waves of a 7/8 core whose every delay is set by hand.
+
+    Stage 1 divides by 4, then by 4 again while div_sel_n was low at the decision edge where Q2 rises,
+    and by 3, then by 4 while it was high. div_sel_n moves `hold` after the first such edge from
+    `switch` (and from `back`) on, MC rises after each edge where Q2 rises and falls after each edge
+    where Q2 falls while div_sel_n is high.
+    """
     fin: float = 3.52e9
     periods: int = 128
     switch: float = 64.5
     back: float = None
     buffer: float = 70e-12
+    stage_delay: float = 120e-12
     cko_delay: float = 250e-12
-    mc_delay: float = 500e-12
-    h_delay: float = 300e-12
+    cko_fall: float = 150e-12
+    mc_delay: float = 450e-12
     out_delay: float = 400e-12
+    hold: float = 600e-12
     ramp: float = 50e-12
-    h_ramp: float = 50e-12
-    # stage-1 cycles of each core cycle, before and after the switch
-    before: tuple = (3, 2, 3)
-    after: tuple = (2, 2, 3)
-    # core cycle index: its own stage-1 cycles
+    # core cycle index: its own two stage-1 cycles
     odd: dict = field(default_factory=dict)
-    # decision index: extra delay of the MC edge it launches, and of the h edge
+    # decision index: extra delay of the MC edge it launches
     mc_late: dict = field(default_factory=dict)
-    h_late: dict = field(default_factory=dict)
+    # decision index: extra delay of the CKO fall before it, and the level that fall reaches
+    cko_late: dict = field(default_factory=dict)
+    cko_floor: dict = field(default_factory=dict)
+    # clk_in edge index: ramp of the core_clk edge that follows it, and the level that edge reaches
+    clock_ramps: dict = field(default_factory=dict)
+    clock_tops: dict = field(default_factory=dict)
     # core_out stops after this time
     out_stops: float = None
     switches: bool = True
@@ -47,77 +56,75 @@ class Core:
     def period(self):
         return 1 / self.fin
 
-    def clock_edges(self):
-        return [(index + 0.5) * self.period for index in range(self.periods)]
+    def at(self, index):
+        return (index + 0.5) * self.period + self.buffer
 
     def plan(self):
-        """Decision edge indices, the length of each stage-1 cycle that follows, and the core cycle starts."""
-        lengths, starts, index, core = [], [], 2, 0
-        decisions = [index]
+        """Decision edge indices, the stage-1 cycle after each, the core cycle starts and div_sel_n's moves."""
+        decisions, lengths, starts, moves = [2], [], [], []
+        index, core, low = 2, 0, True
+        pending = [time for time in (self.switch, self.back) if time is not None] if self.switches else []
         while index < self.periods + 8:
-            start_time = (index + 0.5) * self.period
-            # the MC flip-flop takes div_sel for the whole core cycle at the CKO edge that starts it
-            edge = start_time + self.buffer + self.cko_delay
-            divide_by_7 = self.switches and self.switch * self.period <= edge and (
-                self.back is None or edge < self.back * self.period)
-            pattern = self.odd.get(core, self.after if divide_by_7 else self.before)
+            pattern = self.odd.get(core, (4, 4) if low else (3, 4))
             starts.append(index)
+            if pending and self.at(index) >= pending[0] * self.period:
+                moves.append(self.at(index) + self.hold)
+                low = not low
+                pending.pop(0)
             for length in pattern:
                 lengths.append(length)
                 index += length
                 decisions.append(index)
             core += 1
-        return decisions, lengths, starts
+        return decisions, lengths, starts, moves
 
     def waves(self):
         period = self.period
-        inputs = self.clock_edges()
-        stage = [edge + self.buffer for edge in inputs]
-        decisions, lengths, starts = self.plan()
-        at = lambda index: (index + 0.5) * period + self.buffer
+        decisions, lengths, starts, moves = self.plan()
+        rising = set(starts)
+        selected = lambda time: sum(move <= time for move in moves) % 2 == 1
 
-        signals = {name: [] for name in ("clk_in", "core_clk", "cko", "mc", "h", "core_out", "div_sel_n")}
-        for edge in inputs:
+        signals = {name: [] for name in SIGNALS}
+        for index in range(self.periods):
+            edge = (index + 0.5) * period
             signals["clk_in"] += [(edge, VDD), (edge + period / 2, 0.0)]
-        for edge in stage:
-            signals["core_clk"] += [(edge, VDD), (edge + period / 2, 0.0)]
+            ramp = self.clock_ramps.get(index, self.ramp)
+            top = self.clock_tops.get(index, VDD)
+            signals["core_clk"] += [(self.at(index), top, ramp), (self.at(index) + period / 2, 0.0)]
         for number, decision in enumerate(decisions):
-            signals["cko"] += [(at(decision - 1) + 150e-12, 0.0), (at(decision) + self.cko_delay, VDD)]
-            # MC for the decision after next, h for the one after that
-            if number + 1 < len(lengths):
-                mode = VDD if lengths[number + 1] == 3 else 0.0
-                signals["mc"].append((at(decision) + self.mc_delay + self.mc_late.get(number, 0.0), mode))
-            if number + 2 < len(lengths):
-                mode = VDD if lengths[number + 2] == 3 else 0.0
-                signals["h"].append((at(decision) + self.cko_delay + self.h_delay + self.h_late.get(number, 0.0), mode))
-        for start in starts:
-            rise = at(start) + self.out_delay
-            if self.out_stops is None or rise < self.out_stops:
-                signals["core_out"] += [(rise, VDD), (rise + 3 * period, 0.0)]
-        if self.switches:
-            signals["div_sel_n"].append((self.switch * period, VDD))
-            if self.back is not None:
-                signals["div_sel_n"].append((self.back * period, 0.0))
+            fall = self.at(decision - 2) + self.cko_fall + self.cko_late.get(number, 0.0)
+            signals["cko"] += [(fall, self.cko_floor.get(number, 0.0)), (self.at(decision) + self.cko_delay, VDD)]
+            signals["stage1_qdn"] += [(self.at(decision - 2) + self.stage_delay, 0.0),
+                                      (self.at(decision) + self.stage_delay, VDD)]
+            time = self.at(decision) + self.mc_delay + self.mc_late.get(number, 0.0)
+            signals["mc"].append((time, VDD if decision in rising or not selected(time) else 0.0))
+            if decision in rising and number < len(lengths):
+                rise = self.at(decision) + self.out_delay
+                if self.out_stops is None or rise < self.out_stops:
+                    signals["core_out"] += [(rise, VDD), (self.at(decisions[number + 1]) + self.out_delay, 0.0)]
+        signals["div_sel_n"] = [(time, VDD if number % 2 == 0 else 0.0) for number, time in enumerate(moves)]
 
         end = self.periods * period
         times = [index * STEP for index in range(int(end / STEP) + 1)]
-        columns = [times]
-        for name in ("clk_in", "core_clk", "cko", "mc", "h", "core_out", "div_sel_n"):
-            ramp = self.h_ramp if name == "h" else self.ramp
-            columns.append(self.sample(sorted(signals[name]), times, VDD if name == "cko" else 0.0, ramp))
-        return columns
+        starts = {"cko": VDD, "stage1_qdn": VDD, "mc": VDD}
+        return [times] + [self.sample(sorted(signals[name]), times, starts.get(name, 0.0), self.ramp)
+                          for name in SIGNALS]
 
     @staticmethod
     def sample(events, times, level, ramp):
-        values, position, start, target = [], 0, level, level
-        begin = -1.0
+        """Linear ramps centred on each event's time, of the event's own ramp where it gives one."""
+        values, position = [], 0
+        begin, width, start, target = -1.0, ramp, level, level
         for time in times:
-            while position < len(events) and events[position][0] - ramp / 2 <= time:
-                middle, new = events[position]
-                start = Core.level(begin, start, target, middle - ramp / 2, ramp)
-                begin, target = middle - ramp / 2, new
+            while position < len(events):
+                middle, new, *own = events[position]
+                own_width = own[0] if own else ramp
+                if middle - own_width / 2 > time:
+                    break
+                start = Core.level(begin, start, target, middle - own_width / 2, width)
+                begin, width, target = middle - own_width / 2, own_width, new
                 position += 1
-            values.append(Core.level(begin, start, target, time, ramp))
+            values.append(Core.level(begin, start, target, time, width))
         return values
 
     @staticmethod
@@ -136,12 +143,24 @@ class Core:
 
 def judged(core, tmp_path, fin=None):
     path = core.write(tmp_path / core_measure.WAVE_FILE)
-    constraints = core_measure.Constraints(LIBERTY)
-    return core_measure.judge(core_measure.read_waves(path), fin or core.fin, VDD, constraints)
+    return core_measure.judge(core_measure.read_waves(path), fin or core.fin, VDD)
 
 
-def hand_setup(sense, clock, data):
-    return core_measure.Constraints(LIBERTY).at("setup_rising", sense, clock, data)
+def decisions_launching(core, rising, settled_from=None):
+    """Settled decision numbers that launch a rising (or a falling) MC edge, in order."""
+    decisions, lengths, starts, _ = core.plan()
+    waves = core.waves()
+    first = settled_from or core_measure.SETTLE_PERIODS + 4
+    found = []
+    for number, decision in enumerate(decisions[1:-2], 1):
+        if not first < decision < core.periods - 6:
+            continue
+        before = core.at(decision) - core.period / 2
+        after = core.at(decision) + core.mc_delay + core.ramp
+        levels = [waves[1 + SIGNALS.index("mc")][int(time / STEP)] > VDD / 2 for time in (before, after)]
+        if levels == [not rising, rising]:
+            found.append(number)
+    return found
 
 
 # ratios
@@ -154,27 +173,22 @@ def test_exact_ratios_and_hand_margins(tmp_path):
     assert figures["miscounts"] == 0
     assert figures["fin_measured"] == pytest.approx(core.fin, rel=1e-4)
 
-    # a rising MC follows a divide-by-2 cycle, a falling one a divide-by-3 cycle
-    assert figures["mc_rise_margin_ps"] == pytest.approx((2 * period - core.mc_delay) * 1e12, abs=1)
-    assert figures["mc_fall_margin_ps"] == pytest.approx((3 * period - core.mc_delay) * 1e12, abs=1)
+    # a rising MC follows a divide-by-3 stage-1 cycle, a falling one a divide-by-4 cycle
+    assert figures["mc_rise_margin_ps"] == pytest.approx((3 * period - core.mc_delay) * 1e12, abs=1)
+    assert figures["mc_fall_margin_ps"] == pytest.approx((4 * period - core.mc_delay) * 1e12, abs=1)
     assert figures["mc_hold_ps"] == pytest.approx(core.mc_delay * 1e12, abs=1)
-
-    # a falling h with two periods to the next CKO edge is the least, against the setup at 30 ps transitions
-    setup = hand_setup("fall", 30e-12, 30e-12)
-    assert setup == pytest.approx(63.33e-12, abs=0.01e-12)
-    assert figures["h_fall_margin_ps"] == pytest.approx((2 * period - core.h_delay - setup) * 1e12, abs=1)
-    assert figures["h_margin_ps"] == figures["h_fall_margin_ps"]
     assert figures["clock_buffer_ps"] == pytest.approx(core.buffer * 1e12, abs=1)
 
 
-def test_one_cycle_too_long_before_the_switch(tmp_path):
-    figures = judged(Core(odd={3: (3, 3, 3)}), tmp_path)
-    assert (figures["m8_min"], figures["m8_max"]) == (8, 9)
-    assert figures["miscounts"] == 1
+@pytest.mark.parametrize("first, second", [((4, 5), (4, 3)), ((4, 3), (4, 5))])
+def test_a_long_and_a_short_cycle_in_either_order(tmp_path, first, second):
+    figures = judged(Core(odd={3: first, 4: second}), tmp_path)
+    assert (figures["m8_min"], figures["m8_max"]) == (7, 9)
+    assert figures["miscounts"] == 2
 
 
 def test_one_cycle_too_short_after_the_switch(tmp_path):
-    figures = judged(Core(odd={12: (2, 2, 2)}), tmp_path)
+    figures = judged(Core(odd={12: (3, 3)}), tmp_path)
     assert (figures["m7_min"], figures["m7_max"]) == (6, 7)
     assert figures["miscounts"] == 1
 
@@ -186,60 +200,89 @@ def test_core_out_that_stops_counts_its_open_cycle(tmp_path):
     assert figures["m7_max"] > 7
 
 
-def test_ratios_do_not_change_when_div_sel_n_stays(tmp_path):
-    with pytest.raises(BenchError, match="div_sel_n never swings"):
+def test_a_core_whose_div_sel_n_stays_fails(tmp_path):
+    # MC then stays high as well, and the first wave that does not swing is named
+    with pytest.raises(BenchError, match="mc never swings"):
         judged(Core(switches=False), tmp_path)
 
 
-# least margins, in both orders
-
-@pytest.mark.parametrize("late", [8, 20])
-def test_least_rising_mc_margin_wherever_it_is(tmp_path, late):
-    core = Core()
-    decisions, lengths, _ = core.plan()
-    # decision `late` launches a rising MC after a divide-by-2 cycle
-    rising = [number for number in range(len(lengths) - 1)
-              if lengths[number + 1] == 3 and lengths[number] == 2 and number >= 6]
-    chosen = min(rising, key=lambda number: abs(number - late))
-    core.mc_late = {chosen: 30e-12}
+def test_the_modulus_is_read_at_the_decision_edge(tmp_path):
+    # div_sel_n moves before CKO and core_out rise, after the decision edge that sampled it
+    core = Core(hold=200e-12)
+    assert core.hold < core.cko_delay < core.out_delay
     figures = judged(core, tmp_path)
-    assert figures["mc_rise_margin_ps"] == pytest.approx((2 * core.period - core.mc_delay - 30e-12) * 1e12, abs=1)
+    assert figures["miscounts"] == 0
 
 
-def falling_h_in_two_periods(core):
-    """Decisions after the switch that launch a falling h with two periods to the CKO edge that samples it."""
-    decisions, lengths, _ = core.plan()
-    settled = core.switch + core_measure.SETTLE_PERIODS + 2
-    return [number for number in range(1, len(lengths) - 2)
-            if decisions[number] > settled and decisions[number + 2] < core.periods - 2
-            and lengths[number] == 2 and lengths[number + 1] == 3 and lengths[number + 2] == 2]
+# least and greatest figures, in both orders
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("order", ["early first", "late first"])
+def test_least_mc_margin_wherever_it_is(tmp_path, rising, order):
+    core = Core()
+    found = decisions_launching(core, rising)
+    assert len(found) >= 2
+    first, last = found[0], found[-1]
+    core.mc_late = {first: 30e-12, last: 10e-12} if order == "early first" else {first: 10e-12, last: 30e-12}
+    figures = judged(core, tmp_path)
+    name, cycle = ("mc_rise_margin_ps", 3) if rising else ("mc_fall_margin_ps", 4)
+    assert figures[name] == pytest.approx((cycle * core.period - core.mc_delay - 30e-12) * 1e12, abs=1)
 
 
 @pytest.mark.parametrize("order", ["early first", "late first"])
-def test_least_h_margin_wherever_it_is(tmp_path, order):
-    plain = judged(Core(), tmp_path)
-    candidates = falling_h_in_two_periods(Core())
-    assert len(candidates) >= 2
-    first, last = candidates[0], candidates[-1]
-    late = {first: 40e-12, last: 10e-12} if order == "early first" else {first: 10e-12, last: 40e-12}
-    figures = judged(Core(h_late=late), tmp_path)
-    assert figures["h_margin_ps"] == pytest.approx(plain["h_margin_ps"] - 40, abs=0.5)
-
-
-def test_least_hold_is_the_earliest_mc(tmp_path):
+def test_least_hold_is_the_earliest_mc(tmp_path, order):
     core = Core()
-    core.mc_late = {10: -60e-12, 21: -20e-12}
+    found = decisions_launching(core, True) + decisions_launching(core, False)
+    first, last = min(found), max(found)
+    core.mc_late = {first: -60e-12, last: -20e-12} if order == "early first" else {first: -20e-12, last: -60e-12}
     figures = judged(core, tmp_path)
     assert figures["mc_hold_ps"] == pytest.approx((core.mc_delay - 60e-12) * 1e12, abs=1)
 
 
+@pytest.mark.parametrize("ramps", [(80e-12, 60e-12), (60e-12, 80e-12)])
+def test_the_slowest_core_clk_edge_is_picked(tmp_path, ramps):
+    figures = judged(Core(clock_ramps={40: ramps[0], 100: ramps[1]}), tmp_path)
+    assert figures["clock_transition_ps"] == pytest.approx(0.6 * 80, abs=0.5)
+
+
+@pytest.mark.parametrize("order", ["early first", "late first"])
+def test_the_shortest_and_shallowest_cko_low_pulses_are_picked(tmp_path, order):
+    core = Core()
+    late, floor = {10: 40e-12, 30: 20e-12}, {12: 0.2, 32: 0.1}
+    if order == "late first":
+        late, floor = {10: 20e-12, 30: 40e-12}, {12: 0.1, 32: 0.2}
+    core.cko_late, core.cko_floor = late, floor
+    figures = judged(core, tmp_path)
+    expected = 2 * core.period + core.cko_delay - core.cko_fall - 40e-12
+    assert figures["cko_low_ps"] == pytest.approx(expected * 1e12, abs=1)
+    assert figures["cko_low_v"] == pytest.approx(0.2, abs=0.01)
+
+
 # stage 1's own CLK pin
+
+@pytest.mark.parametrize("share", [0.95, 1.05])
+def test_a_cko_later_than_a_period_keeps_its_decision_edge(tmp_path, share):
+    plain = judged(Core(), tmp_path)
+    core = Core()
+    core.cko_delay = share * core.period
+    late = judged(core, tmp_path)
+    for name in ("mc_rise_margin_ps", "mc_fall_margin_ps", "mc_hold_ps", "miscounts"):
+        assert late[name] == pytest.approx(plain[name], abs=1)
+
+
+def test_a_cko_without_its_qdn_raw_edge_fails(tmp_path):
+    core = Core()
+    core.cko_delay = core.stage_delay + 1.01 * core.period
+    core.out_delay = core.cko_delay + 150e-12
+    with pytest.raises(BenchError, match="more than a period after stage 1's qdn_raw"):
+        judged(core, tmp_path)
+
 
 def test_margins_are_taken_at_stage_one_clock(tmp_path):
     near = judged(Core(buffer=10e-12), tmp_path)
     far = judged(Core(buffer=110e-12), tmp_path)
     assert far["clock_buffer_ps"] - near["clock_buffer_ps"] == pytest.approx(100, abs=1)
-    for name in ("mc_rise_margin_ps", "mc_fall_margin_ps", "mc_hold_ps", "h_margin_ps"):
+    for name in ("mc_rise_margin_ps", "mc_fall_margin_ps", "mc_hold_ps"):
         assert far[name] == pytest.approx(near[name], abs=1)
 
 
@@ -256,50 +299,39 @@ def test_clock_period_within_one_percent(tmp_path, share, passes):
 
 
 def test_four_settled_cycles_a_mode_are_needed(tmp_path):
-    judged(Core(periods=92, switch=52.5), tmp_path)
+    judged(Core(periods=97, switch=52.5), tmp_path)
     with pytest.raises(BenchError, match="3 settled core cycles in divide by 7"):
-        judged(Core(periods=84, switch=52.5), tmp_path)
+        judged(Core(periods=96, switch=52.5), tmp_path)
 
 
-def test_transition_beyond_the_liberty_index_fails(tmp_path):
-    with pytest.raises(BenchError, match="outside the Liberty index"):
-        judged(Core(h_ramp=520e-12, h_delay=100e-12), tmp_path)
-
-
-def test_interpolated_setup_against_a_hand_calculation():
-    # halfway in both indices of the falling table: (0.070 + 0.120 + 0.090 + 0.140) / 4
-    assert hand_setup("fall", 40e-12, 185e-12) == pytest.approx(105e-12, abs=0.01e-12)
-    assert hand_setup("rise", 10e-12, 300e-12) == pytest.approx(40e-12, abs=0.01e-12)
+def test_a_core_clk_edge_short_of_20_to_80_percent_fails(tmp_path):
+    judged(Core(clock_tops={60: 0.81 * VDD}), tmp_path)
+    with pytest.raises(BenchError, match="does not pass 20% and 80% of VDD"):
+        judged(Core(clock_tops={60: 0.79 * VDD}), tmp_path)
 
 
 # missing and garbled inputs
 
-def run_main(tmp_path, liberty_dir, **environment):
+def run_main(tmp_path, **environment):
     settings = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="ss", SIGNOFF_FIN="3.52e9",
                     SIGNOFF_VDD=str(VDD), PYTHONPATH=str(ROOT))
     settings.update(environment)
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "core_measure.py"), "--liberty-dir", str(liberty_dir)],
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "core_measure.py")],
                           env=settings, capture_output=True, text=True, timeout=120)
-
-
-def liberty_folder(tmp_path, text=None):
-    folder = tmp_path / "lib"
-    folder.mkdir()
-    (folder / "rodivo_slow_1p08V_125C.lib").write_text(LIBERTY.read_text() if text is None else text)
-    return folder
 
 
 def test_main_prints_every_figure(tmp_path):
     Core().write(tmp_path / core_measure.WAVE_FILE)
-    done = run_main(tmp_path, liberty_folder(tmp_path))
+    done = run_main(tmp_path)
     assert done.returncode == 0, done.stderr
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
-    assert {"m8_min", "m8_max", "m7_min", "m7_max", "mc_rise_margin_ps", "mc_fall_margin_ps", "mc_hold_ps",
-            "h_margin_ps"} <= set(names)
+    assert {"m8_min", "m8_max", "m7_min", "m7_max", "miscounts", "mc_rise_margin_ps", "mc_fall_margin_ps", "mc_hold_ps",
+            "clock_transition_ps"} <= set(names)
+    assert not [name for name in names if name.startswith("h_")]
 
 
 def test_missing_wave_fails(tmp_path):
-    done = run_main(tmp_path, liberty_folder(tmp_path))
+    done = run_main(tmp_path)
     assert done.returncode == 1
     assert "missing" in done.stderr
 
@@ -309,7 +341,7 @@ def test_garbled_wave_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[500] = lines[500].replace(lines[500].split()[3], "nan?")
     path.write_text("\n".join(lines) + "\n")
-    done = run_main(tmp_path, liberty_folder(tmp_path))
+    done = run_main(tmp_path)
     assert done.returncode == 1
     assert "not a line of numbers" in done.stderr
 
@@ -317,91 +349,47 @@ def test_garbled_wave_fails(tmp_path):
 def test_wave_with_a_column_short_fails(tmp_path):
     path = Core().write(tmp_path / core_measure.WAVE_FILE)
     path.write_text("\n".join(" ".join(line.split()[:-1]) for line in path.read_text().splitlines()) + "\n")
-    done = run_main(tmp_path, liberty_folder(tmp_path))
+    done = run_main(tmp_path)
     assert done.returncode == 1
     assert "columns" in done.stderr
 
 
-def test_liberty_without_the_setup_fails(tmp_path):
-    Core().write(tmp_path / core_measure.WAVE_FILE)
-    text = LIBERTY.read_text().replace("setup_rising", "hold_rising")
-    done = run_main(tmp_path, liberty_folder(tmp_path, text))
+def test_a_wave_with_a_column_more_fails(tmp_path):
+    path = Core().write(tmp_path / core_measure.WAVE_FILE)
+    path.write_text("\n".join(line + " 0" for line in path.read_text().splitlines()) + "\n")
+    done = run_main(tmp_path)
     assert done.returncode == 1
-    assert "setup_rising" in done.stderr
-
-
-def test_missing_liberty_fails(tmp_path):
-    Core().write(tmp_path / core_measure.WAVE_FILE)
-    done = run_main(tmp_path, tmp_path)
-    assert done.returncode == 1
-    assert "missing" in done.stderr
+    assert "9 columns, not 8" in done.stderr
 
 
 @pytest.mark.parametrize("name, value, message", [
-    ("SIGNOFF_CORNER", "nokit", "no corner"),
     ("SIGNOFF_FIN", "fast", "not a number"),
     ("SIGNOFF_VDD", "", "SIGNOFF_VDD is not set"),
+    ("SIGNOFF_DIR", "", "SIGNOFF_DIR is not set"),
 ])
 def test_bad_environment_fails(tmp_path, name, value, message):
     Core().write(tmp_path / core_measure.WAVE_FILE)
-    done = run_main(tmp_path, liberty_folder(tmp_path), **{name: value})
+    done = run_main(tmp_path, **{name: value})
     assert done.returncode == 1
     assert message in done.stderr
 
 
-# the cycles next to the switch, and an h that comes too late
+# the cycles next to the switch
 
-def first_cycle_after_switch(core):
-    _, _, starts = core.plan()
+def first_cycle_after_switch(core, switch):
+    _, _, starts, _ = core.plan()
     for number, start in enumerate(starts):
-        if (start + 0.5) * core.period + core.buffer + core.cko_delay > (core.switch + 1) * core.period:
-            return number
+        if core.at(start) >= switch * core.period:
+            return number + 1
     raise AssertionError("no core cycle after the switch")
 
 
 def test_wrong_cycle_right_after_the_switch(tmp_path):
     core = Core()
-    core.odd = {first_cycle_after_switch(core): (3, 2, 3)}
+    core.odd = {first_cycle_after_switch(core, core.switch): (4, 4)}
     figures = judged(core, tmp_path)
     assert (figures["m7_min"], figures["m7_max"]) == (7, 8)
     assert figures["miscounts"] == 1
-
-
-def test_h_past_the_sampling_edge_reads_negative(tmp_path):
-    core = Core()
-    first = falling_h_in_two_periods(core)[0]
-    core.h_late = {first: 300e-12}
-    figures = judged(core, tmp_path)
-    setup = hand_setup("fall", 30e-12, 30e-12)
-    expected = 2 * core.period - setup - core.h_delay - 300e-12
-    assert figures["h_margin_ps"] == pytest.approx(expected * 1e12, abs=1)
-    assert figures["h_margin_ps"] < 0
-
-
-def test_h_that_never_arrives_fails(tmp_path):
-    core = Core()
-    # h stays where it was from a falling edge on, while MC still follows the plan
-    first = falling_h_in_two_periods(core)[0]
-    core.h_late = {number: 1e-6 for number in range(first, len(core.plan()[1]))}
-    with pytest.raises(BenchError, match="does not reach the level"):
-        judged(core, tmp_path)
-
-
-def test_clock_and_cko_figures_against_the_waves(tmp_path):
-    core = Core()
-    figures = judged(core, tmp_path)
-    # 20 to 80% of a 50 ps linear ramp, and CKO low from 150 ps after the edge before the decision
-    assert figures["clock_transition_ps"] == pytest.approx(30, abs=0.5)
-    assert figures["cko_low_ps"] == pytest.approx((core.period + core.cko_delay - 150e-12) * 1e12, abs=1)
-    assert figures["cko_low_v"] == pytest.approx(0, abs=0.01)
-
-
-def test_h_hold_against_a_hand_calculation(tmp_path):
-    figures = judged(Core(), tmp_path)
-    # the rising hold at 30 ps transitions, a third of the way in both indices, is the larger
-    hold = core_measure.Constraints(LIBERTY).at("hold_rising", "rise", 30e-12, 30e-12)
-    assert hold == pytest.approx(66.67e-12, abs=0.01e-12)
-    assert figures["h_hold_ps"] == pytest.approx((Core().h_delay - hold) * 1e12, abs=1)
 
 
 def test_both_directions_of_the_switch(tmp_path):
@@ -410,23 +398,6 @@ def test_both_directions_of_the_switch(tmp_path):
     assert (figures["m8_min"], figures["m8_max"], figures["m7_min"], figures["m7_max"]) == (8, 8, 7, 7)
 
     # the first core cycle after div_sel_n falls again must divide by 8
-    _, _, starts = core.plan()
-    back = next(number for number, start in enumerate(starts)
-                if (start + 0.5) * core.period + core.buffer + core.cko_delay > (core.back + 1) * core.period)
-    core.odd = {back: (2, 2, 3)}
+    core.odd = {first_cycle_after_switch(core, core.back): (3, 4)}
     figures = judged(core, tmp_path)
     assert (figures["m8_min"], figures["m8_max"]) == (7, 8)
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ('time_unit : "1ns";', 'time_unit : "1fs";', "time_unit 1fs"),
-    ("pin (D) {", "pin (E) {", "groups pin D"),
-    ("fall_constraint (constraint_template) {", "fall_power (constraint_template) {", "fall_constraint"),
-])
-def test_liberty_missing_a_unit_pin_or_table_fails(tmp_path, old, new, message):
-    Core().write(tmp_path / core_measure.WAVE_FILE)
-    text = LIBERTY.read_text()
-    assert old in text
-    done = run_main(tmp_path, liberty_folder(tmp_path, text.replace(old, new, 1)))
-    assert done.returncode == 1
-    assert message in done.stderr

@@ -10,8 +10,7 @@ ROW_HEIGHT = 5040
 # the group of block/core/place_core.tcl, row by row from the bottom
 GROUP = [
     ["core_in_inv", "core_clk_buf", "stage1"],
-    ["stage2", "core_tie"],
-    ["h_nand", "h_gate", "mc_ff", "core_buf"],
+    ["stage2", "mc_nand", "core_buf", "core_tie"],
 ]
 COMPONENT = re.compile(r"^\s*-\s+(\S+)\s+(\S+)\s+\+\s+(PLACED|FIXED|FIRM)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)")
 
@@ -65,27 +64,27 @@ def test_core_group_is_fixed_and_abutted():
         pytest.fail(f"{DEF} is missing: run make block first")
     placed = components(DEF.read_text())
     assert check_group(placed, widths()) == []
-    # stage 2 is mirrored so that QN2 lies above CKO
-    assert placed["stage2"][4] in ("FN", "S")
+    # stage 2 in its row's orientation, so that its clock pin lies above stage 1's CKO
+    assert placed["stage2"][4] == placed["mc_nand"][4]
 
 
 def test_a_gap_in_the_group_is_found():
     sizes = widths()
     placed = components(DEF.read_text()) if DEF.is_file() else pytest.fail(f"{DEF} is missing")
-    cell, status, x, y, orient = placed["mc_ff"]
-    placed["mc_ff"] = (cell, status, x + 480, y, orient)
+    cell, status, x, y, orient = placed["mc_nand"]
+    placed["mc_nand"] = (cell, status, x + 480, y, orient)
     problems = check_group(placed, sizes)
-    assert problems[0] == f"mc_ff lies at x = {x + 480}, not against its left neighbour at {x}"
-    # and core_buf, which mc_ff now overlaps
+    assert problems[0] == f"mc_nand lies at x = {x + 480}, not against its left neighbour at {x}"
+    # and core_buf, which mc_nand now overlaps
     assert len(problems) == 2 and problems[1].startswith("core_buf lies at")
 
 
 def test_a_placed_cell_in_the_group_is_found():
     sizes = widths()
     placed = components(DEF.read_text()) if DEF.is_file() else pytest.fail(f"{DEF} is missing")
-    cell, _, x, y, orient = placed["h_gate"]
-    placed["h_gate"] = (cell, "PLACED", x, y, orient)
-    assert check_group(placed, sizes) == ["h_gate is PLACED, not fixed"]
+    cell, _, x, y, orient = placed["mc_nand"]
+    placed["mc_nand"] = (cell, "PLACED", x, y, orient)
+    assert check_group(placed, sizes) == ["mc_nand is PLACED, not fixed"]
 
 
 def test_a_missing_cell_is_found():

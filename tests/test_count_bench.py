@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import count  # noqa: E402
 from rodivo import icarus  # noqa: E402
+from rodivo.waves import level_at, read_columns  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 BLOCK = ROOT / "build" / "block"
@@ -48,11 +50,55 @@ def test_m_agrees_with_the_icarus_count(tmp_path, figures):
     assert figures["m"] == icarus.run(program, CODE, 1, False) == icarus.expected(CODE)
 
 
-def test_div_sel_margins_add_up_to_a_core_cycle(figures):
-    # div_sel_n moves after the very edge that samples it, so its hold is the delay through core_out and
-    # the counters, and hold, setup and the flip-flop's setup add up to one core cycle of 7 or 8 periods
+def test_div_sel_margins_fit_in_a_core_cycle(figures):
+    # at code 000 the least setup follows the S that reaches zero at the edge that starts an 8-period
+    # core cycle: div_sel_n rises no sooner than the hold after that edge and mc_core falls no sooner
+    # than div_sel_n, yet before the next sampling edge, since m is right
     period = 1e12 / FIN
     setup = count.largest_setup(ROOT / "lib" / "rodivo_typ_1p20V_25C.lib") * 1e12
-    assert period < figures["div_sel_hold_ps"] < 4 * period
-    total = figures["div_sel_hold_ps"] + figures["div_sel_setup_ps"] + setup
-    assert 7 * period - 0.5 * period < total < 8 * period + 0.5 * period
+    assert period < figures["div_sel_hold_ps"] < 7 * period
+    assert 0 < figures["div_sel_setup_ps"] + setup <= 8 * period - figures["div_sel_hold_ps"]
+
+
+def test_storage_levels_start_the_divide_by_3_4_cell(tmp_path):
+    """Every state of stage 1's cell, set from its storage levels with CLK low, holds and then counts."""
+    period = 500e-12
+    start = 1e-9
+    cases = [(q, qd, mc) for q in (0, 1) for qd in (0, 1) for mc in (0, 1)]
+    models = KIT / "libs.tech" / "ngspice" / "models"
+    lines = [
+        "storage levels of rodivo_tspc_div34_4 from a start with CLK low",
+        f".lib {models}/cornerMOSlv.lib mos_tt",
+        f".include {ROOT / 'cells' / 'rodivo_tspc_div34_4.spice'}",
+        ".temp 25",
+        "VDD vdd 0 1.2",
+        f"VCLK clk 0 PULSE(0 1.2 {start - 10e-12:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})",
+    ]
+    settings, vectors = [], []
+    for index, (q, qd, mc) in enumerate(cases):
+        lines += [f"VMC{index} mc{index} 0 {1.2 * mc}",
+                  f"X{index} clk mc{index} q{index} qn{index} qd{index} cko{index} vdd 0 rodivo_tspc_div34_4"]
+        levels = count.storage_levels("divider", q, qd, 0)
+        settings += [f"v(x{index}.{node})={1.2 * level}" for node, level in levels.items()]
+        vectors += [f"v(q{index})", f"v(qd{index})", f"v(cko{index})"]
+    lines += [".ic " + " ".join(settings), f".tran 5p {start + 4 * period:.6e}",
+              ".control", "set wr_singlescale", "run", "wrdata cell_wave.txt " + " ".join(vectors), ".endc", ".end"]
+    (tmp_path / "cell.sp").write_text("\n".join(lines) + "\n")
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
+    with open(tmp_path / ".spiceinit", "a") as init:
+        init.write("\nset num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "cell.sp"], cwd=tmp_path, env=dict(os.environ, PDK="ihp-sg13g2"),
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    columns = read_columns(tmp_path / "cell_wave.txt", 1 + len(vectors))
+    times = columns[0]
+
+    for index, (q, qd, mc) in enumerate(cases):
+        wave = {name: columns[1 + 3 * index + number] for number, name in enumerate(("q", "qd", "cko"))}
+        read = lambda name, time: int(level_at(times, wave[name], time) > 0.6)
+        # held with CLK low, then each rising edge steps next Q = !(QD & (Q | MC)), next QD = Q
+        now = (q, qd)
+        for edge in range(5):
+            time = start - 0.2 * period if edge == 0 else start + (edge - 0.5) * period
+            assert (read("q", time), read("qd", time), read("cko", time)) == (*now, 1 - now[1]), (q, qd, mc, edge)
+            now = (int(not (now[1] and (now[0] or mc))), now[0])

@@ -55,14 +55,20 @@ def test_edges_out_of_order_fail():
 def test_registers_of_every_sequential_cell():
     text = """module rodivo_core (clk_in);
   input clk_in;
-  wire a;
-  wire b;
-  rodivo_tspc_div23_4 stage1 (.CLK(clk_in), .MC(a), .CKO(b));
-  rodivo_tspc_dff_2 mc_ff (.CLK(b), .D(a), .Q(a));
-  rodivo_inv_1 gate (.A(a), .Y(b));
+  wire mc_core;
+  wire cko;
+  wire q2;
+  wire core_out;
+  wire zero;
+  rodivo_tspc_div34_4 stage1 (.CLK(clk_in), .MC(mc_core), .CKO(cko));
+  rodivo_tspc_div23_1 stage2 (.CLK(cko), .MC(zero), .Q(q2));
+  rodivo_buf_4 core_buf (.A(q2), .Y(core_out));
+  rodivo_tspc_dff_1 counter_p0 (.CLK(core_out), .D(mc_core), .Q(mc_core));
+  rodivo_tielo core_tie (.L(zero));
 endmodule
 """
-    assert icarus.registers(text) == (["dut.stage1.q", "dut.stage1.qd", "dut.mc_ff.state"], ["clk_in", "b"])
+    names = ["dut.stage1.q", "dut.stage1.qd", "dut.stage2.q", "dut.stage2.qd", "dut.counter_p0.state"]
+    assert icarus.registers(text) == (names, ["clk_in", "cko", "core_out"])
 
 
 def test_netlist_without_a_register_fails():

@@ -21,8 +21,8 @@ set_input_transition 0.070 [get_ports {code[*]}]
 set_false_path -from [get_ports {code[*]}]
 
 # the counters step on core_out, whose shortest period is seven input periods (a divide-by-7 core
-# cycle); the core's own loop (CKO, stage 2, the h gates and the MC flip-flop) is clocked at stage
-# 1's decision edges, which no periodic clock describes, so the core bench judges it instead
+# cycle); the core's own loop (CKO, stage 2 and the NAND2 into stage 1's MC) is clocked at stage 1's
+# decision edges, which no periodic clock describes, so the core bench judges it instead
 create_clock -name core_out -period [expr {7 * $clk_period}] [get_pins core_buf/Y]
 set_clock_groups -asynchronous -group [get_clocks clk_in] -group [get_clocks core_out]
 

@@ -12,7 +12,7 @@ synth -top rodivo_core -flatten
 splitnets
 yosys rename -wire -suffix _reg {t:$_DFF_P_} {t:$_DFFE_PP_}
 
-# the counters' flip-flops are the semi-static ones; the MC flip-flop's cell stays with the core
+# the counters' flip-flops are the semi-static ones; rodivo_tspc_dff_2 stays with the test path
 dfflibmap -liberty $::env(RODIVO_LIB) -dont_use rodivo_tspc_dff_2
 yosys cd rodivo_core
 foreach {register width} {p 3 s 4} {

@@ -1,10 +1,10 @@
 # the 7/8 core as one fixed, abutted group at the lower left of the core area, placed before global
 # placement because its loop has little slack for routed wire; an entry is an instance and whether
-# it is mirrored about the y axis (stage 2, so that QN2 lies above CKO)
+# it is mirrored about the y axis. Stage 2's clock pin lies above stage 1's CKO, and the NAND2 sits
+# between stage 2's QN and stage 1's MC
 set core_rows {
   {{core_in_inv 0} {core_clk_buf 0} {stage1 0}}
-  {{stage2 1} {core_tie 0}}
-  {{h_nand 0} {h_gate 0} {mc_ff 0} {core_buf 0}}
+  {{stage2 0} {mc_nand 0} {core_buf 0} {core_tie 0}}
 }
 
 set block [ord::get_db_block]

@@ -1,5 +1,5 @@
 // register model of rodivo_core, the block's Verilog view in the sign-off configuration
-// stage 1 runs (q, qd) through 10, 01, 00 while mc_core is high and 10, 01 while it is low
+// stage 1 runs (q, qd) through 00, 10, 11, 01 while mc_core is high and 10, 11, 01 while it is low
 
 module rodivo_core (clk_in, code, mc, fout, core_out, div_sel, div_out);
   input clk_in;
@@ -13,8 +13,6 @@ module rodivo_core (clk_in, code, mc, fout, core_out, div_sel, div_out);
   reg q = 1'b0;
   reg qd = 1'b0;
   reg q2 = 1'b0;
-  reg qd2 = 1'b0;
-  reg mc_core = 1'b0;
   reg [2:0] p = 3'd0;
   reg [3:0] s = 4'd0;
   reg tq = 1'b0;
@@ -23,19 +21,17 @@ module rodivo_core (clk_in, code, mc, fout, core_out, div_sel, div_out);
   reg retimed = 1'b0;
 
   wire div_sel_n = s == 4'd0;
-  wire h = ~((q2 | qd2) & (~q2 | div_sel_n));
+  wire mc_core = q2 | ~div_sel_n;
 
-  // stage 2 and the MC flip-flop step at the clk_in edge where stage 1's qd falls and CKO rises,
-  // and the counters where stage 2's qd rises with it; written here rather than on CKO and
-  // core_out, whose first values at time zero would count as edges
+  // stage 2 toggles at the clk_in edge where stage 1's qd falls and CKO rises, and the counters
+  // step where q2 rises with it, after stage 1 has taken mc_core; written here rather than on CKO
+  // and core_out, whose first values at time zero would count as edges
   always @(posedge clk_in) begin
-    q <= ~(q | (mc_core & qd));
+    q <= ~(qd & (q | mc_core));
     qd <= q;
     if (qd && !q) begin
-      q2 <= ~(q2 | qd2);
-      qd2 <= q2;
-      mc_core <= h;
-      if (q2) begin
+      q2 <= ~q2;
+      if (!q2) begin
         p <= p - 3'd1;
         if (p == 3'd0)
           s <= {1'b0, code} + 4'd3;
@@ -50,7 +46,7 @@ module rodivo_core (clk_in, code, mc, fout, core_out, div_sel, div_out);
   end
 
   assign fout = p[2];
-  assign core_out = qd2;
+  assign core_out = q2;
   assign div_sel = ~div_sel_n;
   assign div_out = retimed;
 endmodule
