@@ -125,16 +125,27 @@ The abstract LEF is written by the flow's generate_abstract step.
 The counters have no reset, so no start state holds the extracted block to its register model through a vector sequence.
 Its logic is therefore judged by the count bench of the extracted block (``bench = "count"`` in the configuration) and by the Icarus count of the post-route netlist.
 
-The sign-off checks of the block are not yet run on this core.
+The results below are from ``signoff run signoff/rodivo.toml`` in ``.ci/run`` on a clean clone of 2026-12-21 (commit "7/8 core in the reference's order, so that the rising MC has three input periods").
 
-==========  ===========================================================
-check       result
-==========  ===========================================================
-==========  ===========================================================
+=================  ==============================================================================
+check              result
+=================  ==============================================================================
+drc                passed, no violation
+lvs                passed, 507 devices and 11 ports match, in the configuration's port order
+pex                passed, 425.4 fF of wiring
+lef                passed, 62.4 by 60.48 um, 11 pins, no metal outside a PIN or OBS
+routed             passed, every library cell used as now drawn, 507 devices match, no KLayout
+                   DRC violation (338 instances)
+logic              failed, rodivo_core/bench: count_div_sel_setup is missed at ss at 3.52 GHz
+                   (-6.5 ps against 200 ps, Prescaler, "Misses at the slow corner")
+fault cut_div_sel  caught by ratio_000, which reads m = 56 at code 000 at 2.95 GHz at tt, ss and ff
+=================  ==============================================================================
+
+The logic item stands in ``signoff/pending``, and every count of the block reads its M.
 
 Flow time
 ---------
 
-On two cores the flow took 54 s from the netlist to the abstract LEF with the five central cells (``taskset -c 6,7 make block``),
-and 62 s in the CI run of 2026-12-20 with the fourteen cells, against the 5 minutes that CI allows it.
+On two cores the flow took 54 s from the netlist to the abstract LEF with the five central cells (``taskset -c 6,7 make block``).
+In the CI run of 2026-12-21 with the nineteen cells it took 74 s, against the 5 minutes that CI allows it.
 CI prints the figure on the line ``step block flow``.

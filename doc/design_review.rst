@@ -30,13 +30,13 @@ First review
      - high
      - The ÷2/3 cell has QN and QDN outputs, so no inverter is on the path. The core cells are placed as a fixed group. The MC setup is measured by an own bench.
      - bench div23_mc at tt and ss; count rows ratio_101 and ratio_101_margin
-     - no
+     - Superseded by case 57. The rising MC has three input periods, and ratio_101 and ratio_101_margin read 64 at tt, ss and ff in the CI run of 2026-12-21.
    * - 3
      - For code 101 MC falls through the series NMOS of NAND/OR inputs A and B. A slow B turns every ÷8 into ÷9 (M = 72).
      - medium
      - Inputs A and B are both sized for speed. Only C (div_sel_n) is slow, because A masks it whenever it changes.
      - count rows ratio_000 to ratio_101 at ss
-     - no
+     - Superseded. MC is formed by rodivo_nand2_1 from QN2 and div_sel_n, and ratio_000 to ratio_101 read the M column at ss in the CI run of 2026-12-21.
    * - 4
      - An off 0.5 um PMOS leaks 189 pA at ss, which moves a 4 fF node by 10% of the rail in about 2.3 us (case 19 corrects the first figure of 1 ns). Signoff steps logic vectors every 6 ns and the counters see clock phases of 2 ns.
      - high
@@ -48,13 +48,13 @@ First review
      - high
      - The cut_div_sel patch ties NAND/OR input C to rodivo_tiehi, which gives m = 56 for every code and corner.
      - [[fault]] cut_div_sel, failing spec:ratio_000
-     - Patch yes, run not yet. The patch ties the NAND2's B input to rodivo_tiehi, so that MC follows Q2 and every core cycle divides by 7 (m = 56), and the patched block is not yet run on this core.
+     - Yes. The patch ties the NAND2's B input to rodivo_tiehi, so that MC follows Q2 and every core cycle divides by 7, and the patched block reads m = 56 at code 000 at tt, ss and ff, which fails ratio_000 (``signoff run signoff/rodivo.toml`` in ``.ci/run`` on a clean clone of 2026-12-21, commit "7/8 core in the reference's order, so that the rising MC has three input periods").
    * - 6
      - With no reset every counter flip-flop starts at X in four-state simulation, and one ngspice start state leaves the any-state claim untested.
      - medium
      - The Icarus bench deposits states from fixed seeds and from all ones and counts from the second fout edge. One ngspice count starts from stage 2 at 11 and S = 15.
      - own Icarus test; bench count_worst_start at tt
-     - Icarus yes, every code right from 17 forced states each (``make icarus`` on the block built on 2026-12-21). count_worst_start starts from (Q, QD, Q2, QD2, P, S) = (0, 0, 1, 0, 7, 8) and is not yet run on this core.
+     - Icarus yes, every code right from 17 forced states each (``make icarus`` on the block built on 2026-12-21). count_worst_start starts from (Q, QD, Q2, QD2, P, S) = (0, 0, 1, 0, 7, 8) and reads 59 in the CI run of 2026-12-21.
    * - 7
      - Two ff groups that name each other's internal state give OpenSTA warning 1130, and a statetable stops Yosys.
      - medium
@@ -113,7 +113,7 @@ Case 13 was then simulated, and the prescaler page holds the run and the rules t
      - high
      - Confirmed by a study run of two extracted ÷2/3 cells and a NAND/OR stand-in: with stage 2 clocked from stage-1 Q the core reads 9 for ÷8 and 8 for ÷7 at ss from 2.8 to 3.1 GHz, yet counts right at 3.52 GHz, because MC arrives 616 to 676 ps after launch against a 568 ps window and both edges are taken a cycle late. Clocking from QN fails ÷8 at 3.52 GHz because the cell's QN inverter cannot drive a second CLK pin. Stage 2 must be clocked by a driver sized for a ÷2/3 CLK load and the MC path budgeted with it, for both edges (prescaler rules).
      - core bench (``core``) rows of both ratios at 2.95, 3.20 and 3.52 GHz at tt, ss and ff, and its MC margin rows; every count row at its own channel frequency (count bench)
-     - The core bench and the count bench are built, and neither is yet run on this core.
+     - Yes. In the CI run of 2026-12-21 the core bench reads ÷8 and ÷7 exactly at 2.95, 3.20 and 3.52 GHz at tt, ss and ff, and every count row reads its M (Prescaler, "Count bench" and "Loop timing").
    * - 14
      - A bench that doubled the clock period by mistake would pass every speed row, and the Icarus comparison cannot see it because m is the same at any working frequency. idd_ma has no comparison at all.
      - high
@@ -171,7 +171,7 @@ These cases come from a reading of the revised 7/8 core, in which stage 2 is clo
      - low
      - The rising row asks for 66 ps and the falling one for 200 ps.
      - core bench rows core_mc_rise and core_mc_fall at ss at 3.52 GHz
-     - Yes for the limits. The rows are not yet run on this core.
+     - Yes. At ss at 3.52 GHz core_mc_rise reads 236.0 ps and core_mc_fall 270.6 ps in the CI run of 2026-12-21.
 
 MC flip-flop
 ------------
@@ -194,13 +194,13 @@ Cases 21 to 23 come from that study, and cases 24 to 27 from a reading of the pl
      - high
      - MC comes from a flip-flop on CKO that registers h, the MC of the state after next.
      - core bench rows; div23 rows on rodivo_tspc_div23_4
-     - Superseded. This core has no MC flip-flop, and its rising MC has three input periods (case 57). The core bench is not yet run on this core.
+     - Superseded. This core has no MC flip-flop, and its rising MC has three input periods (case 57). Its rising margin is 236.0 ps at ss at 3.52 GHz.
    * - 22
      - Counters clocked on stage-2 Q move div_sel after the MC flip-flop's sampling edge at ss and before it at ff.
      - high
      - core_out is stage-2 QD, so div_sel moves about 850 ps after the sampling edge.
      - count bench div_sel margin rows at ss and ff
-     - In this core stage 1 samples div_sel at the decision edge where Q2 rises, and the counters move it only after the core_out rise that this edge produces, so the count bench's div_sel hold rows cover the race. They are not yet run on this core.
+     - In this core stage 1 samples div_sel at the decision edge where Q2 rises, and the counters move it only after the core_out rise that this edge produces, so the count bench's div_sel hold rows cover the race. They read 1536.4 ps at ss at 3.52 GHz and 631.4 ps at ff at 2.95 GHz against 200 ps.
    * - 23
      - h falls as stage 2 enters 10 with div_sel low and arrived 105 ps before the CKO edge with the first sizes, too late for the flip-flop's first stage.
      - high
@@ -224,7 +224,7 @@ Cases 21 to 23 come from that study, and cases 24 to 27 from a reading of the pl
      - medium
      - Icarus counts between the second and third rising fout edges, count runs last M + 12 cycles, and one run starts from the slowest state.
      - Icarus bench (``make icarus``); bench count_worst_start
-     - Icarus yes, every code right from 17 forced states each (``make icarus`` on the block built on 2026-12-21). The cycle model (``tests/test_cycle.py``) gives the M column from the second full period from all 2,048 states and the first wrong from 1,472 at code 000. count_worst_start is not yet run on this core.
+     - Icarus yes, every code right from 17 forced states each (``make icarus`` on the block built on 2026-12-21). The cycle model (``tests/test_cycle.py``) gives the M column from the second full period from all 2,048 states and the first wrong from 1,472 at code 000. count_worst_start reads 59.
    * - 27
      - The h row needs rodivo_tspc_dff_2's falling-D setup at ss below 100 ps, but its first-node keeper fights the input stack.
      - medium
@@ -253,19 +253,19 @@ Case 29 was then studied on the extracted ÷2/3 cell.
      - high
      - The core's input buffer is rodivo_inv_4 and the new rodivo_inv_8, which give 31.8 ps edges at ss.
      - core bench ratio rows at 2.95 and 3.20 GHz at ss
-     - Superseded. The input buffer is rodivo_inv_4 and rodivo_inv_16, and the core bench's ratios and clock_transition_ps are not yet run on this core.
+     - Superseded. The input buffer is rodivo_inv_4 and rodivo_inv_16, with which the core bench reads both ratios exactly at ss at 2.95 and 3.20 GHz and gives a core_clk transition of 34.7 and 35.1 ps.
    * - 29
      - Stage 1 sets the core's limit through its clock edge. The extracted rodivo_tspc_div23_4 on its own bench divides right at ss at 3.52 GHz only with 20 ps clock edges (0 to 100%), miscounts 4 cycles with 40 ps and 13 to 19 with 55 to 90 ps, and the block cannot give it a 20 ps edge. At ss at 3.52 GHz the core does not count, and every core row at that point fails. The cell's speed rows use ideal edges, so they pass at the same point.
      - high
      - Not fixed. Stronger buffers did not help: with the devices of the extracted block's buffer multiplied to drive 4 then 16, and 6 then 24, the core still failed at ss at 3.52 GHz. In the cell, the QD stage's pull-down (XN10, XN11) widened to 0.98 um raised the extracted cell's clean limit at ss from 3.52 to 3.76 GHz with 20 ps edges and from about 3.3 to 3.44 GHz with 60 ps edges, which is not enough, and was not taken. The core bench prints stage 1's CLK transition (``clock_transition_ps``).
-     - core bench rows at ss at 3.52 GHz, in ``signoff/pending``; a max_transition on the ÷2/3 CLK pins and a speed bench at the block's edge are not built
-     - Open until the core bench runs on this core. Stage 1 is rodivo_tspc_div34_4, whose speed rows, clocked through the block's input buffer, are met at 3.52 GHz at tt, ss and ff (case 46).
+     - core bench rows at ss at 3.52 GHz; a max_transition on the ÷2/3 CLK pins and a speed bench at the block's edge are not built
+     - Yes. Stage 1 is rodivo_tspc_div34_4, whose speed rows, clocked through the block's input buffer, are met at 3.52 GHz at tt, ss and ff (case 46), and the core bench reads ÷8 and ÷7 exactly at ss at 3.52 GHz with a 35.4 ps core_clk transition.
    * - 30
      - The rising MC loop takes about 565 ps at ss from the decision edge (274 to 287 ps to CKO, 281 to 283 ps through the MC flip-flop), against 444 to 459 ps in the study. Even with a working stage 1 the rising margin at ss at 3.52 GHz would be about 3 ps against its 66 ps row, and at 3.20 GHz it is 57.4 ps.
      - high
      - Not fixed. The loop's parts are to be compared with the study's, beginning with the MC flip-flop's keepers, which the study's dynamic flip-flop did not have.
      - core bench rising margin at ss; a keeperless copy of rodivo_tspc_dff_2 in the core bench is not built
-     - Superseded by case 57. This core has no MC flip-flop, its rising MC has three input periods, and its margin is not yet run on this core.
+     - Superseded by case 57. This core has no MC flip-flop, its rising MC has three input periods, and its margin at ss is 331.6 ps at 3.20 GHz and 236.0 ps at 3.52 GHz.
    * - 31
      - clk_in now drives rodivo_inv_4's input, about four times rodivo_inv_1's, and the benches drive it from an ideal source at 50% duty, so no row sees the source's load, edge or duty.
      - medium
@@ -301,7 +301,7 @@ Case 29 was then studied on the extracted ÷2/3 cell.
      - low
      - The count rows at ss at 3.52 GHz stand in ``signoff/pending``, the div_sel margin rows are measured on the built block (div_sel_n moves 1.30 to 1.42 ns after the sampling edge at ss), and the C·V·f estimate takes every net of the block, the buffer's among them.
      - count bench; step ``lib`` printed by ``.ci/run``
-     - Bench yes, not yet run on this core.
+     - Bench yes. At ss at 3.52 GHz ratio_000_margin and ratio_101_margin read 59 and 64 and count_div_sel_hold 1536.4 ps, and count_div_sel_setup misses at -6.5 ps against 200 ps and stands in ``signoff/pending``.
 
 Core in the reference's order
 -----------------------------
@@ -326,31 +326,31 @@ The block holds the core in the reference's order, and rodivo_tspc_div23_4 sits 
      - high
      - The core is built in the reference's order, with MC = Q2 | div_sel from a NAND2. A rising MC then has three input periods and a falling MC four. In the study the loop took 584 ps, and the rising margin at ss at 3.20 GHz was 333 ps, against 74 to 78 ps for the previous order on the same deck.
      - core bench rows core_mc_rise and core_mc_fall at ss at 3.52 GHz; locked rows ratio_000_margin and ratio_101_margin
-     - Built. The core is in the reference's order, with MC = Q2 | div_sel from rodivo_nand2_1 (Prescaler, "7/8 core"), and its MC margin rows are not yet run on this core.
+     - Built. The core is in the reference's order, with MC = Q2 | div_sel from rodivo_nand2_1 (Prescaler, "7/8 core"), and its MC margin rows are met at ss at 3.52 GHz (236.0 ps rising, 270.6 ps falling).
    * - 38
      - The divider speed rows drive CLK from an ideal 20 ps source, so they pass at a point where the block's 31.8 ps edge stops stage 1 (case 29).
      - high
      - The speed benches drive CLK through the block's own input buffer, which ends in rodivo_inv_16 (two rodivo_inv_8 in parallel gave 24 ps at ss in the study). The core bench prints stage 1's clock edge.
      - ÷3/4 speed rows with CLK through the buffer; the core bench's clock_transition_ps
-     - Partly. The ÷3/4 speed bench clocks the cell through extracted rodivo_inv_4 and rodivo_inv_16 and prints the edge it gives, and its rows at 3.52 GHz are met at tt, ss and ff (Cells, "Divide-by-3/4 cell"). The edge at ss is 36.9 ps, not the 24 ps of the study's two rodivo_inv_8, because rodivo_inv_4 drives the last stage's 47 fF input slowly, and the row div34_clk_edge stands in ``signoff/pending``. The div23 and div23_4 rows still drive CLK from an ideal 20 ps source, and the core bench's clock_transition_ps is not yet run on this core.
+     - Partly. The ÷3/4 speed bench clocks the cell through extracted rodivo_inv_4 and rodivo_inv_16 and prints the edge it gives, and its rows at 3.52 GHz are met at tt, ss and ff (Cells, "Divide-by-3/4 cell"). The edge at ss is 36.9 ps, not the 24 ps of the study's two rodivo_inv_8, because rodivo_inv_4 drives the last stage's 47 fF input slowly, and the row div34_clk_edge stands in ``signoff/pending``. The div23 and div23_4 rows still drive CLK from an ideal 20 ps source, and the core bench's clock_transition_ps is 35.4 ps at ss at 3.52 GHz.
    * - 39
      - In state 01 with MC low, stage 1's first node charges through the CLK, Q and MC PMOS in series, and Q's PMOS conducts only after Q has fallen. The ÷3 decision therefore has the clock-low half of one period (142 ps at 3.52 GHz), not the falling MC's four periods, and the plan had counted it under the MC setup.
      - high
      - The plan's timing-window table holds a row for the ÷3 decision (rodivo architecture, "Timing windows"). The ÷3/4 cell is sized for it with the block's clock edge, and its speed rows switch MC so that both decisions occur, with a stretch row at 3.84 GHz.
      - ÷3/4 speed rows at tt, ss and ff; the core's ratio rows
-     - Partly. The ÷3/4 speed bench switches MC through both decisions and counts no wrong cycle at 3.52 GHz at tt, ss and ff, nor 10% slower, and the 3.84 GHz stretch row misses at ss (30 wrong cycles) and stands in ``signoff/pending`` (Cells, "Divide-by-3/4 cell"). The core's ratio rows are not yet run on this core.
+     - Partly. The ÷3/4 speed bench switches MC through both decisions and counts no wrong cycle at 3.52 GHz at tt, ss and ff, nor 10% slower, and the 3.84 GHz stretch row misses at ss (30 wrong cycles) and stands in ``signoff/pending`` (Cells, "Divide-by-3/4 cell"). The core bench reads ÷8 and ÷7 exactly at 2.95, 3.20 and 3.52 GHz at tt, ss and ff, and its 3.84 GHz stretch row core_ratios_margin gives no count at ss and stands in ``signoff/pending``.
    * - 40
      - The div_sel window was given from the core_out edge. The seven input periods run from the decision edge, and core_out comes about 630 ps after it, so about 0.5 ns of margin is left at 3.52 GHz rather than 1 ns.
      - low
      - The window is stated from the decision edge at which Q2 rises, with the launch delay and the counters' delay given apart.
      - count bench at ss at 3.52 GHz (count_div_sel_setup, count_div_sel_hold)
-     - Partly. The count bench takes the div_sel setup at the decision edges where Q2 rises, from MC's crossing to the edge less stage 1's MC setup in the corner's Liberty view, and the hold from that edge to div_sel_n's next crossing (Prescaler, "Count bench"). It gives the launch and counter delays only as their sum, the hold, and it is not yet run on this core.
+     - Partly. The count bench takes the div_sel setup at the decision edges where Q2 rises, from MC's crossing to the edge less stage 1's MC setup in the corner's Liberty view, and the hold from that edge to div_sel_n's next crossing (Prescaler, "Count bench"). It gives the launch and counter delays only as their sum, the hold. At ss at 3.52 GHz the setup misses at -6.5 ps against 200 ps and stands in ``signoff/pending``, and the hold is 1536.4 ps.
    * - 41
      - The CI rows did not follow the measured bench rate of 154 s for 128 input periods. The count benches need about 14 minutes, the core bench about 6, and the own tests already took 7.
      - medium
      - The CI table is restated from the measured rate, to about 57 minutes. Codes 110 and 111 are counted in Icarus only, and a step that runs past its row is cut down before anything is added.
      - step times printed by ``.ci/run``
-     - Partly. Codes 110 and 111 have no count row and are counted by ``make icarus`` only. ``make test`` under ``.ci/run`` prints each step's time and the count benches' summed run time. The last recorded two-core run took 3312 s, and its signoff step took 2193 s against the 33 minutes of the plan's rows, with up to three ngspice processes of another study on the machine (Characterisation, "Run time", second run). That run holds the ÷2/3-first core and seventeen cells, so the restated table stays open until a CI run on this core.
+     - Partly. Codes 110 and 111 have no count row and are counted by ``make icarus`` only. ``make test`` under ``.ci/run`` prints each step's time and the count benches' summed run time. The last recorded two-core run took 3312 s, and its signoff step took 2193 s against the 33 minutes of the plan's rows, with up to three ngspice processes of another study on the machine (Characterisation, "Run time", second run). That run holds the ÷2/3-first core and seventeen cells. The CI run of 2026-12-21 on this core took 2404 s with eight characterisation workers, so the restated two-core table stays open.
    * - 42
      - A deposited all-ones state takes fout from X to 1 at time zero, which a Verilog testbench counts as a rising edge, so a count from the second to the third rise reads the first full period (60 for 59).
      - low
@@ -368,7 +368,7 @@ The block holds the core in the reference's order, and rodivo_tspc_div23_4 sits 
      - low
      - The die's figure is 2·(I(f) - I(f/2)), and the count bench computes it beside the running-minus-stopped figure at one point, where the two must agree within 10%.
      - count bench current at tt at 3.20 GHz
-     - Open. The count bench gives only the running-minus-stopped idd_ma with its C·V·f comparison, makes no half-rate run, and is not yet run on this core. Note that the test path is clocked from clk_in, so its current also scales with f and stays in both figures (case 55).
+     - Open. The count bench gives only the running-minus-stopped idd_ma with its C·V·f comparison, and makes no half-rate run. idd_ma is 1.77 mA at tt at 3.20 GHz, 0.79 of its estimate. Note that the test path is clocked from clk_in, so its current also scales with f and stays in both figures (case 55).
    * - 45
      - In the reference's order the first release's ÷2/3 cell and NAND/OR would have left the prescaler, against the requirement that those cells build it, and the counters' clock phases were still given as 2 ns.
      - low
@@ -426,7 +426,7 @@ These cases come from the sixth review of the plan, which worked the core in the
      - low
      - The loop is quoted at the frequency of each run, with about 240 ps of rising margin expected at 3.52 GHz. A margin runs from MC's crossing to the sampling edge, so the rows include the setup.
      - core bench at two frequencies with the same clock edge
-     - Partly. The core bench takes each margin from MC's VDD/2 crossing to the decision edge at stage 1's CLK pin, so its rows include the setup. ``tests/test_core_bench.py`` runs the same deck at 3.20 and 3.52 GHz at tt and requires the rising margin to grow by three times the change in period. Neither is yet run on this core, so the loop is not yet quoted.
+     - Yes. The core bench takes each margin from MC's VDD/2 crossing to the decision edge at stage 1's CLK pin, so its rows include the setup. ``tests/test_core_bench.py`` runs the same deck at 3.20 and 3.52 GHz at tt and requires the rising margin to grow by three times the change in period, and it passed in the CI run of 2026-12-21. In that run the rising margin at ss is 411.5, 331.6 and 236.0 ps at 2.95, 3.20 and 3.52 GHz, so the loop from the decision edge to MC's crossing takes 605, 606 and 616 ps.
    * - 52
      - The test path's flip-flops, clocked by the test divider's output, had no clock in the constraints, so the claim that every path closes said nothing about them.
      - medium
@@ -438,7 +438,7 @@ These cases come from the sixth review of the plan, which worked the core in the
      - low
      - The statement is reworded. The ÷2/3 cell, the inverters and buf_4 are in the prescaler, the counters take what Yosys and ABC choose, and every other cell is in the test path.
      - signoff's routed check
-     - Partly. The Core block page says that the prescaler and the test path between them use every cell drawn so far, and the counters' flip-flops are rodivo_tspc_dff_1 as the review found. rodivo_tiehi is in the test path, and signoff's routed check is not yet run on this core.
+     - Partly. The Core block page says that the prescaler and the test path between them use every cell drawn so far, and the counters' flip-flops are rodivo_tspc_dff_1 as the review found. rodivo_tiehi is in the test path, and signoff's routed check passes with every library cell in the block.
    * - 54
      - The plan gave a dynamic node's short hold as the reason for semi-static counters, against its own figure of about 6.8 us to the 30% line.
      - low
@@ -478,4 +478,4 @@ These cases were found while the count bench was built and run on the block.
      - high
      - The reference's order gives a rising MC three input periods.
      - ratio_101_cold, ratio_000_cold, ratio_000_mismatch
-     - open
+     - Yes. At ss at -40 C at 3.20 GHz ratio_101_cold reads 64 and ratio_000_cold 59, and ratio_000_mismatch reads 59 in all 8 samples.

@@ -163,22 +163,64 @@ ratio_000_mismatch counts code 000 on 8 samples of the kit's mismatch models, an
 The div_sel margin rows ask for 200 ps of setup and of hold at code 000, at ss at 3.52 GHz and at ff at 2.95 GHz.
 ``tests/test_count_bench.py`` also compares m with the Icarus count at code 000 at tt.
 
-The count bench is not yet run on this core.
+The figures of the count, core and worst-start benches below are from ``signoff run signoff/rodivo.toml`` in ``.ci/run`` on a clean clone of 2026-12-21 (commit "7/8 core in the reference's order, so that the rising MC has three input periods").
+Every count reads the plan's M.
 
 ====  =========  ====  ===========  ===========  ===========
 code  f_in       M     m at tt      m at ss      m at ff
 ====  =========  ====  ===========  ===========  ===========
+000   2.95 GHz   59    59           59           59
+001   3.00 GHz   60    60           60           60
+010   3.05 GHz   61    61           61           61
+011   3.10 GHz   62    62           62           62
+100   3.15 GHz   63    63           63           63
+101   3.20 GHz   64    64           64           64
+000   3.52 GHz   59    59           59           59
+101   3.52 GHz   64    64           64           64
 ====  =========  ====  ===========  ===========  ===========
 
-The div_sel margins are not yet run on this core.
+==================  ====  =========  ===================  ====  ========
+row                 code  f_in       corner               M     m
+==================  ====  =========  ===================  ====  ========
+ratio_101_cold      101   3.20 GHz   ss at -40 C          64    64
+ratio_000_cold      000   3.20 GHz   ss at -40 C          59    59
+ratio_000_mismatch  000   3.20 GHz   ss, 8 samples        59    59 to 59
+==================  ====  =========  ===================  ====  ========
 
-========  =========  ==============  =============
-corner    f_in       div_sel setup   div_sel hold
-========  =========  ==============  =============
-========  =========  ==============  =============
+The bench prints the div_sel margins at every run of codes 000 to 100.
+The rows read the ss run at 3.52 GHz and the ff run at 2.95 GHz, both at code 000, against 200 ps.
+
+=======================  ====  =========  ==================  =================
+corner                   code  f_in       div_sel setup (ps)  div_sel hold (ps)
+=======================  ====  =========  ==================  =================
+tt                       000   2.95 GHz   755.0               959.7
+tt                       001   3.00 GHz   733.0               905.0
+tt                       010   3.05 GHz   710.3               906.5
+tt                       011   3.10 GHz   688.5               904.1
+tt                       100   3.15 GHz   667.7               902.6
+tt                       000   3.52 GHz   537.1               955.4
+ss                       000   2.95 GHz   416.0               1531.0
+ss                       001   3.00 GHz   378.6               1444.9
+ss                       010   3.05 GHz   342.0               1447.8
+ss                       011   3.10 GHz   305.5               1447.0
+ss                       100   3.15 GHz   253.1               1440.6
+ss                       000   3.52 GHz   -6.5                1536.4
+ss at -40 C              000   3.20 GHz   183.7               1548.3
+ss, 8 mismatch samples   000   3.20 GHz   202.1 to 255.3      1515.0 to 1552.0
+ff                       000   2.95 GHz   973.4               631.4
+ff                       001   3.00 GHz   950.5               596.9
+ff                       010   3.05 GHz   930.2               596.9
+ff                       011   3.10 GHz   908.6               595.4
+ff                       100   3.15 GHz   888.6               589.6
+ff                       000   3.52 GHz   748.4               632.1
+=======================  ====  =========  ==================  =================
+
+count_div_sel_setup is missed at ss at 3.52 GHz (see "Misses at the slow corner"), and the other three margin rows are met.
+Note that no row is taken on slow silicon at -40 C, where the setup reads 183.7 ps at 3.20 GHz.
 
 The bench ``count_worst_start`` counts the slowest state to settle at code 000 at 2.95 GHz at tt.
 It runs to the model's third rising fout edge at cycle 183 and six periods more, and counts between its second and third rising fout edges.
+It reads m = 59.
 
 Supply current
 --------------
@@ -229,21 +271,47 @@ The rows core_m8_min, core_m8_max, core_m7_min and core_m7_max ask for exact rat
 core_mc_rise and core_mc_fall ask for 66 and 200 ps at ss at 3.52 GHz, core_mc_hold for 100 ps at ff at 2.95 GHz, and the stretch row core_ratios_margin for no miscount at ss at 3.84 GHz.
 ``tests/test_core_bench.py`` runs the same deck at 3.20 and 3.52 GHz at tt and requires both ratios exact and the rising MC margin to grow by three times the change in period, within 10%, because the loop's own delay stays while its window of three input periods grows.
 
-The core bench is not yet run on this core.
+Both ratios are exact, with no miscount, at 2.95, 3.20 and 3.52 GHz at every corner.
 
 ======  ==========  ===========  =========================  =========================  ============
 corner  f_in (GHz)  ÷8, ÷7 read  rising MC margin (ps)      falling MC margin (ps)     MC hold (ps)
 ======  ==========  ===========  =========================  =========================  ============
+tt      2.95        8, 7         639.7                      956.4                      377.1
+tt      3.20        8, 7         561.0                      849.5                      376.4
+tt      3.52        8, 7         477.5                      736.3                      374.7
+ss      2.95        8, 7         411.5                      692.6                      605.7
+ss      3.20        8, 7         331.6                      506.8                      606.2
+ss      3.52        8, 7         236.0                      270.6                      613.5
+ff      2.95        8, 7         767.7                      1092.9                     249.1
+ff      3.20        8, 7         688.3                      987.0                      249.0
+ff      3.52        8, 7         603.2                      873.1                      248.9
 ======  ==========  ===========  =========================  =========================  ============
 
-The clock figures of the core bench are not yet run on this core.
+core_mc_rise (236.0 ps), core_mc_fall (270.6 ps) and core_mc_hold (249.1 ps) are met.
+At ss at 3.84 GHz the measure stops at 3.74 ns, where CKO rises more than a period after stage 1's qdn_raw, so the run gives no cycle count and the stretch row core_ratios_margin is not measured.
+It stands in ``signoff/pending``.
+Stage 1 alone miscounts 30 output cycles at that point on the ÷3/4 speed bench (stretch row div34_speed_margin).
 
-======  ==========  ==========================  ==========================  ===================
-corner  f_in (GHz)  core_clk after clk_in (ps)  core_clk transition (ps)    CKO low width (ps)
-======  ==========  ==========================  ==========================  ===================
-======  ==========  ==========================  ==========================  ===================
+The highest level that CKO's low pulses reach is below VSS at every point, so CKO gives no runt pulse.
+
+======  ==========  ==========================  ==========================  ===================  ===================
+corner  f_in (GHz)  core_clk after clk_in (ps)  core_clk transition (ps)    CKO low width (ps)   CKO low level (mV)
+======  ==========  ==========================  ==========================  ===================  ===================
+tt      2.95        59.2                        23.3                        688.6                -28.9
+tt      3.20        59.0                        23.3                        635.4                -27.2
+tt      3.52        58.6                        23.3                        578.8                -26.0
+ss      2.95        87.7                        34.7                        694.2                -31.9
+ss      3.20        84.3                        35.1                        637.2                -31.5
+ss      3.52        79.5                        35.4                        577.4                -29.0
+ff      2.95        41.2                        17.4                        686.3                -25.1
+ff      3.20        41.2                        17.4                        633.5                -25.1
+ff      3.52        41.2                        17.4                        576.7                -25.1
+======  ==========  ==========================  ==========================  ===================  ===================
 
 Misses at the slow corner
 -------------------------
 
-The rows at ss at 3.52 GHz are not yet run on this core.
+At ss at 3.52 GHz the core bench reads ÷8 and ÷7 exactly, and core_mc_rise and core_mc_fall are met.
+The count bench reads 59 at code 000 and 64 at code 101 there, so ratio_000_margin and ratio_101_margin are met, and count_div_sel_hold is met at 1536.4 ps.
+count_div_sel_setup is missed at -6.5 ps against 200 ps and stands in ``signoff/pending``.
+As S reaches zero, div_sel_n rises about 1.88 ns after the decision edge at which Q2 rises, so the falling MC that it makes reaches stage 1 only 270.6 ps (core_mc_fall) before the next such edge, eight input periods later, and the row takes off the largest MC setup of rodivo_tspc_div34_4 in the slow Liberty view, 275 ps at 300 ps transitions of CLK and MC.
