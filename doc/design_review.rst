@@ -269,9 +269,9 @@ Case 29 was then studied on the extracted ÷2/3 cell.
    * - 31
      - clk_in now drives rodivo_inv_4's input, about four times rodivo_inv_1's, and the benches drive it from an ideal source at 50% duty, so no row sees the source's load, edge or duty.
      - medium
-     - The core bench takes the duty as a parameter. At ss at 3.20 GHz, with clk_in high for 45% and for 55% of the period, both ratios were exact and the rising MC margin was 64.7 and 55.4 ps (``signoff sim signoff/rodivo.toml core --corner ss --at fin=3.2e9 --at duty=0.45``, and 0.55, on the block before the counters joined it, with div_sel_n on a pin). The on-chip source of case 12 must still be sized for rodivo_inv_4's input.
+     - The core bench takes the duty as a parameter, and the port table gives clk_in 45 to 55% duty. At ss at 3.20 GHz, with clk_in high for 45% and for 55% of the period, both ratios were exact and the rising MC margin was 335.3 and 325.0 ps (``signoff sim signoff/rodivo.toml core --corner ss --at fin=3.2e9 --at duty=0.45,0.55`` on the block of 2026-12-21). The on-chip source of case 12 must still be sized for rodivo_inv_4's input.
      - core bench at other duty (run by hand); a run through the clock source's driver (second release)
-     - Duty not yet run on this core, source no.
+     - Duty yes at 45 and 55% (run by hand), source no.
    * - 32
      - Timings taken at VDD/2 read CKO's runt pulses of case 28 as full edges, so only the ratio rows caught that failure.
      - medium
@@ -462,7 +462,7 @@ These cases were found while the count bench was built and run on the block.
      - covering test or run
      - exists
    * - 55
-     - The divider test path is clocked from clk_in through its own buffer, so the run with clk_in stopped stops it too, and idd_ma holds its current beside the prescaler's. The C·V·f estimate of the count bench gives the test path 0.62 of its 1.53 mA at tt at 3.2 GHz.
+     - The divider test path is clocked from clk_in through its own buffer, so the run with clk_in stopped stops it too, and idd_ma holds its current beside the prescaler's. The count bench's C·V·f estimate counts the test path's nets with the prescaler's and does not give the share of either.
      - medium
      - Not fixed. The test path needs a clock that the difference run can hold still, such as a port of its own, which changes the block's ports and so waits for a change of the plan and its review. Until then idd_ma is quoted with the test path in it.
      - count bench idd_ma and idd_estimate_ma; pending row review:prescaler_supply

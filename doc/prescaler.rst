@@ -4,10 +4,10 @@ Prescaler
 The prescaler is built in rodivo_core: the 7/8 core, and the P and S counters that set its modulus.
 The count bench runs the extracted block in ngspice and gives its ratio, the margins of div_sel and the supply current, and the Icarus count gives the ratio of the post-route netlist from many power-up states.
 
-=========  =========  ===================================================
+=========  =========  ===============================================================
 port       direction  function
-=========  =========  ===================================================
-clk_in     input      prescaler input, 2.95 to 3.20 GHz, rail to rail
+=========  =========  ===============================================================
+clk_in     input      prescaler input, 2.95 to 3.20 GHz, rail to rail, 45 to 55% duty
 code[2:0]  input      channel code, static while counting
 fout       output     f_in / M, the P counter's MSB
 core_out   output     the 7/8 core's output, stage-2 Q, for test
@@ -15,7 +15,7 @@ div_sel    output     the modulus control, for test
 mc         input      mode of the divider test path's ÷2/3 cells
 div_out    output     the divider test path's output, for test
 VDD, VSS   supply     1.2 V
-=========  =========  ===================================================
+=========  =========  ===============================================================
 
 7/8 core
 --------
@@ -234,15 +234,19 @@ clk_in, mc and the code pins are left out, because the deck's sources charge the
 The spec row count_supply_estimate holds the ratio of the two between 1/1.5 and 1.5 at tt.
 The estimate counts each coupling capacitance on both of its nets and takes the junctions at zero bias, which both overstate the charge.
 
-The supply current is not yet run on this core.
+The figures below come from the count bench at code 101 at 3.20 GHz in the CI run of 2026-12-21 named above.
+In that run the test path's mc is held high, so its ÷2/3 cells divide by 2, and the figure moves with that mode.
 
 ======  ==========  ===========  ================  ==========
 corner  idd_ma      stopped      C·V·f estimate    ratio
 ======  ==========  ===========  ================  ==========
+tt      1.766 mA    10.1 nA      2.227 mA          0.793
+ss      1.371 mA    58.7 nA      1.784 mA          0.769
+ff      2.017 mA    17.7 nA      2.491 mA          0.810
 ======  ==========  ===========  ================  ==========
 
-The reference's ECL prescaler draws 70 mA from 1.8 V in a 0.18 um SiGe BiCMOS process ("A SiGe 6 Modulus Prescaler for a 60 GHz Frequency Synthesizer", Section 5), and the stretch row asks for 7 mA or less from 1.2 V at 3.20 GHz.
-Note that idd_ma holds the divider test path's current too, because its clock runs from clk_in and stops with it (design review case 55).
+The reference's ECL prescaler draws 70 mA from 1.8 V in a 0.18 um SiGe BiCMOS process ("A SiGe 6 Modulus Prescaler for a 60 GHz Frequency Synthesizer", Section 5), 40 times the 1.77 mA from 1.2 V here at 3.20 GHz at tt, and the stretch row asks for 7 mA or less.
+Note that idd_ma holds the divider test path's current too, because its clock runs from clk_in and stops with it (design review case 55), and the run does not separate the two.
 
 Placement
 ---------
