@@ -66,7 +66,7 @@ First review
      - medium
      - An own bench changes the mode with MC at the Liberty setup and checks that it does not change 30% short of it.
      - bench div23_mc with its tests
-     - yes; the rising MC misses its late row, which stands in ``signoff/pending``
+     - Yes. The late rows of rodivo_tspc_div23_1 miss for the rising MC at tt, ss and ff and for the falling MC at ff, and that of rodivo_tspc_div34_4 for the rising MC at ss, as the CI run of 2026-12-21 gives. They stand in ``signoff/pending``.
    * - 9
      - The prescaler alone leaves rodivo_tspc_dff_2, rodivo_tielo and possibly the XNOR unused, which fails the routed check.
      - medium
